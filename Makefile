@@ -1,0 +1,188 @@
+LIB ?= ALMON_SKY130A
+CELLS = almon__shadowff_1
+CELL ?= $(CELLS)
+VIEW ?= Sch
+CORNER ?= tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+JOBS ?= $(shell nproc)
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+SHELL = /bin/bash
+.DELETE_ON_ERROR:
+
+CONFIG = signoff/almon.toml
+MODELS = $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+GENERATOR = gen/almon.tcl
+NETLISTER = xschem/netlist.sh
+GEN_SOURCES = $(shell find gen -type f 2>/dev/null)
+SCH_SOURCES = $(shell find design/$(LIB) xschem -type f 2>/dev/null)
+
+# Magic waits on standard input after a bad command, so every tool that may
+# start it gets /dev/null and a time-out.
+GEN_TIMEOUT = 600
+NETLIST_TIMEOUT = 300
+EXTRACT_TIMEOUT = 900
+SIM_TIMEOUT = 1800
+
+.PHONY: all gds lef verilog xsch cdl drc kdrc lvs lpe lper sim signoff views test clean
+
+all: gds lef verilog
+
+# LAYOUT GENERATOR
+gds: $(CELL:%=build/gds/%.gds)
+lef: $(CELL:%=build/lef/%.lef)
+verilog: $(CELL:%=build/verilog/%.v)
+
+build/gds/%.gds build/mag/%.mag build/spice/%.spice build/lef/%.lef build/verilog/%.v: $(GEN_SOURCES)
+	@[[ $* =~ ^almon__[a-z0-9]+_[0-9]+$$ ]] || { echo "$*: not a cell name of the form almon__TYPE_DRIVE"; exit 1; }
+	@mkdir -p build/mag build/gds build/spice build/lef build/verilog
+	name=$*; name=$${name#almon__}; \
+	timeout $(GEN_TIMEOUT) tclsh $(GENERATOR) $${name%_*} $${name##*_} </dev/null
+	@for view in mag/$*.mag gds/$*.gds spice/$*.spice lef/$*.lef verilog/$*.v; do \
+	  [[ -s build/$$view ]] || { echo "$(GENERATOR) wrote no build/$$view"; exit 1; }; \
+	done
+
+# SCHEMATIC NETLISTS
+xsch: $(CELL:%=build/xsch/%.spice)
+cdl: $(CELL:%=build/cdl/%.spice)
+
+build/xsch/%.spice: $(SCH_SOURCES)
+	@mkdir -p $(@D)
+	timeout $(NETLIST_TIMEOUT) bash $(NETLISTER) xsch $* </dev/null
+	@[[ -s $@ ]] || { echo "$(NETLISTER) wrote no $@"; exit 1; }
+
+build/cdl/%.spice: $(SCH_SOURCES)
+	@mkdir -p $(@D)
+	timeout $(NETLIST_TIMEOUT) bash $(NETLISTER) cdl $* </dev/null
+	@[[ -s $@ ]] || { echo "$(NETLISTER) wrote no $@"; exit 1; }
+
+# SIGN-OFF CHECKS
+drc: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) $(CELLS:%=build/cdl/%.spice)
+	signoff run $(CONFIG) -j $(JOBS) --only drc </dev/null
+
+kdrc: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) $(CELLS:%=build/cdl/%.spice)
+	signoff run $(CONFIG) -j $(JOBS) --only drc,abutment </dev/null
+
+lvs: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) $(CELLS:%=build/cdl/%.spice)
+	signoff run $(CONFIG) -j $(JOBS) --only lvs </dev/null
+
+signoff: all cdl
+	signoff run $(CONFIG) -j $(JOBS) </dev/null
+
+# EXTRACTION
+lpe: $(CELL:%=build/lpe/%_lpe.spi)
+lper: $(CELL:%=build/lper/%_lper.spi)
+
+build/lpe/%_lpe.spi: build/gds/%.gds build/cdl/%.spice $(CONFIG)
+	@mkdir -p build/lpe
+	@rm -f build/extracted/$*.spice
+	timeout $(EXTRACT_TIMEOUT) signoff extract $(CONFIG) --out build/lpe/$*.signoff $* </dev/null
+	cp build/extracted/$*.spice $@
+
+# signoff refuses -D parasitics=rc because almon.toml has no such [vars]
+# entry, so a config that adds the library default is written here instead.
+build/lper/almon_rc.toml: $(CONFIG)
+	@mkdir -p $(@D)
+	printf 'include = "%s"\n\n[library]\nparasitics = "rc"\n' $(CONFIG) > $@
+
+build/lper/%_lper.spi: build/gds/%.gds build/cdl/%.spice build/lper/almon_rc.toml
+	@rm -f build/lper/extracted/$*.spice
+	timeout $(EXTRACT_TIMEOUT) signoff extract build/lper/almon_rc.toml --out build/lper/$*.signoff --to build/lper/extracted $* </dev/null
+	cp build/lper/extracted/$*.spice $@
+
+# SIMULATION
+# A testbench holds `.include dut.inc` and `.include corner.inc` and runs in
+# build/sim/CELL/VIEW_CORNER, where both files are written.
+# BENCH=NAME runs benches/tb_NAME.spice instead of the cell's own testbench.
+BENCH ?=
+bench = $(if $(BENCH),$(wildcard benches/tb_$(BENCH).spice),$(firstword $(wildcard benches/tb_$(1).spice \
+          benches/tb_$(1:almon__%=%).spice benches/tb_$(firstword $(subst _, ,$(1:almon__%=%))).spice)))
+bench_name = $(basename $(notdir $(call bench,$(1))))
+KIT_CELLS = sky130_fd_sc_hd__dfxtp_1
+dut_Sch = build/xsch/$(1).spice
+dut_Lay = build/lpe/$(1)_lpe.spi
+BENCH_CELLS = $(foreach cell,$(CELLS),$(if $(call bench,$(cell)),$(cell)))
+
+ifeq ($(filter $(VIEW),Sch Lay),)
+  $(error VIEW is Sch or Lay, not "$(VIEW)")
+endif
+
+define sim_run
+build/sim/$(1)/$(call bench_name,$(1))/$(2)_$(3)/done: $(call bench,$(1)) $(call dut_$(2),$(1)) $(KIT_CELLS:%=build/extracted/%.spice)
+	@[[ -n "$(call bench,$(1))" ]] || { echo "sim $(1): no testbench benches/tb_$(1).spice or benches/tb_TYPE.spice"; exit 1; }
+	@[[ $(3) =~ ^(tt|ss|ff)_n?[0-9]+C_[0-9]v[0-9]+$$$$ ]] || { echo "sim: corner $(3) is not of the form tt_025C_1v80"; exit 1; }
+	@rm -rf $$(@D) && mkdir -p $$(@D)
+	@echo ".include $(CURDIR)/$(call dut_$(2),$(1))" > $$(@D)/dut.inc
+	@for kit in $(KIT_CELLS); do echo ".include $(CURDIR)/build/extracted/$$$$kit.spice"; done > $$(@D)/kit.inc
+	@corner=$(3); process=$$$${corner%%_*}; temp=$$$${corner#*_}; temp=$$$${temp%%C_*}; volts=$$$${corner##*C_}; \
+	sign=; [[ $$$$temp == n* ]] && sign=-; temp=$$$${temp#n}; temp=$$$$(sed 's/^0*\(.\)/\1/' <<<"$$$$temp"); \
+	printf '.lib %s %s\n.param vdd=%s\n.temp %s\n' "$(MODELS)" $$$$process $$$${volts/v/.} "$$$$sign$$$$temp" > $$(@D)/corner.inc
+	@echo 'set num_threads=1' > $$(@D)/.spiceinit
+	@cd $$(@D) && timeout $(SIM_TIMEOUT) ngspice -b $(CURDIR)/$(call bench,$(1)) > ngspice.log 2>&1 </dev/null; status=$$$$?; \
+	problems=$$$$(grep -E '^Error|[Ff]atal|aborted|timestep too small|could not find a valid modelname' ngspice.log); \
+	if (( status != 0 )) || [[ -n $$$$problems ]]; then \
+	  echo "sim $(1) $(2) $(3): FAIL (ngspice exit $$$$status, log $$(@D)/ngspice.log)"; \
+	  [[ -n $$$$problems ]] && echo "$$$$problems" | head -20; tail -20 ngspice.log; exit 1; \
+	fi
+	@touch $$@
+	@echo "sim $(1) $(2) $(3): ok, log $$(@D)/ngspice.log"
+endef
+$(foreach cell,$(CELL),$(foreach corner,$(CORNER),$(eval $(call sim_run,$(cell),$(VIEW),$(corner)))))
+
+sim: $(foreach cell,$(CELL),$(foreach corner,$(CORNER),build/sim/$(cell)/$(call bench_name,$(cell))/$(VIEW)_$(corner)/done))
+
+# Kit cells for comparison, extracted the same way as ours.
+build/extracted/sky130_fd_sc_hd__%.spice: $(CONFIG)
+	timeout $(EXTRACT_TIMEOUT) signoff extract $(CONFIG) --out build/kit/sky130_fd_sc_hd__$*.signoff sky130_fd_sc_hd__$* </dev/null
+	@[[ -s $@ ]] || { echo "signoff extract wrote no $@"; exit 1; }
+
+# COMMITTED VIEWS
+views: all
+	mkdir -p lef spice verilog
+	cp build/lef/*.lef lef/
+	cp build/spice/*.spice spice/
+	cp build/verilog/*.v verilog/
+
+# FULL TEST
+# Every step runs even when an earlier one failed, so the sign-off still
+# reports on what was built. A failed build step counts as one failed test.
+test:
+	@mkdir -p build/test; rm -f build/test/tests.log build/test/signoff.log build/test/summary; \
+	failed_steps=0; \
+	timed() { \
+	  local name=$$1; shift; \
+	  echo "=== $$name"; \
+	  TIMEFORMAT="time $$name: %R s wall, %U s user + %S s sys CPU"; \
+	  time "$$@"; \
+	}; \
+	step() { \
+	  timed "$$@" || { echo "make test: step $$1 failed"; failed_steps=$$((failed_steps + 1)); }; \
+	}; \
+	step gds $(MAKE) --no-print-directory -j$(JOBS) all; \
+	step cdl $(MAKE) --no-print-directory -j$(JOBS) cdl; \
+	step xsch $(MAKE) --no-print-directory -j$(JOBS) xsch; \
+	step lpe $(MAKE) --no-print-directory -j$(JOBS) lpe; \
+	if [[ -n "$(BENCH_CELLS)" ]]; then \
+	  step sim-Sch $(MAKE) --no-print-directory -j$(JOBS) sim VIEW=Sch CELL="$(BENCH_CELLS)"; \
+	  step sim-Lay $(MAKE) --no-print-directory -j$(JOBS) sim VIEW=Lay CELL="$(BENCH_CELLS)"; \
+	else \
+	  echo "=== sim"; echo "sim: no cell has a testbench in benches/ yet"; \
+	fi; \
+	timed tests eval 'bash tests/run </dev/null | tee build/test/tests.log'; \
+	timed signoff eval 'signoff run $(CONFIG) -j $(JOBS) </dev/null 2>&1 | tee build/test/signoff.log'; \
+	passed=0; failed=$$failed_steps; \
+	counts=$$(tail -n 1 build/test/tests.log 2>/dev/null | sed -n 's/^\([0-9]*\) passed, \([0-9]*\) failed$$/\1 \2/p'); \
+	if [[ -n $$counts ]]; then \
+	  passed=$$((passed + $${counts% *})); failed=$$((failed + $${counts#* })); \
+	else \
+	  echo "make test: tests/run gave no summary line"; failed=$$((failed + 1)); \
+	fi; \
+	case $$(tail -n 1 build/test/signoff.log 2>/dev/null) in \
+	  "SIGNOFF PASS"*|"SIGNOFF OPEN"*) passed=$$((passed + 1)) ;; \
+	  *) echo "make test: the sign-off did not end in SIGNOFF PASS or SIGNOFF OPEN"; failed=$$((failed + 1)) ;; \
+	esac; \
+	echo "$$passed passed, $$failed failed" | tee build/test/summary; \
+	(( failed == 0 ))
+
+clean:
+	rm -rf build

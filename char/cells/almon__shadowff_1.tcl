@@ -1,0 +1,35 @@
+# Shadow-latch error flop, drive 1. Times in s and loads in F, as in the decks.
+# s is the slave node (Q follows it) and sh the shadow latch, which holds the
+# inverted D, so a start state with no error has sh opposite to Q.
+
+set cell {
+    flow errflop
+    clock CLK
+    data D
+    output Q
+    error ERR
+    supplies {VPWR VPB}
+    grounds {VGND VNB}
+    states {
+        q0 {s 0 sh 1}
+        q1 {s 1 sh 0}
+    }
+    setup pushout
+    pushout 0.10
+
+    slews {0.01e-9 0.0531329e-9 0.122474e-9 0.282311e-9 0.650743e-9}
+    loads {
+        Q   {0.0005e-12 0.0034345e-12 0.0090016e-12 0.0235923e-12 0.0618331e-12}
+        ERR {0.0005e-12 0.0013104e-12 0.0034345e-12 0.0090016e-12 0.0235923e-12}
+    }
+    clock_slews {0.01e-9 0.282311e-9 0.650743e-9}
+    data_slews {0.01e-9 0.282311e-9 0.650743e-9}
+    quick 0.05e-9
+    max_transition 0.650743
+    leakage_states {
+        {CLK 0 D 0 Q 0}
+        {CLK 0 D 1 Q 0}
+        {CLK 0 D 0 Q 1}
+        {CLK 0 D 1 Q 1}
+    }
+}

@@ -1,0 +1,466 @@
+namespace eval errflop {
+    variable state ""
+    variable steps {}
+    variable references {}
+    # Time step control. The tables take trtol 1, which keeps delays within
+    # 0.3 ps and slews within 1.5% of trtol 0.15 at half the CPU. The searches
+    # decide pass or fail only, and take the default trtol.
+    variable accuracy {table "trtol=1" search "trtol=7"}
+    variable mode search
+}
+
+# STIMULUS
+# An edge of slew t (20% to 80%, derate 1) is a straight ramp over t / 0.6,
+# centred on its 50% time, as the kit's driver waveform.
+proc errflop::ramp {slew} {
+    return [expr {$slew / 0.6}]
+}
+
+proc errflop::wave {level edges vdd} {
+    set points [list 0.0 [expr {$level * $vdd}]]
+    set last 0.0
+    foreach {time slew} $edges {
+        set half [expr {0.5 * [ramp $slew]}]
+        if {$time - $half <= $last} {
+            error "wave: the edge at $time s overlaps the one before"
+        }
+        lappend points [expr {$time - $half}] [expr {$level * $vdd}]
+        set level [expr {1 - $level}]
+        lappend points [expr {$time + $half}] [expr {$level * $vdd}]
+        set last [expr {$time + $half}]
+    }
+    lappend points 1.0 [expr {$level * $vdd}]
+    return $points
+}
+
+# RUNS
+# The stored bits are chosen by .nodeset through parameters, and a reset
+# makes them take effect, so runs are grouped by start state.
+proc errflop::use_state {name} {
+    variable state
+    if {$state eq $name} return
+    set lines {}
+    dict for {net level} [dict get $::cell states $name] {
+        lappend lines "alterparam state_$net=[expr {$level * $::vdd}]"
+    }
+    lappend lines reset
+    spice::command [join $lines \n]
+    set state $name
+}
+
+proc errflop::run {name clock data loads stop} {
+    use_state $name
+    set clockLevel [lindex $clock 0]
+    set dataLevel [lindex $data 0]
+    set sources [dict create \
+        v[string tolower [dict get $::cell clock]] [wave $clockLevel [lindex $clock 1] $::vdd] \
+        v[string tolower [dict get $::cell data]] [wave $dataLevel [lindex $data 1] $::vdd]]
+    set capacitors [dict create \
+        c[string tolower [dict get $::cell output]] [lindex $loads 0] \
+        c[string tolower [dict get $::cell error]] [lindex $loads 1]]
+    set probes {}
+    foreach pin [list [dict get $::cell clock] [dict get $::cell data] [dict get $::cell output] [dict get $::cell error]] {
+        lappend probes "v([string tolower $pin])"
+    }
+    foreach pin [concat [dict get $::cell supplies] [dict get $::cell clock] [dict get $::cell data]] {
+        lappend probes "i(v[string tolower $pin])"
+    }
+    variable accuracy
+    variable mode
+    set columns [spice::transient $sources $capacitors $stop $probes [file join $::runFolder wave.txt] [dict get $accuracy $mode]]
+    set waves [dict create]
+    foreach key {time clock data output error} column [lrange $columns 0 4] {
+        dict set waves $key $column
+    }
+    set supply {}
+    foreach first [lindex $columns 5] second [lindex $columns 6] {
+        lappend supply [expr {-($first + $second)}]
+    }
+    dict set waves supply $supply
+    dict set waves clock_current [lindex $columns 7]
+    dict set waves data_current [lindex $columns 8]
+
+    # Start state
+    set slave [dict get $::cell states $name s]
+    set q [lindex [dict get $waves output] 0]
+    set err [lindex [dict get $waves error] 0]
+    if {abs($q - $slave * $::vdd) > 0.1 * $::vdd || $err > 0.1 * $::vdd} {
+        error "run from state $name starts with Q at $q V and ERR at $err V"
+    }
+    return $waves
+}
+
+proc errflop::note {text} {
+    set handle [open [file join $::runFolder search.log] a]
+    puts $handle $text
+    close $handle
+}
+
+proc errflop::at {waves key time} {
+    return [measure::value_at [dict get $waves time] [dict get $waves $key] $time]
+}
+
+proc errflop::begin_step {name} {
+    variable steps
+    variable mark
+    set mark [list $name [spice::cpu_seconds] $spice::runs]
+}
+
+proc errflop::end_step {} {
+    variable steps
+    variable mark
+    lassign $mark name seconds runs
+    set used [expr {[spice::cpu_seconds] - $seconds}]
+    set count [expr {$spice::runs - $runs}]
+    lappend steps $name $used $count
+    puts [format "%-10s %-14s %-12s %4d runs %6.1f s CPU" $::cellName $::cornerName $name $count $used]
+}
+
+# HOLD
+# t_close: the least delay after the CLK edge at which a change of D no
+# longer raises ERR.
+proc errflop::hold_probe {edge clockSlew dataSlew hold} {
+    set rampClock [ramp $clockSlew]
+    set rampData [ramp $dataSlew]
+    set edgeTime [expr {20e-12 + max(0.5 * $rampClock, 0.5 * $rampData - $hold)}]
+    set stop [expr {$edgeTime + max($hold, [dict get $::corner window]) + $rampData + [dict get $::corner tail]}]
+    set old [expr {$edge eq "rise" ? 0 : 1}]
+    set waves [run q$old [list 0 [list $edgeTime $clockSlew]] \
+        [list $old [list [expr {$edgeTime + $hold}] $dataSlew]] [first_loads] $stop]
+    set peak [measure::peak [dict get $waves time] [dict get $waves error] $edgeTime $stop]
+    return [expr {$peak < 0.5 * $::vdd}]
+}
+
+proc errflop::first_loads {} {
+    set loads [dict get $::cell loads]
+    return [list [lindex [dict get $loads [dict get $::cell output]] 0] [lindex [dict get $loads [dict get $::cell error]] 0]]
+}
+
+# Visits a 3 x 3 grid in a snake, so that each point starts from the one
+# before it.
+proc errflop::snake {rows columns} {
+    set order {}
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set k 0} {$k < $columns} {incr k} {
+            set column [expr {$row % 2 ? $columns - 1 - $k : $k}]
+            lappend order $row $column
+        }
+    }
+    return $order
+}
+
+proc errflop::grid_search {kind edge guess firstStep {model {}}} {
+    set clockSlews [dict get $::cell clock_slews]
+    set dataSlews [dict get $::cell data_slews]
+    set table [lrepeat [llength $clockSlews] [lrepeat [llength $dataSlews] {}]]
+    set previous {}
+    foreach {row column} [snake [llength $clockSlews] [llength $dataSlews]] {
+        set probe [list errflop::${kind}_probe $edge [lindex $clockSlews $row] [lindex $dataSlews $column]]
+        if {$kind eq "setup"} { lappend probe [reference $edge [lindex $clockSlews $row]] }
+        lassign [predict $table $model $previous $row $column $guess $firstStep] guess step
+        lassign [measure::boundary $probe $guess $step 1e-12] found used
+        note "$kind $edge clock [lindex $clockSlews $row] data [lindex $dataSlews $column]: guess $guess, found $found, $used runs"
+        lset table $row $column $found
+        set previous [list $row $column]
+    }
+    return $table
+}
+
+# Guess and first step of a search: the neighbour's result, moved by the
+# change between the same two points in the row above or in the table of the
+# other edge.
+proc errflop::predict {table model previous row column guess step} {
+    if {![llength $previous]} {
+        if {[llength $model]} { return [list [lindex $model $row $column] 8e-12] }
+        return [list $guess $step]
+    }
+    lassign $previous lastRow lastColumn
+    set last [lindex $table $lastRow $lastColumn]
+    if {$row == $lastRow && $row > 0} {
+        set above [expr {$row - 1}]
+        return [list [expr {$last + [lindex $table $above $column] - [lindex $table $above $lastColumn]}] 2e-12]
+    }
+    if {[llength $model]} {
+        return [list [expr {$last + [lindex $model $row $column] - [lindex $model $lastRow $lastColumn]}] 2e-12]
+    }
+    return [list $last 8e-12]
+}
+
+# SETUP
+# The least time before the CLK edge at which D still gives a CLK to Q delay
+# no more than 10% over that of D long settled.
+
+proc errflop::reference {edge clockSlew} {
+    variable references
+    set key "$edge $clockSlew"
+    if {[dict exists $references $key]} { return [dict get $references $key] }
+    set old [expr {$edge eq "rise" ? 0 : 1}]
+    set edgeTime [expr {20e-12 + 0.5 * [ramp $clockSlew]}]
+    set stop [expr {$edgeTime + [dict get $::corner tail] + [ramp $clockSlew]}]
+    set waves [run q$old [list 0 [list $edgeTime $clockSlew]] [list [expr {1 - $old}] {}] [first_loads] $stop]
+    lassign [measure::arc [dict get $waves time] [dict get $waves clock] rise [dict get $waves output] $edge $::vdd 0] delay
+    dict set references $key $delay
+    return $delay
+}
+
+proc errflop::setup_probe {edge clockSlew dataSlew reference setup} {
+    set rampClock [ramp $clockSlew]
+    set rampData [ramp $dataSlew]
+    set edgeTime [expr {20e-12 + max(0.5 * $rampClock, $setup + 0.5 * $rampData)}]
+    set limit [expr {$edgeTime + (1 + [dict get $::cell pushout]) * $reference}]
+    set old [expr {$edge eq "rise" ? 0 : 1}]
+    set waves [run q$old [list 0 [list $edgeTime $clockSlew]] \
+        [list $old [list [expr {$edgeTime - $setup} ] $dataSlew]] [first_loads] [expr {$limit + 2e-12}]]
+    if {[catch {measure::crossing [dict get $waves time] [dict get $waves output] [expr {0.5 * $::vdd}] $edge $edgeTime} crossed]} {
+        return 0
+    }
+    return [expr {$crossed <= $limit}]
+}
+
+# DELAY, SLEW AND ENERGY
+# Four CLK edges per point: Q rises with D on time, ERR rises for a late D
+# while Q holds, ERR clears while Q holds, and Q falls.
+proc errflop::grid_point {slew loadQ loadErr lateTimes} {
+    set rampClock [ramp $slew]
+    set period [expr {[dict get $::corner period] + 2 * $rampClock}]
+    set half [expr {0.5 * $period}]
+    set dataSlew [lindex [dict get $::cell data_slews] 0]
+    set first [expr {70e-12 + 0.5 * $rampClock}]
+    set clockEdges {}
+    foreach k {0 1 2 3} {
+        set rise [expr {$first + $k * $period}]
+        lappend clockEdges $rise $slew
+        if {$k < 3} { lappend clockEdges [expr {$rise + $half}] $slew }
+    }
+    set second [expr {$first + $period}]
+    set third [expr {$first + 2 * $period}]
+    set late [expr {$second + $lateTimes}]
+    set dataEdges [list $late $dataSlew \
+        [expr {$second + $half + $rampClock}] $dataSlew \
+        [expr {$third + $half + $rampClock}] $dataSlew]
+    set stop [expr {$first + 3 * $period + $half - 0.5 * $rampClock}]
+    set waves [run q0 [list 0 $clockEdges] [list 1 $dataEdges] [list $loadQ $loadErr] $stop]
+
+    set times [dict get $waves time]
+    set result [dict create]
+    foreach k {0 1 2 3} pin {output error error output} edge {rise rise fall fall} {
+        set rise [expr {$first + $k * $period}]
+        set from [expr {$rise - 0.5 * $rampClock - 10e-12}]
+        set to [expr {$rise + $half - 0.5 * $rampClock - 10e-12}]
+        lassign [measure::arc $times [dict get $waves clock] rise [dict get $waves $pin] $edge $::vdd $from] delay transition
+        set charge [measure::charge $times [dict get $waves supply] $from $to]
+        dict set result $pin $edge [list $delay $transition [expr {$charge * $::vdd}] [expr {$to - $from}]]
+    }
+
+    # Outputs that must stand
+    if {[measure::peak $times [dict get $waves error] 0 $second] > 0.1 * $::vdd} {
+        error "ERR rose in the cycle with on-time D, at slew $slew"
+    }
+    foreach time [list [expr {$third - 20e-12}] [expr {$first + 3 * $period - 20e-12}]] {
+        if {[at $waves output $time] < 0.9 * $::vdd} {
+            error "Q did not hold its 1 through the error cycles, at slew $slew"
+        }
+    }
+    return $result
+}
+
+# PULSE WIDTHS
+# High phase: a late D at t_close - m must still raise ERR when CLK is high
+# for only this long. Low phase: on-time D must give no ERR glitch over 10% of
+# VDD, because W rises late while the delayed clock is still high.
+proc errflop::high_probe {edge clockSlew late width} {
+    set rampClock [ramp $clockSlew]
+    set dataSlew [lindex [dict get $::cell data_slews] 0]
+    set edgeTime [expr {20e-12 + 0.5 * $rampClock}]
+    set stop [expr {$edgeTime + max($width, $late) + $rampClock + [dict get $::corner tail]}]
+    set old [expr {$edge eq "rise" ? 0 : 1}]
+    set waves [run q$old [list 0 [list $edgeTime $clockSlew [expr {$edgeTime + $width}] $clockSlew]] \
+        [list $old [list [expr {$edgeTime + $late}] $dataSlew]] [first_loads] $stop]
+    return [expr {[at $waves error [expr {$stop - 1e-12}]] >= 0.5 * $::vdd}]
+}
+
+proc errflop::low_probe {edge clockSlew width} {
+    set rampClock [ramp $clockSlew]
+    set fall [expr {20e-12 + 0.5 * $rampClock}]
+    set rise [expr {$fall + $width}]
+    set stop [expr {$rise + $rampClock + [dict get $::corner window] + [dict get $::corner tail]}]
+    set old [expr {$edge eq "rise" ? 0 : 1}]
+    set waves [run q$old [list 1 [list $fall $clockSlew $rise $clockSlew]] [list [expr {1 - $old}] {}] [first_loads] $stop]
+    set glitch [measure::peak [dict get $waves time] [dict get $waves error] $fall $stop]
+    set q [at $waves output [expr {$stop - 1e-12}]]
+    set stored [expr {$old ? $q < 0.1 * $::vdd : $q > 0.9 * $::vdd}]
+    return [expr {$stored && $glitch < 0.1 * $::vdd}]
+}
+
+# PIN CAPACITANCE
+# Charge over swing for each edge of D (CLK low) and of CLK (D equal to Q),
+# so that no output moves.
+proc errflop::capacitance {} {
+    set slew [dict get $::cell quick]
+    set half [expr {0.5 * [ramp $slew] + 5e-12}]
+    set period [dict get $::corner period]
+    set times [list 0.05e-9 0.55e-9 1.05e-9 [expr {1.05e-9 + 0.5 * $period}]]
+    set stop [expr {[lindex $times 3] + 0.5 * $period}]
+    set waves [run q0 [list 0 [list [lindex $times 2] $slew [lindex $times 3] $slew]] \
+        [list 0 [list [lindex $times 0] $slew [lindex $times 1] $slew]] [first_loads] $stop]
+    set result [dict create]
+    foreach pin [list [dict get $::cell data] [dict get $::cell data] [dict get $::cell clock] [dict get $::cell clock]] \
+            key {data_current data_current clock_current clock_current} edge {rise fall rise fall} \
+            from [lrange $times 0 3] to [concat [lrange $times 1 3] [expr {$stop + $half}]] {
+        set charge [measure::charge [dict get $waves time] [dict get $waves $key] [expr {$from - $half}] [expr {$to - $half}]]
+        dict set result $pin $edge [expr {abs($charge) / $::vdd}]
+    }
+    if {[measure::peak [dict get $waves time] [dict get $waves output] 0 $stop] > 0.1 * $::vdd ||
+        [measure::peak [dict get $waves time] [dict get $waves error] 0 $stop] > 0.1 * $::vdd} {
+        error "an output moved in the capacitance run"
+    }
+    return $result
+}
+
+# LEAKAGE
+proc errflop::leakage {} {
+    set result {}
+    foreach entry [lsort -index 5 [dict get $::cell leakage_states]] {
+        set q [dict get $entry Q]
+        use_state q$q
+        set lines [list "option gmin=1e-15 abstol=1e-14 vntol=1e-7"]
+        foreach pin [list [dict get $::cell clock] [dict get $::cell data]] {
+            set volts [expr {[dict get $entry $pin] * $::vdd}]
+            lappend lines "alter @v[string tolower $pin]\[pwl\] = [spice::pwl [list 0 $volts 1e-6 $volts]]"
+        }
+        lappend lines op
+        set names {}
+        foreach pin [dict get $::cell supplies] { lappend names "i(v[string tolower $pin])" }
+        lappend names "v([string tolower [dict get $::cell output]])" "v([string tolower [dict get $::cell error]])"
+        lappend lines "print [join $names]" "destroy all"
+        set text [spice::command [join $lines \n]]
+        set values {}
+        foreach name $names {
+            set pattern "[string map {( \\( ) \\)} $name] = (\\S+)"
+            if {![regexp -line $pattern $text -> value] || ![string is double -strict $value]} {
+                error "leakage: ngspice printed no value for $name"
+            }
+            lappend values $value
+        }
+        set supplies {}
+        foreach value [lrange $values 0 end-2] { lappend supplies $::vdd $value }
+        lassign [lrange $values end-1 end] qVolts errVolts
+        if {abs($qVolts - $q * $::vdd) > 0.1 * $::vdd || $errVolts > 0.1 * $::vdd} {
+            error "leakage state $entry settles with Q at $qVolts V and ERR at $errVolts V"
+        }
+        lappend result $entry [measure::leakage $supplies]
+    }
+    return $result
+}
+
+# FLOW
+proc errflop::characterise {} {
+    set clockSlews [dict get $::cell clock_slews]
+    set dataSlews [dict get $::cell data_slews]
+    set result [dict create]
+
+    begin_step hold
+    set model {}
+    foreach edge {rise fall} {
+        set model [grid_search hold $edge [dict get $::corner window] 50e-12 $model]
+        dict set result hold $edge $model
+    }
+    end_step
+
+    begin_step setup
+    set model {}
+    foreach edge {rise fall} {
+        set model [grid_search setup $edge 0.1e-9 20e-12 $model]
+        dict set result setup $edge $model
+    }
+    end_step
+
+    # Late arrival for the ERR arcs and the pulse runs: t_close - m at the
+    # first D slew, where m is the larger of 10 ps and 5% of the window.
+    set lates {}
+    for {set row 0} {$row < [llength $clockSlews]} {incr row} {
+        foreach edge {rise fall} {
+            set close [lindex [dict get $result hold $edge] $row 0]
+            set open [expr {-[lindex [dict get $result setup $edge] $row 0]}]
+            set margin [expr {max(10e-12, 0.05 * ($close - $open))}]
+            dict set lates $row $edge [expr {$close - $margin}]
+        }
+    }
+    dict set result late $lates
+
+    begin_step delay
+    variable mode table
+    set slews [dict get $::cell slews]
+    set loadsQ [dict get $::cell loads [dict get $::cell output]]
+    set loadsErr [dict get $::cell loads [dict get $::cell error]]
+    set points [dict create]
+    set i -1
+    foreach slew $slews {
+        incr i
+        set falls {}
+        dict for {row edges} $lates { lappend falls [dict get $edges fall] }
+        set late [interpolate $clockSlews $falls $slew]
+        set j -1
+        foreach loadQ $loadsQ loadErr $loadsErr {
+            dict set points $i [incr j] [grid_point $slew $loadQ $loadErr $late]
+        }
+    }
+    dict set result points $points
+    end_step
+
+    begin_step pulse
+    variable mode search
+    set high {}
+    set low {}
+    set guessHigh ""
+    set guessLow [dict get $::corner window]
+    set row -1
+    foreach clockSlew $clockSlews {
+        incr row
+        set widths {}
+        foreach edge {rise fall} {
+            set late [dict get $lates $row $edge]
+            if {$guessHigh eq ""} { set guessHigh [expr {$late + 20e-12}] }
+            lassign [measure::boundary [list errflop::high_probe $edge $clockSlew $late] $guessHigh 8e-12 1e-12] width
+            lappend widths $width
+            set guessHigh $width
+        }
+        lappend high [measure::greatest $widths]
+        set widths {}
+        foreach edge {rise fall} {
+            lassign [measure::boundary [list errflop::low_probe $edge $clockSlew] $guessLow 8e-12 1e-12] width
+            lappend widths $width
+            set guessLow $width
+        }
+        lappend low [measure::greatest $widths]
+    }
+    dict set result pulse high $high
+    dict set result pulse low $low
+    end_step
+
+    begin_step capacitance
+    variable mode table
+    dict set result capacitance [capacitance]
+    end_step
+
+    begin_step leakage
+    dict set result leakage [leakage]
+    end_step
+    return $result
+}
+
+proc errflop::interpolate {xs ys x} {
+    if {$x <= [lindex $xs 0]} {
+        set k 0
+    } elseif {$x >= [lindex $xs end]} {
+        set k [expr {[llength $xs] - 2}]
+    } else {
+        set k 0
+        while {[lindex $xs [expr {$k + 1}]] < $x} { incr k }
+    }
+    set x0 [lindex $xs $k]
+    set x1 [lindex $xs [expr {$k + 1}]]
+    set y0 [lindex $ys $k]
+    set y1 [lindex $ys [expr {$k + 1}]]
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}

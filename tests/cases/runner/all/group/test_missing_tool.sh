@@ -1,0 +1,2 @@
+#!/usr/bin/env bash
+almon_no_such_tool --version

@@ -1,0 +1,33 @@
+#!/usr/bin/env bash
+set -u
+cd "$(dirname "$0")/../.."
+
+failures=0
+check() {
+  grep -qx -- "$1" <<<"$output" || { echo "missing line: $1"; failures=$((failures + 1)); }
+}
+
+# MIXED CASES
+output=$(ALMON_TESTS=tests/cases/runner/all ALMON_TEST_LOGS=build/tests/runner_all TEST_TIMEOUT=2 tests/run 2>&1)
+status=$?
+echo "$output"
+(( status != 0 )) || { echo "failing tests gave exit 0"; failures=$((failures + 1)); }
+check 'PASS  group/test_pass (.*)'
+check 'FAIL  group/test_fail (exit 1, .*)'
+check 'FAIL  group/test_crash (killed by signal 11, .*)'
+check 'FAIL  group/test_hang (timed out after 2 s, .*)'
+check 'FAIL  group/test_missing_tool (exit 127, .*)'
+check 'MISS  group/test_listed_fail (exit 3, known: the case for a listed failure)'
+check 'PASS  group/test_listed_pass (.*, listed in known_misses, remove it)'
+check 'FAIL  group/test_gone (listed in known_misses, no such test)'
+grep -q 'test_too_shallow' <<<"$output" && { echo "a script outside tests/*/ was run"; failures=$((failures + 1)); }
+[[ $(tail -n 1 <<<"$output") == "2 passed, 5 failed" ]] || { echo "wrong summary line"; failures=$((failures + 1)); }
+
+# ONLY A LISTED MISS
+output=$(ALMON_TESTS=tests/cases/runner/misses_only ALMON_TEST_LOGS=build/tests/runner_misses_only tests/run 2>&1)
+status=$?
+echo "$output"
+(( status == 0 )) || { echo "a listed miss failed the run"; failures=$((failures + 1)); }
+[[ $(tail -n 1 <<<"$output") == "1 passed, 0 failed" ]] || { echo "wrong summary line"; failures=$((failures + 1)); }
+
+(( failures == 0 ))

@@ -1,0 +1,55 @@
+# almon
+
+almon is a library of timing-error-detecting flip-flops for the sky130_fd_sc_hd row, together with the Tcl generator that draws them. A designer places the cells where the kit's dfxtp flops would go and merges their ERR outputs with the errmerge4 gate. Every view of every cell is rebuilt from source and judged by `signoff`.
+
+## Building and testing
+
+Both commands are run from the project's root.
+
+    make          # every view of the library, under build/
+    make test     # every step, the project's own tests and the whole sign-off
+
+The build writes only under build/. The committed views in lef/, spice/ and verilog/ are refreshed from build/ by `make views`, which CI never runs, so the sign-off compares the committed files with fresh ones.
+
+Only SIGNOFF PASS, the last line of `signoff run signoff/almon.toml`, is signed off. SIGNOFF OPEN means that every failure is on signoff/pending. It does not fail CI, but the cells are not signed off either.
+
+## Tools
+
+We use magic, netgen, klayout, ngspice, xschem, openroad, yosys, tclsh and `signoff`, with the sky130A PDK under $PDK_ROOT (/opt/pdk when unset). `.ci/run` installs a missing tool from Debian where a package exists and stops with a message otherwise. Where a package named in the requirements is not served, we use the nearest one that is (none so far).
+
+## Make targets
+
+CELL selects cells (every cell of the build by default), VIEW is Sch or Lay, and CORNER is one or more of tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 (all three by default).
+
+| Target | Step | Output |
+|---|---|---|
+| gds, lef, verilog | `tclsh gen/almon.tcl TYPE DRIVE` | build/mag, build/gds, build/spice, build/lef, build/verilog |
+| xsch, cdl | `xschem/netlist.sh xsch\|cdl CELL` | build/xsch/CELL.spice, build/cdl/CELL.spice |
+| drc, kdrc, lvs | `signoff run --only drc`, `drc,abutment` or `lvs` | build/signoff/almon/ |
+| lpe | `signoff extract` | build/lpe/CELL_lpe.spi |
+| lper | `signoff extract` with library parasitics "rc" | build/lper/CELL_lper.spi |
+| sim | ngspice on benches/tb_CELL.spice or benches/tb_TYPE.spice | build/sim/CELL/VIEW_CORNER/ |
+| signoff | `signoff run`, whole | build/signoff/almon/ |
+| views | copy the built views over the committed ones | lef/, spice/, verilog/ |
+| clean | remove build/ | |
+
+`signoff extract` refuses `-D parasitics=rc` because signoff/almon.toml has no such [vars] entry. `make lper` therefore writes build/lper/almon_rc.toml, which includes signoff/almon.toml and sets the library's parasitics to "rc".
+
+A testbench holds the two lines `.include corner.inc` and `.include dut.inc` and nothing else that depends on the view or the corner. `make sim` runs it in build/sim/CELL/VIEW_CORNER/, where corner.inc selects the model section, sets `.param vdd` and `.temp`, and dut.inc includes build/xsch/CELL.spice (VIEW=Sch) or build/lpe/CELL_lpe.spi (VIEW=Lay). ngspice runs there with one thread. A run fails on a non-zero exit or on an error, fatal or "timestep too small" line in its log.
+
+## Tests
+
+A test is a bash script tests/GROUP/test_NAME.sh that passes by exiting 0. `tests/run` runs each one from the project's root with a time-out of 300 s (TEST_TIMEOUT), prints a line per test and ends with `N passed, N failed`. A time-out, a crash or a missing tool is a failure. Test inputs that we write are kept in tests/cases/ and files taken from elsewhere in tests/fixtures/, and neither is searched for tests.
+
+A test that fails for a known reason is listed in tests/known_misses as its name (GROUP/test_NAME) and the reason, one per line. It is then reported as a miss and does not fail the run. A listed test that passes is reported so that its line can be removed.
+
+| Test | Checks |
+|---|---|
+| models/test_device_sizes | every distinct (model, W, L) in build/spice/*.spice solves an operating point at tt, ss and ff (review finding R4) |
+| models/test_device_sizes_ss_bin | pfet_01v8_hvt at W 0.42 um, L 0.5 um fails at ss only |
+| models/test_device_sizes_bad_input | a garbled, an empty and a missing netlist fail before ngspice runs |
+| runner/test_known_misses | tests/run on passing, failing, crashing, hanging and listed cases |
+
+## CI
+
+CI runs `bash .ci/run` in a fresh clone. It runs `make test` with an empty HOME, prints the wall and CPU time of each step and signoff/pending, and fails when the sign-off ends in neither SIGNOFF PASS nor SIGNOFF OPEN or when the build changed a tracked file. Its last line counts the project's tests, the sign-off verdict and the tracked-file check. The whole run must finish within 60 minutes on two cores.
