@@ -186,3 +186,38 @@ test:
 
 clean:
 	rm -rf build
+
+# CHARACTERISATION
+# One ngspice process per cell and corner, each in its own run folder. The
+# netlist defaults to the extraction; CHAR_NETLIST=build/xsch/%.spice runs on
+# the schematic while the layout is not finished.
+LIB_CORNERS = tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+CHAR_NETLIST ?= build/lpe/%_lpe.spi
+CHAR_LEF ?= build/lef/%.lef
+CHAR_ERR ?= ff
+CHAR_SOURCES = $(shell find char -type f 2>/dev/null)
+CHAR_TIMEOUT = 1200
+
+.PHONY: lib verilog-timing
+
+lib: $(LIB_CORNERS:%=build/lib/almon__%.lib)
+
+define char_run
+build/lib/run/$(1)/$(2)/$(1).lib: $(subst %,$(1),$(CHAR_NETLIST)) $(subst %,$(1),$(CHAR_LEF)) $(CHAR_SOURCES)
+	@rm -rf $$(@D) && mkdir -p $$(@D)
+	timeout $(CHAR_TIMEOUT) tclsh char/char.tcl -cell $(1) -corner $(2) -netlist $(subst %,$(1),$(CHAR_NETLIST)) \
+	  -lef $(subst %,$(1),$(CHAR_LEF)) -err $(CHAR_ERR) -run $$(@D) -out $$@ </dev/null
+endef
+$(foreach cell,$(CELLS),$(foreach corner,$(LIB_CORNERS),$(eval $(call char_run,$(cell),$(corner)))))
+
+build/lib/almon__%.lib: $(foreach cell,$(CELLS),build/lib/run/$(cell)/%/$(cell).lib) char/library.tcl char/liberty.tcl
+	tclsh char/library.tcl $* $@ $(foreach cell,$(CELLS),build/lib/run/$(cell)/$*/$(cell).lib)
+
+# The generator writes an untimed model, which this rule then replaces by
+# one made from the tt Liberty. It stays out of `verilog` until the layout,
+# and so the extracted netlist, exists.
+verilog-timing: $(CELL:%=build/verilog/%.timed)
+
+build/verilog/%.timed: build/verilog/%.v build/lib/almon__tt_025C_1v80.lib char/verilog.tcl
+	tclsh char/verilog.tcl build/lib/almon__tt_025C_1v80.lib $* build/verilog/$*.v
+	touch $@

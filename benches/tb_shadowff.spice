@@ -41,19 +41,20 @@ meas tran clk_to_err_ps trig v(CLK) val=$&half td=13.5n rise=1 targ v(ERR) val=$
 let clk_to_err_ps = 1e12*clk_to_err_ps
 
 * MASKING RACE
-* The mask is wb falling. The slave node s must not move before it, and the
-* comparator inputs (Q, qb) move later still.
-meas tran t_wb_up trig v(CLK) val=$&half td=5.5n rise=1 targ v(xdut.wb) val=$&half td=5.5n fall=1
+* The mask is w rising, which holds ERR low through the comparator's NOR. The
+* slave node s moves before it, so the comparator reads Q and qb, which move
+* later.
+meas tran t_mask_up trig v(CLK) val=$&half td=5.5n rise=1 targ v(xdut.w) val=$&half td=5.5n rise=1
 meas tran t_s_up trig v(CLK) val=$&half td=5.5n rise=1 targ v(xdut.s) val=$&low td=5.5n rise=1
 meas tran t_q_up trig v(CLK) val=$&half td=5.5n rise=1 targ v(Q) val=$&low td=5.5n rise=1
-meas tran t_wb_dn trig v(CLK) val=$&half td=9.5n rise=1 targ v(xdut.wb) val=$&half td=9.5n fall=1
+meas tran t_mask_dn trig v(CLK) val=$&half td=9.5n rise=1 targ v(xdut.w) val=$&half td=9.5n rise=1
 meas tran t_s_dn trig v(CLK) val=$&half td=9.5n rise=1 targ v(xdut.s) val=$&high td=9.5n fall=1
 meas tran t_q_dn trig v(CLK) val=$&half td=9.5n rise=1 targ v(Q) val=$&high td=9.5n fall=1
-let margin_up = t_s_up - t_wb_up
-let margin_dn = t_s_dn - t_wb_dn
+let margin_up = t_s_up - t_mask_up
+let margin_dn = t_s_dn - t_mask_dn
 let mask_margin_s_ps = 1e12*(margin_up + margin_dn - abs(margin_up - margin_dn))/2
-let margin_up = t_q_up - t_wb_up
-let margin_dn = t_q_dn - t_wb_dn
+let margin_up = t_q_up - t_mask_up
+let margin_dn = t_q_dn - t_mask_dn
 let mask_margin_q_ps = 1e12*(margin_up + margin_dn - abs(margin_up - margin_dn))/2
 print q_capture_ok err_ontime err_late_d_rise err_late_d_fall err_clear clk_to_err_ps mask_margin_s_ps mask_margin_q_ps
 .endc

@@ -20,7 +20,7 @@ Xdelay CLK 0 0 Pdelay Pdelay CLKDm almon_delay
 Xwgen CLK HIGH 0 0 Pwgen Pwgen WBm Wm almon_wgen
 Xshadow DN 0 HIGH 0 0 Pshadow Pshadow SH SHBm almon_shadow
 Xcell CLK D 0 0 Pcell Pcell Qc ERRc almon__shadowff_1
-Xcmp Qs SHs SHBs HIGH 0 0 Pcmp Pcmp ERRm almon_cmp
+Xcmp Qs SHs SHBs 0 0 0 Pcmp Pcmp ERRm almon_cmp
 Xref CLK D 0 0 Pref Pref Qr sky130_fd_sc_hd__dfxtp_1
 
 .ends

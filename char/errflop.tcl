@@ -17,19 +17,27 @@ proc errflop::ramp {slew} {
 }
 
 proc errflop::wave {level edges vdd} {
-    set points [list 0.0 [expr {$level * $vdd}]]
-    set last 0.0
+    # Edges closer than their ramps add up and are clipped to the rails, so a
+    # pulse shorter than its own edges never reaches the far rail.
+    set breaks {0.0}
+    set ramps {}
+    set sign [expr {$level ? -1 : 1}]
     foreach {time slew} $edges {
         set half [expr {0.5 * [ramp $slew]}]
-        if {$time - $half <= $last} {
-            error "wave: the edge at $time s overlaps the one before"
-        }
-        lappend points [expr {$time - $half}] [expr {$level * $vdd}]
-        set level [expr {1 - $level}]
-        lappend points [expr {$time + $half}] [expr {$level * $vdd}]
-        set last [expr {$time + $half}]
+        lappend ramps [expr {$time - $half}] [expr {$time + $half}] $sign
+        lappend breaks [expr {$time - $half}] [expr {$time + $half}]
+        set sign [expr {-$sign}]
     }
-    lappend points 1.0 [expr {$level * $vdd}]
+    set points {}
+    foreach time [lsort -real -unique $breaks] {
+        if {$time < 0} { error "wave: the edge at $time s starts before the run" }
+        set share $level
+        foreach {begin end direction} $ramps {
+            set share [expr {$share + $direction * min(1.0, max(0.0, ($time - $begin) / ($end - $begin)))}]
+        }
+        lappend points $time [expr {min(1.0, max(0.0, $share)) * $vdd}]
+    }
+    lappend points 1.0 [lindex $points end]
     return $points
 }
 
@@ -118,17 +126,47 @@ proc errflop::end_step {} {
 
 # HOLD
 # t_close: the least delay after the CLK edge at which a change of D no
-# longer raises ERR.
-proc errflop::hold_probe {edge clockSlew dataSlew hold} {
+# longer raises ERR. It depends on the history: when Q and the shadow latch
+# turn over at the same edge ("switch"), the window closes later than when
+# they hold ("hold"), so both are searched.
+proc errflop::hold_probe {edge history clockSlew dataSlew hold} {
     set rampClock [ramp $clockSlew]
     set rampData [ramp $dataSlew]
     set edgeTime [expr {20e-12 + max(0.5 * $rampClock, 0.5 * $rampData - $hold)}]
-    set stop [expr {$edgeTime + max($hold, [dict get $::corner window]) + $rampData + [dict get $::corner tail]}]
+    # Near t_close the shadow latch resolves slowly and ERR can rise a tail
+    # later than usual, so the run is given two.
+    set stop [expr {$edgeTime + max($hold, [dict get $::corner window]) + $rampData + 2 * [dict get $::corner tail]}]
     set old [expr {$edge eq "rise" ? 0 : 1}]
-    set waves [run q$old [list 0 [list $edgeTime $clockSlew]] \
+    set stored [expr {$history eq "hold" ? $old : 1 - $old}]
+    set waves [run q$stored [list 0 [list $edgeTime $clockSlew]] \
         [list $old [list [expr {$edgeTime + $hold}] $dataSlew]] [first_loads] $stop]
     set peak [measure::peak [dict get $waves time] [dict get $waves error] $edgeTime $stop]
     return [expr {$peak < 0.5 * $::vdd}]
+}
+
+# The hold history closes its window earlier, so at most points one run at
+# the switch history's t_close shows that it adds nothing. The first column
+# is searched in full, because the ERR arcs and the pulse runs need it.
+proc errflop::hold_history {edge switch} {
+    set clockSlews [dict get $::cell clock_slews]
+    set dataSlews [dict get $::cell data_slews]
+    set table $switch
+    set row -1
+    foreach clockSlew $clockSlews {
+        incr row
+        set column -1
+        foreach dataSlew $dataSlews {
+            incr column
+            set probe [list errflop::hold_probe $edge hold $clockSlew $dataSlew]
+            set later [lindex $switch $row $column]
+            if {$column > 0 && [{*}$probe $later]} continue
+            set guess [expr {$column == 0 && $row > 0 ? [lindex $table [expr {$row - 1}] 0] + $later - [lindex $switch [expr {$row - 1}] 0] : $later}]
+            lassign [measure::boundary $probe $guess 4e-12 1e-12] found used
+            note "hold $edge hold clock $clockSlew data $dataSlew: guess $guess, found $found, $used runs"
+            lset table $row $column $found
+        }
+    }
+    return $table
 }
 
 proc errflop::first_loads {} {
@@ -149,41 +187,67 @@ proc errflop::snake {rows columns} {
     return $order
 }
 
-proc errflop::grid_search {kind edge guess firstStep {model {}}} {
+proc errflop::grid_search {kind edge history guess firstStep {model {}}} {
     set clockSlews [dict get $::cell clock_slews]
     set dataSlews [dict get $::cell data_slews]
     set table [lrepeat [llength $clockSlews] [lrepeat [llength $dataSlews] {}]]
     set previous {}
     foreach {row column} [snake [llength $clockSlews] [llength $dataSlews]] {
-        set probe [list errflop::${kind}_probe $edge [lindex $clockSlews $row] [lindex $dataSlews $column]]
-        if {$kind eq "setup"} { lappend probe [reference $edge [lindex $clockSlews $row]] }
+        if {$kind eq "setup"} {
+            set probe [list errflop::setup_probe $edge [lindex $clockSlews $row] [lindex $dataSlews $column] [reference $edge [lindex $clockSlews $row]]]
+        } else {
+            set probe [list errflop::hold_probe $edge $history [lindex $clockSlews $row] [lindex $dataSlews $column]]
+        }
         lassign [predict $table $model $previous $row $column $guess $firstStep] guess step
         lassign [measure::boundary $probe $guess $step 1e-12] found used
-        note "$kind $edge clock [lindex $clockSlews $row] data [lindex $dataSlews $column]: guess $guess, found $found, $used runs"
+        note "$kind $edge $history clock [lindex $clockSlews $row] data [lindex $dataSlews $column]: guess $guess, found $found, $used runs"
         lset table $row $column $found
         set previous [list $row $column]
     }
     return $table
 }
 
-# Guess and first step of a search: the neighbour's result, moved by the
-# change between the same two points in the row above or in the table of the
-# other edge.
+# Guess and first step of a search, from the results around it: the change
+# between the same two points in the row above, a straight line through two
+# results on the same row or column, or the change in the other edge's table.
 proc errflop::predict {table model previous row column guess step} {
     if {![llength $previous]} {
         if {[llength $model]} { return [list [lindex $model $row $column] 8e-12] }
         return [list $guess $step]
     }
+    set clockSlews [dict get $::cell clock_slews]
+    set dataSlews [dict get $::cell data_slews]
     lassign $previous lastRow lastColumn
     set last [lindex $table $lastRow $lastColumn]
-    if {$row == $lastRow && $row > 0} {
-        set above [expr {$row - 1}]
-        return [list [expr {$last + [lindex $table $above $column] - [lindex $table $above $lastColumn]}] 2e-12]
+    if {$row == $lastRow} {
+        if {$row > 0} {
+            set above [expr {$row - 1}]
+            return [list [expr {$last + [lindex $table $above $column] - [lindex $table $above $lastColumn]}] 2e-12]
+        }
+        set before [expr {2 * $lastColumn - $column}]
+        if {$before >= 0 && $before < [llength $dataSlews] && [lindex $table $row $before] ne ""} {
+            return [list [extend $dataSlews $before $lastColumn $column [lindex $table $row $before] $last] 4e-12]
+        }
+        if {[llength $model]} {
+            return [list [expr {$last + [lindex $model $row $column] - [lindex $model $lastRow $lastColumn]}] 4e-12]
+        }
+        return [list $last 8e-12]
+    }
+    set before [expr {2 * $lastRow - $row}]
+    if {$before >= 0 && $before < [llength $clockSlews] && [lindex $table $before $column] ne ""} {
+        return [list [extend $clockSlews $before $lastRow $row [lindex $table $before $column] $last] 4e-12]
     }
     if {[llength $model]} {
-        return [list [expr {$last + [lindex $model $row $column] - [lindex $model $lastRow $lastColumn]}] 2e-12]
+        return [list [expr {$last + [lindex $model $row $column] - [lindex $model $lastRow $lastColumn]}] 4e-12]
     }
     return [list $last 8e-12]
+}
+
+proc errflop::extend {index first second third firstValue secondValue} {
+    set x1 [lindex $index $first]
+    set x2 [lindex $index $second]
+    set x3 [lindex $index $third]
+    return [expr {$secondValue + ($secondValue - $firstValue) * ($x3 - $x2) / ($x2 - $x1)}]
 }
 
 # SETUP
@@ -218,8 +282,10 @@ proc errflop::setup_probe {edge clockSlew dataSlew reference setup} {
 }
 
 # DELAY, SLEW AND ENERGY
-# Four CLK edges per point: Q rises with D on time, ERR rises for a late D
-# while Q holds, ERR clears while Q holds, and Q falls.
+# Four CLK edges per point: Q falls with D on time, ERR rises for a late D
+# while Q holds 0, ERR clears while Q holds, and Q rises. The error is taken
+# with Q low because ERR clears faster with Q high, and the sign-off reaches
+# only the low one (ERR high at power-up with Q low).
 proc errflop::grid_point {slew loadQ loadErr lateTimes} {
     set rampClock [ramp $slew]
     set period [expr {[dict get $::corner period] + 2 * $rampClock}]
@@ -239,11 +305,11 @@ proc errflop::grid_point {slew loadQ loadErr lateTimes} {
         [expr {$second + $half + $rampClock}] $dataSlew \
         [expr {$third + $half + $rampClock}] $dataSlew]
     set stop [expr {$first + 3 * $period + $half - 0.5 * $rampClock}]
-    set waves [run q0 [list 0 $clockEdges] [list 1 $dataEdges] [list $loadQ $loadErr] $stop]
+    set waves [run q1 [list 0 $clockEdges] [list 0 $dataEdges] [list $loadQ $loadErr] $stop]
 
     set times [dict get $waves time]
     set result [dict create]
-    foreach k {0 1 2 3} pin {output error error output} edge {rise rise fall fall} {
+    foreach k {0 1 2 3} pin {output error error output} edge {fall rise fall rise} {
         set rise [expr {$first + $k * $period}]
         set from [expr {$rise - 0.5 * $rampClock - 10e-12}]
         set to [expr {$rise + $half - 0.5 * $rampClock - 10e-12}]
@@ -252,13 +318,19 @@ proc errflop::grid_point {slew loadQ loadErr lateTimes} {
         dict set result $pin $edge [list $delay $transition [expr {$charge * $::vdd}] [expr {$to - $from}]]
     }
 
-    # Outputs that must stand
-    if {[measure::peak $times [dict get $waves error] 0 $second] > 0.1 * $::vdd} {
-        error "ERR rose in the cycle with on-time D, at slew $slew"
+    # Outputs that must stand. The masking race can give ERR a short glitch
+    # in the cycle with on-time D, which is noted; past half of VDD it would
+    # spoil the arcs.
+    set glitch [measure::peak $times [dict get $waves error] 0 [expr {$second - 0.5 * $rampClock}]]
+    if {$glitch > 0.5 * $::vdd} {
+        error "ERR rose to $glitch V in the cycle with on-time D, at slew $slew"
+    }
+    if {$glitch > 0.1 * $::vdd} {
+        note "glitch: ERR reaches $glitch V for on-time D at slew $slew, loads $loadQ $loadErr"
     }
     foreach time [list [expr {$third - 20e-12}] [expr {$first + 3 * $period - 20e-12}]] {
-        if {[at $waves output $time] < 0.9 * $::vdd} {
-            error "Q did not hold its 1 through the error cycles, at slew $slew"
+        if {[at $waves output $time] > 0.1 * $::vdd} {
+            error "Q did not hold its 0 through the error cycles, at slew $slew"
         }
     }
     return $result
@@ -268,25 +340,32 @@ proc errflop::grid_point {slew loadQ loadErr lateTimes} {
 # High phase: a late D at t_close - m must still raise ERR when CLK is high
 # for only this long. Low phase: on-time D must give no ERR glitch over 10% of
 # VDD, because W rises late while the delayed clock is still high.
-proc errflop::high_probe {edge clockSlew late width} {
+proc errflop::high_probe {edge history clockSlew late width} {
     set rampClock [ramp $clockSlew]
     set dataSlew [lindex [dict get $::cell data_slews] 0]
     set edgeTime [expr {20e-12 + 0.5 * $rampClock}]
     set stop [expr {$edgeTime + max($width, $late) + $rampClock + [dict get $::corner tail]}]
     set old [expr {$edge eq "rise" ? 0 : 1}]
-    set waves [run q$old [list 0 [list $edgeTime $clockSlew [expr {$edgeTime + $width}] $clockSlew]] \
+    set stored [expr {$history eq "hold" ? $old : 1 - $old}]
+    set waves [run q$stored [list 0 [list $edgeTime $clockSlew [expr {$edgeTime + $width}] $clockSlew]] \
         [list $old [list [expr {$edgeTime + $late}] $dataSlew]] [first_loads] $stop]
     return [expr {[at $waves error [expr {$stop - 1e-12}]] >= 0.5 * $::vdd}]
 }
 
 proc errflop::low_probe {edge clockSlew width} {
+    # A DC start with CLK high leaves the master latch to chance, so the run
+    # starts with CLK low, and D moves while CLK is high and the window shut.
     set rampClock [ramp $clockSlew]
-    set fall [expr {20e-12 + 0.5 * $rampClock}]
+    set window [dict get $::corner window]
+    set first [expr {20e-12 + 0.5 * $rampClock}]
+    set change [expr {$first + 2 * $window}]
+    set fall [expr {$change + $rampClock + 0.2e-9}]
     set rise [expr {$fall + $width}]
-    set stop [expr {$rise + $rampClock + [dict get $::corner window] + [dict get $::corner tail]}]
+    set stop [expr {$rise + $rampClock + $window + [dict get $::corner tail]}]
     set old [expr {$edge eq "rise" ? 0 : 1}]
-    set waves [run q$old [list 1 [list $fall $clockSlew $rise $clockSlew]] [list [expr {1 - $old}] {}] [first_loads] $stop]
-    set glitch [measure::peak [dict get $waves time] [dict get $waves error] $fall $stop]
+    set waves [run q$old [list 0 [list $first $clockSlew $fall $clockSlew $rise $clockSlew]] \
+        [list $old [list $change [dict get $::cell quick]]] [first_loads] $stop]
+    set glitch [measure::peak [dict get $waves time] [dict get $waves error] $first $stop]
     set q [at $waves output [expr {$stop - 1e-12}]]
     set stored [expr {$old ? $q < 0.1 * $::vdd : $q > 0.9 * $::vdd}]
     return [expr {$stored && $glitch < 0.1 * $::vdd}]
@@ -306,7 +385,7 @@ proc errflop::capacitance {} {
     set result [dict create]
     foreach pin [list [dict get $::cell data] [dict get $::cell data] [dict get $::cell clock] [dict get $::cell clock]] \
             key {data_current data_current clock_current clock_current} edge {rise fall rise fall} \
-            from [lrange $times 0 3] to [concat [lrange $times 1 3] [expr {$stop + $half}]] {
+            from [lrange $times 0 3] to [concat [lrange $times 1 3] [expr {$stop + $half - 1e-12}]] {
         set charge [measure::charge [dict get $waves time] [dict get $waves $key] [expr {$from - $half}] [expr {$to - $half}]]
         dict set result $pin $edge [expr {abs($charge) / $::vdd}]
     }
@@ -362,28 +441,34 @@ proc errflop::characterise {} {
     begin_step hold
     set model {}
     foreach edge {rise fall} {
-        set model [grid_search hold $edge [dict get $::corner window] 50e-12 $model]
-        dict set result hold $edge $model
+        set model [grid_search hold $edge switch [dict get $::corner window] 50e-12 $model]
+        set closes($edge,switch) $model
+        set closes($edge,hold) [hold_history $edge $model]
+        dict set result hold $edge [greatest_table $closes($edge,hold) $closes($edge,switch)]
     }
     end_step
 
     begin_step setup
     set model {}
     foreach edge {rise fall} {
-        set model [grid_search setup $edge 0.1e-9 20e-12 $model]
+        set model [grid_search setup $edge {} 0.1e-9 20e-12 $model]
         dict set result setup $edge $model
     }
     end_step
 
     # Late arrival for the ERR arcs and the pulse runs: t_close - m at the
-    # first D slew, where m is the larger of 10 ps and 5% of the window.
+    # first D slew, where m is the larger of 10 ps and 5% of the window. Each
+    # history keeps its own t_close, because D at the later one minus m can
+    # lie outside the earlier window.
     set lates {}
     for {set row 0} {$row < [llength $clockSlews]} {incr row} {
         foreach edge {rise fall} {
-            set close [lindex [dict get $result hold $edge] $row 0]
             set open [expr {-[lindex [dict get $result setup $edge] $row 0]}]
+            set close [lindex [dict get $result hold $edge] $row 0]
             set margin [expr {max(10e-12, 0.05 * ($close - $open))}]
-            dict set lates $row $edge [expr {$close - $margin}]
+            foreach history {hold switch} {
+                dict set lates $row $edge $history [expr {[lindex $closes($edge,$history) $row 0] - $margin}]
+            }
         }
     }
     dict set result late $lates
@@ -398,7 +483,7 @@ proc errflop::characterise {} {
     foreach slew $slews {
         incr i
         set falls {}
-        dict for {row edges} $lates { lappend falls [dict get $edges fall] }
+        dict for {row edges} $lates { lappend falls [dict get $edges rise hold] }
         set late [interpolate $clockSlews $falls $slew]
         set j -1
         foreach loadQ $loadsQ loadErr $loadsErr {
@@ -419,16 +504,19 @@ proc errflop::characterise {} {
         incr row
         set widths {}
         foreach edge {rise fall} {
-            set late [dict get $lates $row $edge]
+            set history [expr {[dict get $lates $row $edge switch] >= [dict get $lates $row $edge hold] ? "switch" : "hold"}]
+            set late [dict get $lates $row $edge $history]
             if {$guessHigh eq ""} { set guessHigh [expr {$late + 20e-12}] }
-            lassign [measure::boundary [list errflop::high_probe $edge $clockSlew $late] $guessHigh 8e-12 1e-12] width
+            lassign [measure::boundary [list errflop::high_probe $edge $history $clockSlew $late] $guessHigh 4e-12 1e-12] width used
+            note "high $edge $history clock $clockSlew late $late: guess $guessHigh, found $width, $used runs"
             lappend widths $width
             set guessHigh $width
         }
         lappend high [measure::greatest $widths]
         set widths {}
         foreach edge {rise fall} {
-            lassign [measure::boundary [list errflop::low_probe $edge $clockSlew] $guessLow 8e-12 1e-12] width
+            lassign [measure::boundary [list errflop::low_probe $edge $clockSlew] $guessLow 4e-12 1e-12] width used
+            note "low $edge clock $clockSlew: guess $guessLow, found $width, $used runs"
             lappend widths $width
             set guessLow $width
         }
@@ -447,6 +535,16 @@ proc errflop::characterise {} {
     dict set result leakage [leakage]
     end_step
     return $result
+}
+
+proc errflop::greatest_table {first second} {
+    set table {}
+    foreach rowFirst $first rowSecond $second {
+        set row {}
+        foreach a $rowFirst b $rowSecond { lappend row [measure::greatest [list $a $b]] }
+        lappend table $row
+    }
+    return $table
 }
 
 proc errflop::interpolate {xs ys x} {

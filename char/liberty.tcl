@@ -1,15 +1,19 @@
 namespace eval liberty {}
 
-proc liberty::number {value} {
-    if {![string is double -strict $value] || $value != $value || abs($value) > 1e30} {
+proc liberty::finite {value} {
+    if {![string is double -strict $value] || [string match -nocase *n* $value] || abs($value) > 1e30} {
         error "liberty: '$value' is not a finite number"
     }
-    return [format %.10f $value]
+    return $value
+}
+
+proc liberty::number {value} {
+    return [format %.10f [finite $value]]
 }
 
 proc liberty::row {values scale} {
     set out {}
-    foreach value $values { lappend out [number [expr {$value * $scale}]] }
+    foreach value $values { lappend out [number [expr {[finite $value] * $scale}]] }
     return "\"[join $out {, }]\""
 }
 
@@ -47,7 +51,7 @@ proc liberty::table {name template index1 index2 rows scale indent} {
 proc liberty::header {corner name process vdd temp} {
     set v [number $vdd]
     set t [number $temp]
-    return "library (\"almon__$corner\") {
+    return "library (\"almon__$corner\") \{
     define(def_sim_opt,library,string);
     technology(\"cmos\");
     delay_model : \"table_lookup\";
@@ -135,7 +139,7 @@ proc liberty::header {corner name process vdd temp} {
 proc liberty::library {corner process vdd temp cellTexts} {
     set text [header $corner almon $process $vdd $temp]
     foreach cellText $cellTexts { append text \n $cellText }
-    append text "}\n"
+    append text "\}\n"
     return $text
 }
 
@@ -171,6 +175,12 @@ proc liberty::cell {name area cell result vdd errForm} {
     append text "        ff (\"IQ\",\"IQ_N\") {\n            clocked_on : \"$clock\";\n            next_state : \"$data\";\n        }\n"
     switch -- $errForm {
         ff {
+            # State 0, which Liberty and the sign-off take at power-up, is ERR
+            # high, as the cell is until the first edge clears it.
+            append text "        ff (\"IERR_N\",\"IERR\") {\n            clocked_on : \"$clock\";\n            next_state : \"1\";\n        }\n"
+            set errFunction IERR
+        }
+        ff_zero {
             append text "        ff (\"IERR\",\"IERR_N\") {\n            clocked_on : \"$clock\";\n            next_state : \"0\";\n        }\n"
             set errFunction IERR
         }
@@ -179,7 +189,7 @@ proc liberty::cell {name area cell result vdd errForm} {
             append text "            table : \"R : - : L, \\\n                     ~R : - : N\";\n        }\n"
             set errFunction IERR
         }
-        default { error "liberty: ERR form is ff or statetable, not '$errForm'" }
+        default { error "liberty: ERR form is ff, ff_zero or statetable, not '$errForm'" }
     }
     foreach {pin type} {VGND primary_ground VNB pwell VPB nwell VPWR primary_power} {
         append text "        pg_pin (\"$pin\") {\n            pg_type : \"$type\";\n"

@@ -88,8 +88,8 @@ N 700 -120 680 -120 {lab=sh}
 C {lab_pin.sym} 680 -120 0 0 {name=l33 sig_type=std_logic lab=sh}
 N 700 -80 680 -80 {lab=shb}
 C {lab_pin.sym} 680 -80 0 0 {name=l34 sig_type=std_logic lab=shb}
-N 700 -40 680 -40 {lab=wb}
-C {lab_pin.sym} 680 -40 0 0 {name=l35 sig_type=std_logic lab=wb}
+N 700 -40 680 -40 {lab=w}
+C {lab_pin.sym} 680 -40 0 0 {name=l35 sig_type=std_logic lab=w}
 N 900 -160 920 -160 {lab=ERR}
 C {lab_pin.sym} 920 -160 0 1 {name=l36 sig_type=std_logic lab=ERR}
 N 780 -220 780 -240 {lab=VPWR}

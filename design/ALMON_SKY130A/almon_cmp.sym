@@ -21,9 +21,9 @@ T {SH} 5 74 0 0 0.2 0.2 {}
 B 5 -22.5 117.5 -17.5 122.5 {name=SHB dir=in}
 L 4 -20 120 0 120 {}
 T {SHB} 5 114 0 0 0.2 0.2 {}
-B 5 -22.5 157.5 -17.5 162.5 {name=WB dir=in}
+B 5 -22.5 157.5 -17.5 162.5 {name=W dir=in}
 L 4 -20 160 0 160 {}
-T {WB} 5 154 0 0 0.2 0.2 {}
+T {W} 5 154 0 0 0.2 0.2 {}
 B 5 57.5 217.5 62.5 222.5 {name=VGND dir=inout}
 L 4 60 200 60 220 {}
 T {VGND} 64 195 3 0 0.2 0.2 {}

@@ -13,8 +13,8 @@ C {iopin.sym} -120 -80 0 0 {name=p5 lab=VPB}
 C {iopin.sym} -120 -40 0 0 {name=p6 lab=VPWR}
 T {stage 1} 40 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 -310 0 0 {name=Mp1
-W=0.42
-L=0.9
+W=1.0
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -47,7 +47,7 @@ C {lab_pin.sym} 140 -180 0 1 {name=l8 sig_type=std_logic lab=VNB}
 T {stage 2} 280 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 340 -310 0 0 {name=Mp2
 W=0.42
-L=0.9
+L=1.0
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -79,8 +79,8 @@ N 360 -180 380 -180 {lab=VNB}
 C {lab_pin.sym} 380 -180 0 1 {name=l16 sig_type=std_logic lab=VNB}
 T {stage 3} 520 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 580 -310 0 0 {name=Mp3
-W=0.42
-L=0.9
+W=1.0
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8_hvt

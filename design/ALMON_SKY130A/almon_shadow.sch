@@ -97,8 +97,8 @@ C {lab_pin.sym} 460 -440 0 0 {name=l19 sig_type=std_logic lab=SHB}
 N 520 -440 540 -440 {lab=VPB}
 C {lab_pin.sym} 540 -440 0 1 {name=l20 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 -310 0 0 {name=Mk2p
-W=1.0
-L=0.25
+W=0.42
+L=0.15
 nf=1
 mult=1
 model=pfet_01v8_hvt

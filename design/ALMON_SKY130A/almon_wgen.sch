@@ -81,7 +81,7 @@ C {lab_pin.sym} 140 -50 0 1 {name=l16 sig_type=std_logic lab=VNB}
 T {inverter} 440 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 -310 0 0 {name=Mp3
 W=1.0
-L=0.25
+L=0.18
 nf=1
 mult=1
 model=pfet_01v8_hvt

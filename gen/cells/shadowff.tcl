@@ -1,0 +1,115 @@
+# Columns of almon__shadowff_N, left to right.
+#   c NET_N NET_P      diffusion column: a net gets a contact, ~net is diffusion
+#                      without a contact, - is no diffusion
+#   g N P              gate column, each row {name gate w l}, - for no gate
+#                      (diffusion runs through), | for a diffusion break
+# Device terminals come from the columns on either side of a gate.
+
+proc cell_shadowff {drive} {
+    if {$drive != 1} {
+        error "shadowff drive $drive is not described"
+    }
+    set n15 {0.42 0.15}
+    set n18 {0.42 0.18}
+
+    # CLOCK BUFFERS AND DELAY ELEMENT
+    set clock [list \
+        {c wb VPWR} \
+        [list g [list Xwn1 CLK {*}$n18] [list Xwp1 CLK 1.0 0.25]] \
+        {c ~wx wb} \
+        [list g [list Xwn2 d3 {*}$n18] [list Xwp2 d3 1.0 0.25]] \
+        {c VGND VPWR} \
+        [list g [list Xd3n0 d2 {*}$n18] [list Xd3p d2 1.0 0.25]] \
+        {c d3 d3} \
+        {s} \
+        {c d2 d2} \
+        [list g [list Xd2n0 d1 {*}$n18] [list Xd2p d1 0.42 1.0]] \
+        {c VGND VPWR} \
+        [list g [list Xc2n clkn {*}$n15] [list Xc2p clkn 0.64 0.15]] \
+        {c clkp clkp} \
+        {s} \
+        {c d1 d1} \
+        [list g [list Xd1n0 CLK {*}$n18] [list Xd1p CLK 1.0 0.25]] \
+        {c VGND VPWR} \
+        [list g [list Xc1n CLK {*}$n15] [list Xc1p CLK 0.64 0.15] pin CLK] \
+        {c clkn clkn} \
+        {s}]
+
+    # MAIN FLOP
+    set main [list \
+        {c dn dn} \
+        [list g [list Xdn D {*}$n15] [list Xdp D 0.42 0.15] pin D] \
+        {c VGND VPWR} \
+        [list g | [list Xk1p1 mb 0.42 0.15]] \
+        {c dn ~k1p} \
+        [list g [list Xt1n clkn {*}$n15] [list Xk1p2 clkn 0.42 0.15]] \
+        {c m m} \
+        [list g [list Xk1n2 clkp {*}$n15] [list Xt1p clkp 0.42 0.15]] \
+        {c ~k1n dn} \
+        [list g [list Xk1n1 mb {*}$n15] |] \
+        {c VGND VPWR} \
+        [list g [list Xmn m {*}$n15] [list Xmp m 0.75 0.15]] \
+        {c mb mb} \
+        {g - |} \
+        {c ~mb VPWR} \
+        [list g - [list Xk2p1 sb 0.42 0.15]] \
+        {c ~mb ~k2p} \
+        [list g [list Xt2n clkp {*}$n15] [list Xk2p2 clkp 0.42 0.15]] \
+        {c s s} \
+        [list g [list Xk2n2 clkn {*}$n15] [list Xt2p clkn 0.42 0.15]] \
+        {c ~k2n mb} \
+        [list g [list Xk2n1 sb {*}$n15] |] \
+        {c VGND VPWR} \
+        [list g [list Xqn0 sb {*}$n15] [list Xqp sb 1.0 0.15]] \
+        {c Q Q pin Q} \
+        [list g [list Xqn1 sb {*}$n15] |] \
+        {c VGND VPWR} \
+        [list g [list Xsn s {*}$n15] [list Xsp s 1.0 0.15]] \
+        {c sb sb} \
+        {s}]
+
+    # COMPARATOR AND ERR DRIVER
+    # The mux passes Q when shb is high and qb otherwise, so its output is low
+    # on a mismatch. The NOR holds ERR low while the window is open.
+    set compare [list \
+        {c Q Q} \
+        [list g [list Xna shb {*}$n18] -] \
+        {c mux ~Q} \
+        [list g [list Xnb sh {*}$n18] [list Xpa sh 1.0 0.25]] \
+        {c qb mux} \
+        [list g - [list Xpb shb 1.0 0.25]] \
+        {c ~qb qb} \
+        [list g [list Xqbn Q {*}$n18] [list Xqbp Q 0.42 0.15]] \
+        {c VGND VPWR} \
+        {s} \
+        {c ERR ERR pin ERR} \
+        [list g [list Xnx mux {*}$n18] [list Xpx mux 1.0 0.25]] \
+        {c VGND ~pm} \
+        [list g [list Xnw w {*}$n18] [list Xpw w 0.42 0.15]] \
+        {c ERR VPWR} \
+        {s}]
+
+    # SHADOW LATCH AND WINDOW PULSE
+    set shadow [list \
+        {c shb shb} \
+        [list g [list Xhn sh {*}$n18] [list Xhp sh 1.0 0.25]] \
+        {c VGND VPWR} \
+        [list g | [list Xk3p1 shb 1.0 0.25]] \
+        {c dn ~k3p} \
+        [list g [list Xt3n w {*}$n18] [list Xk3p2 w 0.42 0.15]] \
+        {c sh sh} \
+        [list g [list Xk3n2 wb {*}$n18] [list Xt3p wb 1.0 0.25]] \
+        {c ~k3n dn} \
+        [list g [list Xk3n1 shb {*}$n18] |] \
+        {c VGND VPWR} \
+        [list g [list Xw2n wb {*}$n18] [list Xw2p wb 1.0 0.18]] \
+        {c w w}]
+
+    return [concat $clock $main $compare $shadow]
+}
+
+# Nets that cross other blocks go onto met2. dn and w are joined group by
+# group, wb at every pin.
+proc cell_long_shadowff {} {
+    return {dn wb:pins w}
+}

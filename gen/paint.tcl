@@ -1,0 +1,174 @@
+# Rectangles are {layer x1 y1 x2 y2} in um. Labels are {name layer x1 y1 x2 y2 class use}.
+
+proc rect {layer x1 y1 x2 y2} {
+    upvar shapes shapes
+    lappend shapes [list $layer $x1 $y1 $x2 $y2]
+}
+
+proc row_range {r width} {
+    global dev
+    if {$r eq "n"} {
+        return [list $dev(nbot) $dev(ntop)]
+    }
+    return [list [expr {$dev(ptop) - $width}] $dev(ptop)]
+}
+
+proc paint_cell {cols xs kinds width routes} {
+    global row dev gate li track
+    set shapes {}
+    set h $row(height)
+
+    # RAILS AND WELLS
+    rect locali 0 -0.085 $width 0.085
+    rect locali 0 [expr {$h - 0.085}] $width [expr {$h + 0.085}]
+    rect metal1 0 -$row(rail) $width $row(rail)
+    rect metal1 0 [expr {$h - $row(rail)}] $width [expr {$h + $row(rail)}]
+    for {set x [expr {$row(site) / 2.0}]} {$x < $width} {set x [expr {$x + $row(site)}]} {
+        rect viali [expr {$x - 0.085}] -0.085 [expr {$x + 0.085}] 0.085
+        rect viali [expr {$x - 0.085}] [expr {$h - 0.085}] [expr {$x + 0.085}] [expr {$h + 0.085}]
+    }
+    rect nwell -0.19 $row(nwell) [expr {$width + 0.19}] [expr {$h + 0.19}]
+    rect pwell 0.145 -0.085 [expr {$width - 0.145}] 1.015
+
+    set n [llength $cols]
+    for {set i 0} {$i < $n} {incr i} {
+        set col [lindex $cols $i]
+        set x [lindex $xs $i]
+        if {[lindex $col 0] eq "c"} {
+            set widths {}
+            foreach r {n p} index {1 2} {
+                set found {}
+                foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+                    set entry [lindex $cols $j $index]
+                    if {$j >= 0 && [llength $entry] == 4} {lappend found [lindex $entry 2]}
+                }
+                # a diffusion end takes the width of its only device
+                lappend widths [expr {[llength $found] == 1 ? [lindex $found 0] : 0.42}]
+            }
+            paint_contact_column $col $x [lindex $kinds $i] $widths
+            continue
+        }
+        if {$i == 0 || $i == $n - 1} continue
+        set left [lindex $cols [expr {$i - 1}]]
+        set right [lindex $cols [expr {$i + 1}]]
+        set xl [lindex $xs [expr {$i - 1}]]
+        set xr [lindex $xs [expr {$i + 1}]]
+
+        # DIFFUSION BETWEEN NEIGHBOURS
+        foreach r {n p} index {1 2} {
+            set entry [lindex $col $index]
+            if {$entry eq "|"} continue
+            if {![has_diff [lindex $left $index]] || ![has_diff [lindex $right $index]]} continue
+            set w [expr {[llength $entry] == 4 ? [lindex $entry 2] : 0.42}]
+            lassign [row_range $r $w] y1 y2
+            # a wider device reaches past the contact up to the narrower gate
+            set x1 $xl
+            set x2 $xr
+            if {$i >= 2} {
+                set other [lindex $cols [expr {$i - 2}] $index]
+                if {[llength $other] == 4 && [lindex $other 2] < $w} {
+                    set x1 [expr {[lindex $xs [expr {$i - 2}]] + [lindex $other 3] / 2.0 + 0.075}]
+                }
+            }
+            if {$i + 2 < $n} {
+                set other [lindex $cols [expr {$i + 2}] $index]
+                if {[llength $other] == 4 && [lindex $other 2] < $w} {
+                    set x2 [expr {[lindex $xs [expr {$i + 2}]] - [lindex $other 3] / 2.0 - 0.075}]
+                }
+            }
+            rect [expr {$r eq "n" ? "ndiff" : "pdiff"}] $x1 $y1 $x2 $y2
+        }
+
+        # GATE POLY, CHANNELS AND CONTACT
+        set rows [gate_rows $col]
+        if {$rows eq ""} continue
+        lassign $gate(pad) pad1 pad2
+        set half [expr {max($gate(padw), [gate_lmax $col]) / 2.0}]
+        rect poly [expr {$x - $half}] $pad1 [expr {$x + $half}] $pad2
+        foreach {r entry} $rows {
+            lassign $entry name net w l
+            lassign [row_range $r $w] y1 y2
+            set hl [expr {$l / 2.0}]
+            if {$r eq "n"} {
+                rect poly [expr {$x - $hl}] [expr {$y1 - $dev(endcap)}] [expr {$x + $hl}] $pad1
+            } else {
+                rect poly [expr {$x - $hl}] $pad2 [expr {$x + $hl}] [expr {$y2 + $dev(endcap)}]
+            }
+        }
+        foreach {r entry} $rows {
+            lassign $entry name net w l
+            lassign [row_range $r $w] y1 y2
+            set hl [expr {$l / 2.0}]
+            rect [expr {$r eq "n" ? "nfet" : "pfethvt"}] [expr {$x - $hl}] $y1 [expr {$x + $hl}] $y2
+        }
+        lassign $gate(licon) c1 c2
+        rect polycont [expr {$x - 0.085}] $c1 [expr {$x + 0.085}] $c2
+        lassign [gate_extent $cols $xs $kinds $i] l1 l2
+        rect locali [expr {$x - 0.085}] $l1 [expr {$x + 0.085}] $l2
+    }
+
+    # ROUTES
+    foreach route $routes {
+        lassign $route net kind t pinlist
+        set y [lindex $track(y) $t]
+        switch -- $kind {
+            m1 {
+                set lo [lindex $pinlist 0 0]
+                set hi [lindex $pinlist 1 0]
+                rect metal1 [expr {$lo - 0.145}] [expr {$y - 0.115}] [expr {$hi + 0.145}] [expr {$y + 0.115}]
+                foreach x [list $lo $hi] {
+                    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+                }
+            }
+            m2 {
+                set px {}
+                foreach p $pinlist {
+                    set x [lindex $p 0]
+                    lappend px $x
+                    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+                    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+                    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+                }
+                set lo [tcl::mathfunc::min {*}$px]
+                set hi [tcl::mathfunc::max {*}$px]
+                rect metal2 [expr {$lo - 0.16}] [expr {$y - 0.13}] [expr {$hi + 0.16}] [expr {$y + 0.13}]
+            }
+        }
+    }
+    return $shapes
+}
+
+proc paint_contact_column {col x kind widths} {
+    global dev li
+    upvar shapes shapes
+    lassign $col type nn pn
+    foreach r {n p} net [list $nn $pn] w $widths {
+        if {![has_diff $net]} continue
+        lassign [row_range $r $w] y1 y2
+        rect [expr {$r eq "n" ? "ndiff" : "pdiff"}] [expr {$x - $dev(encl)}] $y1 [expr {$x + $dev(encl)}] $y2
+        if {[string index $net 0] eq "~"} continue
+        lassign $dev(${r}licon) c1 c2
+        rect [expr {$r eq "n" ? "ndiffc" : "pdiffc"}] [expr {$x - 0.085}] $c1 [expr {$x + 0.085}] $c2
+    }
+    foreach piece [li_pieces $col $kind] {
+        lassign $piece y1 y2
+        rect locali [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    }
+}
+
+# Li1 rectangle of a cell pin, for its label.
+proc pin_rect {cols xs kinds name} {
+    set i 0
+    foreach col $cols x $xs kind $kinds {
+        if {[col_option $col pin] eq $name} {
+            if {[lindex $col 0] eq "g"} {
+                lassign [gate_extent $cols $xs $kinds $i] y1 y2
+            } else {
+                lassign [lindex [li_pieces $col $kind] 0] y1 y2
+            }
+            return [list [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2]
+        }
+        incr i
+    }
+    error "no pin $name"
+}

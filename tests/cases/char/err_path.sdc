@@ -1,0 +1,5 @@
+create_clock -name clk -period 4.0 [get_ports clk]
+set_input_delay 0.5 -clock clk [get_ports {d0 d1}]
+set_output_delay 0.5 -clock clk [get_ports {q0 q1 err}]
+set_input_transition 0.05 [all_inputs]
+set_load 0.005 [all_outputs]

@@ -1,0 +1,3 @@
+* a netlist without the cell
+.subckt other_cell A Y VGND VPWR
+.ends

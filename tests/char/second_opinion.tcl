@@ -1,0 +1,140 @@
+# Second opinion on the tt Liberty of almon__shadowff_1: one ngspice deck of
+# its own, measured with .meas, on the netlist that the characteriser used.
+# Writes FIGURES as "name value" lines. Usage: tclsh second_opinion.tcl LIBERTY RUN_FOLDER FIGURES
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root char verilog.tcl]
+lassign $argv libertyPath runFolder figuresPath
+set work [file dirname $figuresPath]
+file mkdir $work
+
+proc slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# LIBERTY FIGURES
+lassign [verilog::parse [slurp $libertyPath]] attributes groups
+set cell [verilog::only [lindex $groups 0] cell almon__shadowff_1]
+set q [verilog::only $cell pin Q]
+set err [verilog::only $cell pin ERR]
+set d [verilog::only $cell pin D]
+set clk [verilog::only $cell pin CLK]
+proc index {table number} {
+    return [string trim [lindex [split [lindex [dict get [lindex $table 2] $number] 0] ,] 0]]
+}
+set qArc [verilog::timing $q rising_edge]
+set errArc [verilog::timing $err rising_edge]
+set stated(err_rise) [verilog::entry [verilog::only $errArc cell_rise] 0 0]
+set stated(q_rise) [verilog::entry [verilog::only $qArc cell_rise] 0 0]
+set stated(energy_q_rise) [verilog::entry [verilog::only [verilog::only $q internal_power] rise_power] 0 0]
+set stated(setup_rise) [verilog::entry [verilog::only [verilog::timing $d setup_rising] rise_constraint] 0 0]
+set stated(hold_fall) [verilog::entry [verilog::only [verilog::timing $d hold_rising] fall_constraint] 0 0]
+set stated(pulse_high) [verilog::entry [verilog::only [verilog::timing $clk min_pulse_width] rise_constraint] 0 0]
+set qLoad [index [verilog::only $qArc cell_rise] index_2]
+set errLoad [index [verilog::only $errArc cell_rise] index_2]
+foreach group [verilog::children $cell leakage_power] {
+    if {[dict get [lindex $group 2] when] eq "!CLK&D&!Q"} { set stated(leakage) [dict get [lindex $group 2] value] }
+}
+
+# DECK
+# The characteriser's own deck is used only for its model and netlist lines.
+set netlist ""
+set models ""
+foreach line [split [slurp [file join $runFolder char.spice]] \n] {
+    if {[regexp {^\.include (\S+)} $line -> netlist]} continue
+    if {[regexp {^\.lib (\S+) (\S+)} $line -> path section]} { set models "$path $section" }
+}
+if {$netlist eq "" || $models eq ""} { error "no netlist or models in $runFolder/char.spice" }
+
+set vdd 1.8
+set hold $stated(hold_fall)
+set late [expr {$hold - max(0.010, 0.05 * ($hold + $stated(setup_rise)))}]
+# The ERR arcs take D late in the history where Q holds, whose t_close is not
+# in Liberty, so that arrival comes from the characteriser's record.
+source [file join $runFolder result.tcl]
+set lateHold [expr {[dict get $result late 0 rise hold] * 1e9}]
+set lines [list "* second opinion on almon__shadowff_1" ".lib $models" ".include $netlist" ".temp 25" \
+    ".option method=gear reltol=1e-4" \
+    "vpwr vpwr 0 $vdd" "vpb vpb 0 $vdd" "vgnd vgnd 0 0" "vnb vnb 0 0" \
+    "vclk clk 0 pwl(0 0 0.1n 0 0.1167n $vdd 2n $vdd 2.0167n 0)" \
+    "vd d 0 $vdd" \
+    "xdut clk d vgnd vnb vpb vpwr q err almon__shadowff_1" \
+    "cq q 0 ${qLoad}p" "cerr err 0 ${errLoad}p" \
+    ".ic v(xdut.s)=0 v(xdut.sh)=$vdd" \
+    ".nodeset v(xdut.s)=0 v(xdut.sh)=$vdd" \
+    "vclkb clkb 0 0" "vdb db 0 0" \
+    "vpwrb vpwrb 0 $vdd" "vpbb vpbb 0 $vdd" \
+    "xheld clkb db vgnd vnb vpbb vpwrb qb errb almon__shadowff_1" \
+    "cqb qb 0 ${qLoad}p" "cerrb errb 0 ${errLoad}p" \
+    ".ic v(xheld.s)=0 v(xheld.sh)=$vdd" \
+    ".control" "set num_threads=1" \
+    "option gmin=1e-15" "op" "let leakage = -$vdd * (i(vpwr) + i(vpb))" "print leakage" \
+    "option gmin=1e-12" "tran 1p 1.5n" \
+    "meas tran q_rise trig v(clk) val=[expr {$vdd / 2}] rise=1 targ v(q) val=[expr {$vdd / 2}] rise=1" \
+    "meas tran charge integ i(vpwr) from=0.09n to=1.5n" \
+    "meas tran charge_b integ i(vpb) from=0.09n to=1.5n" \
+    "let energy_q_rise = -$vdd * (charge + charge_b) - 0.5 * ${qLoad}e-12 * $vdd * $vdd" \
+    "print energy_q_rise"]
+
+# Late D with Q holding 0 (the second flop): D rises at t_close - m.
+set edge 0.10833e-9
+lappend lines \
+    "alter @vdb\[pwl\] = \[ 0 0 [expr {$edge + $lateHold * 1e-9 - 0.0083e-9}] 0 [expr {$edge + $lateHold * 1e-9 + 0.0083e-9}] $vdd \]" \
+    "alter @vclkb\[pwl\] = \[ 0 0 0.1n 0 0.1167n $vdd 3n $vdd 3.0167n 0 \]" \
+    "tran 1p 3n" \
+    "meas tran err_rise trig v(clkb) val=[expr {$vdd / 2}] rise=1 targ v(errb) val=[expr {$vdd / 2}] rise=1" \
+    "alter @vclkb\[pwl\] = \[ 0 0 1 0 \]" "alter @vdb\[pwl\] = \[ 0 0 1 0 \]"
+
+# Setup: D rises 2 ps earlier and 3 ps later than the table, CLK to Q against
+# D long settled (measured above as q_rise).
+foreach {name offset} {setup_early -2e-12 setup_late 3e-12} {
+    set arrival [expr {$edge - $stated(setup_rise) * 1e-9 + $offset}]
+    lappend lines "alter @vd\[pwl\] = \[ 0 0 0.05n 0 [expr {$arrival - 0.0083e-9}] 0 [expr {$arrival + 0.0083e-9}] $vdd \]" \
+        "alter @vclk\[pwl\] = \[ 0 0 0.1n 0 0.1167n $vdd 2n $vdd 2.0167n 0 \]" \
+        "tran 1p 1.2n" \
+        "meas tran $name trig v(clk) val=[expr {$vdd / 2}] rise=1 targ v(q) val=[expr {$vdd / 2}] rise=1"
+}
+
+# Hold for falling D, Q switching at the edge: 3 ps past the table no ERR, 3 ps
+# short of it ERR.
+foreach {name offset} {hold_after 3e-12 hold_before -3e-12} {
+    set change [expr {$edge + $hold * 1e-9 + $offset}]
+    lappend lines "alter @vd\[pwl\] = \[ 0 $vdd [expr {$change - 0.0083e-9}] $vdd [expr {$change + 0.0083e-9}] 0 \]" \
+        "alter @vclk\[pwl\] = \[ 0 0 0.1n 0 0.1167n $vdd 3n $vdd 3.0167n 0 \]" \
+        "tran 1p 2.5n" \
+        "meas tran $name max v(err) from=0.1n to=2.5n"
+}
+
+# Pulse high: late D with CLK high for the table's width and for 0.7 of it.
+# The first run sets Q and the shadow latch to 1 and 0, as the switch history.
+foreach {name share} {pulse_full 1.0 pulse_short 0.7} {
+    set width [expr {$stated(pulse_high) * 1e-9 * $share}]
+    lappend lines "alter @vd\[pwl\] = \[ 0 $vdd [expr {$edge + $late * 1e-9 - 0.0083e-9}] $vdd [expr {$edge + $late * 1e-9 + 0.0083e-9}] 0 \]" \
+        "alter @vclk\[pwl\] = \[ 0 0 0.1n 0 0.1167n $vdd [expr {$edge + $width - 0.0083e-9}] $vdd [expr {$edge + $width + 0.0083e-9}] 0 \]" \
+        "tran 1p 2.5n" \
+        "meas tran $name find v(err) at=2.49n"
+}
+lappend lines "quit" ".endc" ".end"
+set deck [file join $work second_opinion.spice]
+set handle [open $deck w]
+puts $handle [join $lines \n]
+close $handle
+
+# RUN
+set log [file join $work second_opinion.log]
+if {[catch {exec ngspice -b $deck > $log 2>@1} message]} { puts "ngspice: $message" }
+set text [slurp $log]
+if {[regexp -line {^Error|failed|aborted|timestep too small} $text problem]} { error "ngspice: $problem (log $log)" }
+set handle [open $figuresPath w]
+foreach name {leakage q_rise energy_q_rise err_rise setup_early setup_late hold_after hold_before pulse_full pulse_short} {
+    if {![regexp -line "^$name\\s+=\\s+(\\S+)" $text -> value] || ![string is double -strict $value]} {
+        error "ngspice gave no $name (log $log)"
+    }
+    puts $handle "$name $value"
+}
+foreach name [array names stated] { puts $handle "stated_$name $stated($name)" }
+puts $handle "late $late"
+close $handle

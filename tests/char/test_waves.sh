@@ -1,0 +1,18 @@
+#!/usr/bin/env bash
+set -u
+cd "$(dirname "$0")/../.."
+tclsh /dev/stdin <<'TCL'
+source tests/char/measure.tcl
+
+# ngspice wrdata output, time and two columns
+set waves [spice::read_waves $cases/waves_good.txt 2 2e-10]
+near "last time" [lindex $waves 0 end] 2e-10
+near "second column" [lindex $waves 2 1] 1.0
+fails "garbled number" {spice::read_waves $cases/waves_garbled.txt 2 2e-10} {not a number}
+fails "short line" {spice::read_waves $cases/waves_short_line.txt 2 2e-10} {2 columns, expected 3}
+fails "run cut short" {spice::read_waves $cases/waves_cut.txt 2 2e-10} {before}
+fails "nan" {spice::read_waves $cases/waves_nan.txt 2 2e-10} {not a number}
+fails "empty file" {spice::read_waves $cases/waves_empty.txt 2 2e-10} {no waves}
+fails "missing file" {spice::read_waves $cases/no_such.txt 2 2e-10} {wrote no waves}
+finish
+TCL
