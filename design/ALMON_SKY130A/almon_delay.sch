@@ -46,8 +46,8 @@ N 120 -180 140 -180 {lab=VNB}
 C {lab_pin.sym} 140 -180 0 1 {name=l8 sig_type=std_logic lab=VNB}
 T {stage 2} 280 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 340 -310 0 0 {name=Mp2
-W=0.42
-L=1.0
+W=0.5
+L=0.55
 nf=1
 mult=1
 model=pfet_01v8_hvt

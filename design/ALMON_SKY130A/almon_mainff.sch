@@ -81,10 +81,10 @@ N 280 -180 300 -180 {lab=VNB}
 C {lab_pin.sym} 300 -180 0 1 {name=l16 sig_type=std_logic lab=VNB}
 T {input inverter} 440 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 -310 0 0 {name=Mdp
-W=0.42
-L=0.15
+W=1.0
+L=0.25
 nf=1
-mult=1
+mult=2
 model=pfet_01v8_hvt
 spiceprefix=X
 }

@@ -17,7 +17,7 @@ C {iopin.sym} -120 -40 0 0 {name=p9 lab=VPWR}
 T {transmission gate} 40 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 -310 0 0 {name=Mtp
 W=1.0
-L=0.25
+L=0.15
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -66,7 +66,7 @@ N 360 -310 380 -310 {lab=VPB}
 C {lab_pin.sym} 380 -310 0 1 {name=l12 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 340 -180 0 0 {name=Mhn
 W=0.42
-L=0.18
+L=0.15
 nf=1
 mult=1
 model=nfet_01v8

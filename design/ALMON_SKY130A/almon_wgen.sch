@@ -48,7 +48,7 @@ N 280 -310 300 -310 {lab=VPB}
 C {lab_pin.sym} 300 -310 0 1 {name=l8 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -180 0 0 {name=Mn1
 W=0.42
-L=0.18
+L=0.15
 nf=1
 mult=1
 model=nfet_01v8
@@ -64,7 +64,7 @@ N 120 -180 140 -180 {lab=VNB}
 C {lab_pin.sym} 140 -180 0 1 {name=l12 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -50 0 0 {name=Mn2
 W=0.42
-L=0.18
+L=0.15
 nf=1
 mult=1
 model=nfet_01v8

@@ -15,15 +15,15 @@ proc cell_shadowff {drive} {
     # CLOCK BUFFERS AND DELAY ELEMENT
     set clock [list \
         {c wb VPWR} \
-        [list g [list Xwn1 CLK {*}$n18] [list Xwp1 CLK 1.0 0.25]] \
+        [list g [list Xwn1 CLK {*}$n15] [list Xwp1 CLK 1.0 0.25]] \
         {c ~wx wb} \
-        [list g [list Xwn2 d3 {*}$n18] [list Xwp2 d3 1.0 0.25]] \
+        [list g [list Xwn2 d3 {*}$n15] [list Xwp2 d3 1.0 0.25]] \
         {c VGND VPWR} \
         [list g [list Xd3n0 d2 {*}$n18] [list Xd3p d2 1.0 0.25]] \
         {c d3 d3} \
         {s} \
         {c d2 d2} \
-        [list g [list Xd2n0 d1 {*}$n18] [list Xd2p d1 0.42 1.0]] \
+        [list g [list Xd2n0 d1 {*}$n18] [list Xd2p d1 0.5 0.55]] \
         {c VGND VPWR} \
         [list g [list Xc2n clkn {*}$n15] [list Xc2p clkn 0.64 0.15]] \
         {c clkp clkp} \
@@ -37,8 +37,10 @@ proc cell_shadowff {drive} {
 
     # MAIN FLOP
     set main [list \
+        {c - VPWR} \
+        [list g - [list Xdp1 D 1.0 0.25]] \
         {c dn dn} \
-        [list g [list Xdn D {*}$n15] [list Xdp D 0.42 0.15] pin D] \
+        [list g [list Xdn D {*}$n15] [list Xdp0 D 1.0 0.25] pin D] \
         {c VGND VPWR} \
         [list g | [list Xk1p1 mb 0.42 0.15]] \
         {c dn ~k1p} \
@@ -92,13 +94,13 @@ proc cell_shadowff {drive} {
     # SHADOW LATCH AND WINDOW PULSE
     set shadow [list \
         {c shb shb} \
-        [list g [list Xhn sh {*}$n18] [list Xhp sh 1.0 0.25]] \
+        [list g [list Xhn sh {*}$n15] [list Xhp sh 1.0 0.25]] \
         {c VGND VPWR} \
         [list g | [list Xk3p1 shb 1.0 0.25]] \
         {c dn ~k3p} \
         [list g [list Xt3n w {*}$n18] [list Xk3p2 w 0.42 0.15]] \
         {c sh sh} \
-        [list g [list Xk3n2 wb {*}$n18] [list Xt3p wb 1.0 0.25]] \
+        [list g [list Xk3n2 wb {*}$n18] [list Xt3p wb 1.0 0.15]] \
         {c ~k3n dn} \
         [list g [list Xk3n1 shb {*}$n18] |] \
         {c VGND VPWR} \
