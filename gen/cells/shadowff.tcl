@@ -25,11 +25,11 @@ proc cell_shadowff {drive} {
         {c d2 d2} \
         [list g [list Xd2n0 d1 {*}$n18] [list Xd2p d1 0.5 0.55]] \
         {c VGND VPWR} \
-        [list g [list Xc2n clkn {*}$n15] [list Xc2p clkn 0.64 0.15]] \
-        {c clkp clkp} \
-        {s} \
-        {c d1 d1} \
         [list g [list Xd1n0 CLK {*}$n18] [list Xd1p CLK 1.0 0.25]] \
+        {c d1 d1} \
+        {s} \
+        {c clkp clkp} \
+        [list g [list Xc2n clkn {*}$n15] [list Xc2p clkn 0.64 0.15]] \
         {c VGND VPWR} \
         [list g [list Xc1n CLK {*}$n15] [list Xc1p CLK 0.64 0.15] pin CLK] \
         {c clkn clkn} \
