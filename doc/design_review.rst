@@ -66,8 +66,8 @@ Review of the plan
      - ERR is valid from the second rising edge, as the design note states.
      - tb_shadowff judges ERR from the second edge (tests/bench/test_shadowff_function.sh).
 
-Findings during the circuit design of shadowff
-----------------------------------------------
+Findings during the design of shadowff
+--------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -79,25 +79,45 @@ Findings during the circuit design of shadowff
      - Fix or reason for none
      - Covered by
    * - N1
-     - At ss_100C_1v60 the drain sidewalls leak about 1 pA/um (p+) and 0.6 pA/um (n+). With the schematic's default diffusion sizes the cell leaks 69.5 pW against 28.1 pW for the extracted dfxtp_1, a ratio of 2.47 where the specification allows 1.5. The added blocks alone leak 1.33 times dfxtp_1.
+     - At ss_100C_1v60 the drain sidewalls leak about 1 pA/um (p+) and 0.6 pA/um (n+), so every internal net adds leakage. On the extracted netlists the cell leaks 66.5 pW against 28.1 pW for dfxtp_1, a ratio of 2.37 where the specification allows 1.5.
      - serious
-     - Partly fixed. The delay element went from five stages with stacked pull-downs to three single-nfet stages, which removed 9 devices and 5.3 pW. The remaining fix is short diffusion perimeters in the layout. The figure on the extracted layout is still open.
-     - ``make sim BENCH=shadowff_leakage`` and compare_shadowff_1 on the extracted netlist (pending almon:spec:shadowff_1_* and plan:case:ss_junction_leakage).
+     - Partly fixed. The delay element went from five stages with stacked pull-downs to three single-nfet stages and the comparator from 14 to 10 devices. The remaining fix is fewer internal nets and shorter diffusion perimeters. Still open.
+     - compare_shadowff_1 leakage row (pending almon:spec:shadowff_1_leakage) and ``make sim BENCH=shadowff_leakage``.
    * - N2
      - GIDL of an off pfet_01v8_hvt whose drain is low dominates at tt and ff and is not monotonic in W and L. W 0.42 um at L 0.15 um leaks 2.26 pA at tt, while W 1.0 um at L 0.25 um leaks 0.033 pA. nfet_01v8 of W 0.55 um or more leaks 1.4 to 4.9 pA at ss, against 0.11 pA at W 0.42 um.
      - serious
-     - Added pull-ups whose drain is low in sleep are W 1.0 um at L 0.25 um. Every nfet is 0.42 um wide, and the Q pull-down is two such fingers.
+     - Pull-ups whose drain is low in sleep are W 1.0 um at L 0.25 um. Every nfet is 0.42 um wide, and wider pull-downs are fingers.
      - ``make sim BENCH=shadowff_leakage`` at three corners.
    * - N3
-     - The slave node moves 15 ps (ff) to 52 ps (ss) before the mask falls, so a comparator reading the slave node would glitch at every edge.
+     - The slave node moves before the mask at every corner, by up to 257 ps on the extracted cell at ss, so a comparator reading the slave node would glitch at every edge.
      - serious
-     - The comparator reads Q and its complement, which move 97 ps (ff) to 183 ps (ss) after the mask.
-     - mask_margin_q_ps in tb_shadowff (tests/bench/test_shadowff_function.sh).
+     - The comparator reads Q and its complement, which move 65 to 241 ps after the mask, and the mask (w) acts in the final NOR.
+     - mask_margin_q_ps in tb_shadowff, both views (tests/bench/test_shadowff_function.sh).
    * - N4
      - The kit's SPICE netlist of dfxtp_1 carries no diffusion areas, so a leakage ratio against it leaves out dfxtp_1's own junction leakage (12.6 pW instead of 28.1 pW at ss).
      - serious
      - Benches compare against the kit cell extracted by ``signoff extract``.
-     - kit.inc of ``make sim``.
+     - kit.inc of ``make sim``, compare_shadowff_1.
+   * - N5
+     - The delay element with three W 0.42 um, L 0.9 um pull-ups was 50% slower after extraction than in the schematic, so the window closed 1.96 ns after CLK at ss and the window would pass the specification's 1500 ps.
+     - serious
+     - Only stage 2 keeps a long pull-up (W 0.5 um, L 0.55 um), and stages 1 and 3 drive it hard, so parasitics weigh less. w now falls 480, 738 and 1250 ps after CLK at ff, tt and ss on the extracted cell.
+     - tb_shadowff with VIEW=Lay; the window bench (pending almon:spec:shadowff_1_*).
+   * - N6
+     - On the extracted cell a falling D 100 ps after the edge was not flagged at any corner, because dn (5.9 fF on met2) and sh rose too slowly through a W 1.0/0.25 D inverter pull-up and shadow TG.
+     - serious
+     - The D inverter pull-up is two W 1.0/0.25 fingers, the shadow TG pull-up is L 0.15 and the shadow inverter pull-down L 0.15.
+     - err_late_d_fall in tb_shadowff with VIEW=Lay (tests/bench/test_shadowff_function.sh).
+   * - N7
+     - On the extracted netlists CLK to Q is 1.28 to 1.38 times dfxtp_1's, where the specification allows 1.25. The schematic is at 1.04 to 1.09. The generator leaves 47 fF of wiring in the cell, about 4 fF on each of clkn and clkp.
+     - serious
+     - Still open. Denser placement of the main flop and stronger clock inverters are the levers.
+     - compare_shadowff_1 tcq row (pending almon:spec:shadowff_1_tcq).
+   * - N8
+     - On the extracted cell the window opens 168 to 435 ps after CLK, because wb crosses the cell on met2 (5.9 fF). A falling D early in that gap reaches the shadow latch late.
+     - minor
+     - Still open. The window generator belongs next to the shadow latch. The late opening shortens nothing that the benches flag today.
+     - The window and silent benches (pending almon:spec:shadowff_1_*).
 
 Second review of the plan
 -------------------------
@@ -122,7 +142,7 @@ Second review of the plan
      - Not built yet. silent_tdetff will launch pulses of both polarities from the narrowest one that the main flop captures.
      - pending plan:case:tdetff_short_pulse
    * - S3
-     - shadowff does not flag a correct but late Q just after its setup time. At ss on the schematic, D 100 ps before CLK (about 5 ps after the 10% push-out point) gives CLK to Q of 662 ps against 542 ps nominal, with ERR low.
+     - shadowff does not flag a correct but late Q just after its setup time. On the extracted cell a rising D swept in 5 ps steps gives several arrivals whose CLK to Q exceeds 1.1 times nominal with ERR low (see the design note).
      - serious
      - Still open. The silent bench must count a Q later than its Liberty delay plus 10% with ERR low, and the cell needs a late-transition detector.
      - pending plan:case:shadowff_late_q

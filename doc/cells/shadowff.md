@@ -2,7 +2,7 @@
 
 The shadow-latch flop is a static master-slave D flop with a second, slower look at D. A shadow latch stays transparent for a short window after every rising CLK edge and holds D as it was when the window closed. When the window closes, a comparator checks the shadow latch against Q. If they differ, D changed after the main flop's setup time but before the window closed, and ERR is asserted until the next rising edge clears it.
 
-The cell has 59 transistors at drive 1. Every pull-up is a pfet_01v8_hvt and every pull-down an nfet_01v8.
+At drive 1 the cell has 56 transistors in 55 sites (25.30 um by 2.72 um, 68.816 um2, 3.44 times sky130_fd_sc_hd__dfxtp_1). Every pull-up is a pfet_01v8_hvt and every pull-down an nfet_01v8.
 
 ## Ports
 
@@ -23,13 +23,13 @@ The schematic (design/ALMON_SKY130A/almon__shadowff_1.sch) has one subcircuit pe
 
 | Block | Subcircuit | Devices | Function |
 |---|---|---|---|
-| main flop | almon_mainff | 25 | clock inverters (clkn, clkp), D inverter (dn), master TG, inverter and keeper, slave TG, inverter and keeper, Q inverter |
-| delay element | almon_delay | 6 | three inverters from CLK, each a long-L pull-up and one nfet, giving the delayed and inverted clock clkd |
+| main flop | almon_mainff | 26 | clock inverters (clkn, clkp), D inverter (dn), master TG, inverter and keeper, slave TG, inverter and keeper, Q inverter |
+| delay element | almon_delay | 6 | three inverters from CLK giving the delayed, inverted clock clkd; only the second has a long pull-up |
 | window generator | almon_wgen | 6 | wb = NAND(CLK, clkd), w = not wb; w is high for the delay element's delay after each rising edge |
 | shadow latch | almon_shadow | 8 | TG from dn while w is high, inverter, keeper while w is low; outputs sh and shb |
-| comparator | almon_cmp | 14 | qb = not Q, f = not (wb and (Q and sh or qb and shb)), ERR = not f |
+| comparator | almon_cmp | 10 | qb = not Q, a mux that passes Q when shb is high and qb otherwise, ERR = NOR(mux, w) |
 
-The comparator is masked by wb, so ERR stays low while the window is open and rises only after it closes. The mask also covers the main flop's own update at the edge.
+The mux output is low exactly when the latched D differs from Q. The NOR holds ERR low while w is high, which masks the main flop's own update at the edge, and releases it when the window closes.
 
 ## Sizes
 
@@ -38,72 +38,101 @@ W and L are in um. Devices on the CLK to Q path keep L 0.15.
 | Devices | nfet W/L | pfet W/L |
 |---|---|---|
 | clock inverters | 0.42/0.15 | 0.64/0.15 |
-| D inverter, master TG, keepers | 0.42/0.15 | 0.42/0.15 |
+| D inverter | 0.42/0.15 | 2 x 1.0/0.25 |
+| master TG, keepers | 0.42/0.15 | 0.42/0.15 |
 | master inverter | 0.42/0.15 | 0.75/0.15 |
 | slave TG | 0.42/0.15 | 0.42/0.15 |
 | slave inverter | 0.42/0.15 | 1.0/0.15 |
 | Q inverter (drive 1) | 2 x 0.42/0.15 | 1.0/0.15 |
-| delay element | 0.42/0.18 | 0.42/0.9 |
-| window generator, shadow latch, qb and ERR inverters | 0.42/0.18 | 1.0/0.25 |
-| comparator pull-ups, qb pull-up | | 0.42/0.15 |
+| delay element, stages 1 and 3 | 0.42/0.18 | 1.0/0.25 |
+| delay element, stage 2 | 0.42/0.18 | 0.5/0.55 |
+| window NAND | 0.42/0.15 | 1.0/0.25 |
+| w inverter | 0.42/0.18 | 1.0/0.18 |
+| shadow TG | 0.42/0.18 | 1.0/0.15 |
+| shadow inverter | 0.42/0.15 | 1.0/0.25 |
+| shadow keeper | 0.42/0.18 | 1.0/0.25 (shb), 0.42/0.15 (w) |
+| qb inverter | 0.42/0.18 | 0.42/0.15 |
+| comparator mux | 0.42/0.18 | 1.0/0.25 |
+| comparator NOR | 0.42/0.18 | 0.42/0.15 (w), 1.0/0.25 (mux) |
 
-The sizes follow the leakage bins of the kit's models rather than the textbook levers (review rows N1 and N2 in the design review).
+The sizes follow the leakage bins of the kit's models rather than the textbook levers (design review rows N1 and N2).
 
-- An off pfet_01v8_hvt whose drain is low leaks mostly by GIDL, and that current depends on the size bin. W 0.42 at L 0.15 leaks 2.26 pA at tt, W 1.0 at L 0.25 leaks 0.033 pA. Added pull-ups whose drain is low in sleep are therefore W 1.0 at L 0.25.
-- nfet_01v8 of W 0.55 um or more leaks 1.4 to 4.9 pA at ss, against 0.11 pA at W 0.42 and 0.014 pA at W 0.42, L 0.18. Every nfet is 0.42 wide, and the Q pull-down is two fingers.
-- The comparator pull-ups never see a low drain in sleep, so they stay at the minimum size.
-- The delay element's pull-up is L 0.9. L 0.45 to 0.6 at W 0.42 is refused because ngspice stops on it at ss (review row R4).
+- An off pfet_01v8_hvt whose drain is low leaks mostly by GIDL, and that current depends on the size bin. W 0.42 at L 0.15 leaks 2.26 pA at tt, W 1.0 at L 0.25 leaks 0.033 pA. Pull-ups whose drain is low in sleep are therefore W 1.0 at L 0.25.
+- nfet_01v8 of W 0.55 um or more leaks 1.4 to 4.9 pA at ss, against 0.11 pA at W 0.42. Every nfet is 0.42 wide, and wider pull-downs are fingers.
+- The delay element's only long pull-up is in stage 2, because only its rising edge sets the window close. Stages 1 and 3 have low outputs only while CLK is high, so their pull-ups need no long L. L 0.45 to 0.6 at W 0.42 to 0.45 is refused because ngspice stops on it at ss (review row R4), so stage 2 is W 0.5.
+- The D inverter pull-up and the shadow TG and inverter are sized so that the shadow latch flips within the window for a late falling D. With the first sizes the extracted cell missed a falling D 100 ps after the edge at every corner, because dn and sh are long nets.
+
+## Window timing
+
+The window opens when w rises and closes when it falls. Both edges come from the extracted netlist of the current layout, with a 50 ps CLK ramp, and were measured by a sweep deck outside the project (the characteriser's setup and hold tables are the figures that count).
+
+| Corner | w rises after CLK | w falls after CLK |
+|---|---|---|
+| tt_025C_1v80 | 252 ps | 738 ps |
+| ss_100C_1v60 | 435 ps | 1250 ps |
+| ff_n40C_1v95 | 168 ps | 480 ps |
+
+The window opens late in the layout because wb runs the length of the cell on met2 (5.9 fF). A window generator next to the shadow latch would shorten it.
 
 ## Masking race
 
-At the rising edge the slave node s moves before the mask (wb) falls, at every corner. A comparator on the slave node would therefore glitch at every edge. The comparator reads Q and qb instead, which move well after the mask.
+At the rising edge the slave node s moves before the mask (w) rises, at every corner. A comparator on the slave node would therefore glitch at every edge. The comparator reads Q and qb, which move well after the mask.
 
-| Corner | s moves before wb falls | Q moves after wb falls | highest ERR for on-time D |
+| View, corner | s moves before w rises | Q moves after w rises | highest ERR for on-time D |
 |---|---|---|---|
-| tt_025C_1v80 | 23 ps | 129 ps | 0.1% of VDD |
-| ss_100C_1v60 | 52 ps | 183 ps | 0.1% of VDD |
-| ff_n40C_1v95 | 15 ps | 97 ps | 0.1% of VDD |
+| schematic, tt_025C_1v80 | 72 ps | 84 ps | 1.2% of VDD |
+| schematic, ss_100C_1v60 | 112 ps | 128 ps | 1.3% of VDD |
+| schematic, ff_n40C_1v95 | 51 ps | 65 ps | 1.2% of VDD |
+| extracted, tt_025C_1v80 | 154 ps | 156 ps | 1.1% of VDD |
+| extracted, ss_100C_1v60 | 257 ps | 241 ps | 1.2% of VDD |
+| extracted, ff_n40C_1v95 | 104 ps | 110 ps | 1.0% of VDD |
 
-Both margins are the lesser of the rising and falling Q cases, measured from the 50% point of wb to 10% of the swing of s or Q. They come from `make sim VIEW=Sch` (benches/tb_shadowff.spice, 10 fF on Q, 50 ps CLK slew).
+Both margins are the lesser of the rising and falling Q cases, measured from the 50% point of w to 10% of the swing of s or Q. They come from `make sim VIEW=Sch` and `make sim VIEW=Lay` (benches/tb_shadowff.spice, 10 fF on Q, 50 ps CLK slew).
 
 ## Function
 
-benches/tb_shadowff.spice drives CLK with a 4 ns period and checks, from the second edge on, that Q captures on-time D of both polarities, that ERR stays low for on-time D, that ERR rises for D arriving 100 ps after the edge (inside the window) and that the next edge clears it. tests/bench/test_shadowff_function.sh judges the logs of both views at all three corners.
+benches/tb_shadowff.spice drives CLK with a 4 ns period and checks, from the second edge on, that Q captures on-time D of both polarities, that ERR stays low for on-time D, that ERR rises for D arriving 100 ps after the edge (inside the window) and that the next edge clears it. tests/bench/test_shadowff_function.sh judges the logs of both views at all three corners, and all 36 checks pass.
 
-| Corner | Q captures | ERR for late D (share of VDD) | CLK to ERR for late D |
-|---|---|---|---|
-| tt_025C_1v80 | yes | 1.00 | 899 ps |
-| ss_100C_1v60 | yes | 1.00 | 1468 ps |
-| ff_n40C_1v95 | yes | 1.00 | 592 ps |
+| View, corner | CLK to ERR for D 100 ps late |
+|---|---|
+| schematic, tt_025C_1v80 | 654 ps |
+| schematic, ss_100C_1v60 | 1070 ps |
+| schematic, ff_n40C_1v95 | 439 ps |
+| extracted, tt_025C_1v80 | 970 ps |
+| extracted, ss_100C_1v60 | 1631 ps |
+| extracted, ff_n40C_1v95 | 639 ps |
 
-These figures are from `make sim VIEW=Sch`. CLK to ERR is taken for D 100 ps after the edge, so it is not the Liberty arc, which uses the latest flagged arrival.
+CLK to ERR is taken for D 100 ps after the edge, so it is not the Liberty arc, which uses the latest flagged arrival.
 
-## Sleep leakage
+## Against dfxtp_1
 
-Leakage is the mean over the four states of D and the stored bit with CLK low. Each block runs on its own supply with its inputs held at their sleep values, and the kit's dfxtp_1 is the netlist that `signoff extract` writes, so that both sides carry their diffusion areas. The whole cell in the same states agrees with the sum of its blocks within 1.2%. Figures are in pW, from `make sim BENCH=shadowff_leakage VIEW=Sch`.
+compare_shadowff_1 (benches/compare_shadowff_1.spice) runs under `signoff run` on the extracted netlists of both cells, with a 50 ps slew and 10 fF on Q.
+
+| Corner | CLK to Q ratio | leakage, pW (cell / dfxtp_1) | leakage ratio | energy ratio |
+|---|---|---|---|---|
+| tt_025C_1v80 | 1.36 | 20.0 / 15.3 | 1.31 | 2.5 |
+| ss_100C_1v60 | 1.38 | 66.5 / 28.1 | 2.37 | 3.1 |
+| ff_n40C_1v95 | 1.28 | 55.7 / 39.6 | 1.41 | 3.0 |
+
+CLK to Q is the worse of the rising and falling ratios. On the schematic the ratio is 1.04 to 1.09, so the layout adds about 200 ps at tt. The generator's track router leaves 47 fF of wiring in the cell, and the clock nets clkn and clkp carry about 4 fF each against about 1 fF in the kit cell. The ratio misses the specification's 1.25 at every corner, and the ss leakage ratio misses 1.5 (signoff/pending).
+
+## Sleep leakage by block
+
+Leakage is the mean over the four states of D and the stored bit with CLK low. Each block runs on its own supply with its inputs held at their sleep values, and dfxtp_1 is the netlist that `signoff extract` writes, so that both sides carry their diffusion areas. The whole cell in the same states agrees with the sum of its blocks within 5%. Figures are in pW, from `make sim BENCH=shadowff_leakage VIEW=Sch`.
 
 | Block | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| main flop | 15.07 | 32.19 | 40.05 |
-| delay element | 1.22 | 5.30 | 3.42 |
-| window generator | 0.05 | 4.50 | 0.05 |
-| shadow latch | 0.09 | 12.59 | 0.08 |
-| comparator | 2.11 | 14.94 | 4.71 |
-| whole cell | 18.54 | 69.53 | 48.31 |
-| dfxtp_1, extracted | 15.27 | 28.13 | 40.07 |
-| added blocks against dfxtp_1 | 0.23 | 1.33 | 0.21 |
-| cell against dfxtp_1 | 1.21 | 2.47 | 1.21 |
+| main flop | 13.1 | 33.6 | 35.4 |
+| delay element | 1.3 | 5.5 | 3.5 |
+| window generator | 0.7 | 5.0 | 3.1 |
+| shadow latch | 2.8 | 12.2 | 9.9 |
+| comparator | 2.1 | 10.4 | 4.7 |
+| whole cell | 19.9 | 70.2 | 56.6 |
+| dfxtp_1, extracted | 15.3 | 28.1 | 40.1 |
+| added blocks against dfxtp_1 | 0.45 | 1.18 | 0.53 |
 
-At tt and ff the added blocks stay well inside half of dfxtp_1's leakage. At ss_100C_1v60 junction leakage of the drain sidewalls dominates (about 1 pA per um of p+ sidewall and 0.6 pA per um of n+), and the schematic's default diffusion sizes put the cell at 2.47 times dfxtp_1 where the specification allows 1.5. The figure on the extracted layout decides, and it is still open (signoff/pending, plan:case:ss_junction_leakage).
+At tt the added blocks stay within half of dfxtp_1's leakage, and at ff they are just over it. At ss_100C_1v60 junction leakage of the drain sidewalls dominates (about 1 pA per um of p+ sidewall and 0.6 pA per um of n+), so every internal net adds to it, and the cell leaks 2.4 times dfxtp_1. The shadow TG pull-up at L 0.15 costs about 2 pW at ff, the price of the faster capture.
 
 ## Late Q near setup
 
-A D edge just after the 10% push-out point is still captured, but late, and the shadow latch agrees with Q, so ERR stays low. benches/tb_shadowff_late_q.spice sweeps a rising D from 200 ps to 40 ps before the edge in 5 ps steps (`make sim BENCH=shadowff_late_q VIEW=Sch`).
-
-| Corner | nominal CLK to Q | latest captured arrival | arrivals with Q over 1.1 x nominal and ERR low | worst excess |
-|---|---|---|---|---|
-| tt_025C_1v80 | 339 ps | -55 ps | 1 | 62 ps |
-| ss_100C_1v60 | 542 ps | -100 ps | 1 | 120 ps |
-| ff_n40C_1v95 | 256 ps | -40 ps (end of sweep) | 0 | |
-
-This is the second review's case S3. It stays open until the silent bench counts such arrivals and the cell has a late-transition detector.
+A D edge just after the 10% push-out point is still captured, but late, and the shadow latch agrees with Q, so ERR stays low. benches/tb_shadowff_late_q.spice sweeps a rising D from 200 ps to 40 ps before the edge in 5 ps steps (`make sim BENCH=shadowff_late_q VIEW=Lay`). This is the second review's case S3, and it stays open until the silent bench counts such arrivals and the cell has a late-transition detector.
