@@ -26,12 +26,13 @@ SIM_TIMEOUT = 1800
 
 .PHONY: all gds lef verilog xsch cdl drc kdrc lvs lpe lper sim signoff views test clean
 
-all: gds lef verilog
+all: gds lef lib verilog
 
 # LAYOUT GENERATOR
 gds: $(CELL:%=build/gds/%.gds)
 lef: $(CELL:%=build/lef/%.lef)
-verilog: $(CELL:%=build/verilog/%.v)
+# The generator's untimed model is replaced by one timed from the tt Liberty.
+verilog: $(CELL:%=build/verilog/%.timed)
 
 build/gds/%.gds build/mag/%.mag build/spice/%.spice build/lef/%.lef build/verilog/%.v: $(GEN_SOURCES)
 	@[[ $* =~ ^almon__[a-z0-9]+_[0-9]+$$ ]] || { echo "$*: not a cell name of the form almon__TYPE_DRIVE"; exit 1; }
@@ -142,6 +143,8 @@ views: all
 	cp build/lef/*.lef lef/
 	cp build/spice/*.spice spice/
 	cp build/verilog/*.v verilog/
+	mkdir -p lib
+	cp build/lib/almon__*.lib lib/
 
 # FULL TEST
 # Every step runs even when an earlier one failed, so the sign-off still
@@ -158,10 +161,11 @@ test:
 	step() { \
 	  timed "$$@" || { echo "make test: step $$1 failed"; failed_steps=$$((failed_steps + 1)); }; \
 	}; \
-	step gds $(MAKE) --no-print-directory -j$(JOBS) all; \
+	step gds $(MAKE) --no-print-directory -j$(JOBS) gds lef; \
 	step cdl $(MAKE) --no-print-directory -j$(JOBS) cdl; \
 	step xsch $(MAKE) --no-print-directory -j$(JOBS) xsch; \
 	step lpe $(MAKE) --no-print-directory -j$(JOBS) lpe; \
+	step lib $(MAKE) --no-print-directory -j$(JOBS) lib verilog; \
 	if [[ -n "$(BENCH_CELLS)" ]]; then \
 	  step sim-Sch $(MAKE) --no-print-directory -j$(JOBS) sim VIEW=Sch CELL="$(BENCH_CELLS)"; \
 	  step sim-Lay $(MAKE) --no-print-directory -j$(JOBS) sim VIEW=Lay CELL="$(BENCH_CELLS)"; \

@@ -90,6 +90,9 @@ foreach port $ports {
 
 # DECK
 file mkdir $runFolder
+set handle [open [file join $runFolder owner] w]
+puts $handle [pid]
+close $handle
 set deck [file join $runFolder char.spice]
 set lines [list "* $cellName characterisation at $cornerName" \
     ".lib $models [dict get $corner process]" \
@@ -167,8 +170,10 @@ puts $handle [list set result $result]
 close $handle
 set tclSeconds [own_cpu]
 set total [expr {$ngspiceSeconds + $tclSeconds}]
-set report [format "%-10s %-14s %-12s %4d runs %6.1f s CPU (ngspice %.1f s, Tcl %.1f s), budget 120 s" \
-    $cellName $cornerName total $runs $total $ngspiceSeconds $tclSeconds]
+set budget 120.0
+set report [format "%-10s %-14s %-12s %4d runs %6.1f s CPU (ngspice %.1f s, Tcl %.1f s), budget %.0f s%s" \
+    $cellName $cornerName total $runs $total $ngspiceSeconds $tclSeconds $budget \
+    [expr {$total > $budget ? [format ", %.1f s OVER" [expr {$total - $budget}]] : ""}]]
 puts $report
 foreach {step seconds count} [set [dict get $cell flow]::steps] { lappend steps [format "%s %.1f %d" $step $seconds $count] }
 set handle [open [file join $runFolder cpu.txt] w]

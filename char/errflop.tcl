@@ -28,6 +28,9 @@ proc errflop::wave {level edges vdd} {
         lappend breaks [expr {$time - $half}] [expr {$time + $half}]
         set sign [expr {-$sign}]
     }
+    foreach {time unused} [lrange $edges 2 end] {previous unused} [lrange $edges 0 end-2] {
+        if {$time < $previous} { error "wave: the edge at $time s comes before the one at $previous s" }
+    }
     set points {}
     foreach time [lsort -real -unique $breaks] {
         if {$time < 0} { error "wave: the edge at $time s starts before the run" }
@@ -56,13 +59,26 @@ proc errflop::use_state {name} {
     set state $name
 }
 
+# A run whose first edge would start before time 0 is moved later as a whole,
+# to start after a 20 ps lead-in, and its times are given back on the caller's
+# scale.
 proc errflop::run {name clock data loads stop} {
     use_state $name
-    set clockLevel [lindex $clock 0]
-    set dataLevel [lindex $data 0]
-    set sources [dict create \
-        v[string tolower [dict get $::cell clock]] [wave $clockLevel [lindex $clock 1] $::vdd] \
-        v[string tolower [dict get $::cell data]] [wave $dataLevel [lindex $data 1] $::vdd]]
+    set lead 20e-12
+    set earliest 1e99
+    foreach source [list $clock $data] {
+        foreach {time slew} [lindex $source 1] {
+            set earliest [expr {min($earliest, $time - 0.5 * [ramp $slew])}]
+        }
+    }
+    set shift [expr {$earliest < 0 ? $lead - $earliest : 0.0}]
+    if {$shift > 0} { note [format "shift: run from state %s moved %.1f ps later" $name [expr {$shift * 1e12}]] }
+    set sources [dict create]
+    foreach pin [list [dict get $::cell clock] [dict get $::cell data]] source [list $clock $data] {
+        set edges {}
+        foreach {time slew} [lindex $source 1] { lappend edges [expr {$time + $shift}] $slew }
+        dict set sources v[string tolower $pin] [wave [lindex $source 0] $edges $::vdd]
+    }
     set capacitors [dict create \
         c[string tolower [dict get $::cell output]] [lindex $loads 0] \
         c[string tolower [dict get $::cell error]] [lindex $loads 1]]
@@ -75,9 +91,16 @@ proc errflop::run {name clock data loads stop} {
     }
     variable accuracy
     variable mode
-    set columns [spice::transient $sources $capacitors $stop $probes [file join $::runFolder wave.txt] [dict get $accuracy $mode]]
-    set waves [dict create]
-    foreach key {time clock data output error} column [lrange $columns 0 4] {
+    set path [file join $::runFolder wave.[pid].txt]
+    if {[catch {spice::transient $sources $capacitors [expr {$stop + $shift}] $probes $path [dict get $accuracy $mode]} columns]} {
+        check_owner
+        error $columns
+    }
+    check_owner
+    set times {}
+    foreach time [lindex $columns 0] { lappend times [expr {$time - $shift}] }
+    set waves [dict create time $times]
+    foreach key {clock data output error} column [lrange $columns 1 4] {
         dict set waves $key $column
     }
     set supply {}
@@ -96,6 +119,16 @@ proc errflop::run {name clock data loads stop} {
         error "run from state $name starts with Q at $q V and ERR at $err V"
     }
     return $waves
+}
+
+# Two characterisations in one run folder spoil each other's waves, so the
+# run stops as soon as the folder's owner file names another process.
+proc errflop::check_owner {} {
+    set path [file join $::runFolder owner]
+    if {[catch {open $path} handle]} { error "the run folder lost its owner file; another run may have cleared it" }
+    set owner [string trim [read $handle]]
+    close $handle
+    if {$owner ne [pid]} { error "process $owner took over the run folder" }
 }
 
 proc errflop::note {text} {
@@ -161,12 +194,18 @@ proc errflop::hold_history {edge switch} {
             set later [lindex $switch $row $column]
             if {$column > 0 && [{*}$probe $later]} continue
             set guess [expr {$column == 0 && $row > 0 ? [lindex $table [expr {$row - 1}] 0] + $later - [lindex $switch [expr {$row - 1}] 0] : $later}]
-            lassign [measure::boundary $probe $guess 4e-12 1e-12] found used
+            lassign [measure::boundary $probe $guess 4e-12 1e-12 40 [span]] found used
             note "hold $edge hold clock $clockSlew data $dataSlew: guess $guess, found $found, $used runs"
             lset table $row $column $found
         }
     }
     return $table
+}
+
+proc errflop::span {{bottom ""}} {
+    set period [dict get $::corner period]
+    if {$bottom eq ""} { set bottom [expr {-$period}] }
+    return [list $bottom $period]
 }
 
 proc errflop::first_loads {} {
@@ -199,7 +238,7 @@ proc errflop::grid_search {kind edge history guess firstStep {model {}}} {
             set probe [list errflop::hold_probe $edge $history [lindex $clockSlews $row] [lindex $dataSlews $column]]
         }
         lassign [predict $table $model $previous $row $column $guess $firstStep] guess step
-        lassign [measure::boundary $probe $guess $step 1e-12] found used
+        lassign [measure::boundary $probe $guess $step 1e-12 40 [span]] found used
         note "$kind $edge $history clock [lindex $clockSlews $row] data [lindex $dataSlews $column]: guess $guess, found $found, $used runs"
         lset table $row $column $found
         set previous [list $row $column]
@@ -341,6 +380,7 @@ proc errflop::grid_point {slew loadQ loadErr lateTimes} {
 # for only this long. Low phase: on-time D must give no ERR glitch over 10% of
 # VDD, because W rises late while the delayed clock is still high.
 proc errflop::high_probe {edge history clockSlew late width} {
+    if {$width <= 0} { return 0 }
     set rampClock [ramp $clockSlew]
     set dataSlew [lindex [dict get $::cell data_slews] 0]
     set edgeTime [expr {20e-12 + 0.5 * $rampClock}]
@@ -349,12 +389,24 @@ proc errflop::high_probe {edge history clockSlew late width} {
     set stored [expr {$history eq "hold" ? $old : 1 - $old}]
     set waves [run q$stored [list 0 [list $edgeTime $clockSlew [expr {$edgeTime + $width}] $clockSlew]] \
         [list $old [list [expr {$edgeTime + $late}] $dataSlew]] [first_loads] $stop]
+
+    # A pulse too short for Q to take the on-time D also leaves ERR high, so Q
+    # must arrive within the setup pushout of its settled delay.
+    if {$stored != $old} {
+        set qEdge [expr {$old ? "rise" : "fall"}]
+        set limit [expr {$edgeTime + (1 + [dict get $::cell pushout]) * [reference $qEdge $clockSlew]}]
+        if {[catch {measure::crossing [dict get $waves time] [dict get $waves output] [expr {0.5 * $::vdd}] $qEdge $edgeTime} crossed]
+            || $crossed > $limit} {
+            return 0
+        }
+    }
     return [expr {[at $waves error [expr {$stop - 1e-12}]] >= 0.5 * $::vdd}]
 }
 
 proc errflop::low_probe {edge clockSlew width} {
     # A DC start with CLK high leaves the master latch to chance, so the run
     # starts with CLK low, and D moves while CLK is high and the window shut.
+    if {$width <= 0} { return 0 }
     set rampClock [ramp $clockSlew]
     set window [dict get $::corner window]
     set first [expr {20e-12 + 0.5 * $rampClock}]
@@ -402,7 +454,9 @@ proc errflop::leakage {} {
     foreach entry [lsort -index 5 [dict get $::cell leakage_states]] {
         set q [dict get $entry Q]
         use_state q$q
-        set lines [list "option gmin=1e-15 abstol=1e-14 vntol=1e-7"]
+        # Past the default 100 iterations the operating point falls back on gmin
+        # stepping, which drops the nodesets and at ff can flip the shadow latch.
+        set lines [list "option gmin=1e-15 abstol=1e-14 vntol=1e-7 itl1=500"]
         foreach pin [list [dict get $::cell clock] [dict get $::cell data]] {
             set volts [expr {[dict get $entry $pin] * $::vdd}]
             lappend lines "alter @v[string tolower $pin]\[pwl\] = [spice::pwl [list 0 $volts 1e-6 $volts]]"
@@ -497,8 +551,6 @@ proc errflop::characterise {} {
     variable mode search
     set high {}
     set low {}
-    set guessHigh ""
-    set guessLow [dict get $::corner window]
     set row -1
     foreach clockSlew $clockSlews {
         incr row
@@ -506,19 +558,20 @@ proc errflop::characterise {} {
         foreach edge {rise fall} {
             set history [expr {[dict get $lates $row $edge switch] >= [dict get $lates $row $edge hold] ? "switch" : "hold"}]
             set late [dict get $lates $row $edge $history]
-            if {$guessHigh eq ""} { set guessHigh [expr {$late + 20e-12}] }
-            lassign [measure::boundary [list errflop::high_probe $edge $history $clockSlew $late] $guessHigh 4e-12 1e-12] width used
-            note "high $edge $history clock $clockSlew late $late: guess $guessHigh, found $width, $used runs"
+            lassign [pulse_guess high $edge $late 0] guess step
+            lassign [measure::boundary [list errflop::high_probe $edge $history $clockSlew $late] $guess $step 1e-12 40 [span 0]] width used
+            note "high $edge $history clock $clockSlew late $late: guess $guess, found $width, $used runs"
             lappend widths $width
-            set guessHigh $width
+            set found(high,$edge) [list $width 0]
         }
         lappend high [measure::greatest $widths]
         set widths {}
         foreach edge {rise fall} {
-            lassign [measure::boundary [list errflop::low_probe $edge $clockSlew] $guessLow 4e-12 1e-12] width used
-            note "low $edge clock $clockSlew: guess $guessLow, found $width, $used runs"
+            lassign [pulse_guess low $edge [dict get $::corner window] [ramp $clockSlew]] guess step
+            lassign [measure::boundary [list errflop::low_probe $edge $clockSlew] $guess $step 1e-12 40 [span 0]] width used
+            note "low $edge clock $clockSlew: guess $guess, found $width, $used runs"
             lappend widths $width
-            set guessLow $width
+            set found(low,$edge) [list $width [ramp $clockSlew]]
         }
         lappend low [measure::greatest $widths]
     }
@@ -535,6 +588,16 @@ proc errflop::characterise {} {
     dict set result leakage [leakage]
     end_step
     return $result
+}
+
+# Each pulse search starts from the same edge's width one CLK slew lower, and
+# the first row from the late D or the window with a wide first step. The low
+# phase grows by about half of the CLK ramp.
+proc errflop::pulse_guess {phase edge start ramp} {
+    upvar 1 found found
+    if {![info exists found($phase,$edge)]} { return [list [expr {max(1e-12, $start + 20e-12)}] 32e-12] }
+    lassign $found($phase,$edge) width lastRamp
+    return [list [expr {max(1e-12, $width + ($phase eq "low" ? 0.5 * ($ramp - $lastRamp) : 0.0))}] 16e-12]
 }
 
 proc errflop::greatest_table {first second} {

@@ -128,10 +128,19 @@ proc measure::mean {values} {
 # The least x at which probe passes, to within resolution, for a probe that
 # fails below some x and passes above it. The search starts with a bracket of
 # one step each side of the guess and widens it by doubling, at most limit
-# probes in all. Returns the x and the number of probes used.
-proc measure::boundary {probe guess step resolution {limit 40}} {
+# probes in all. A span {low high} keeps every probe inside it, so that a probe
+# that never turns over ends the search at the span instead of running away.
+# Returns the x and the number of probes used.
+proc measure::boundary {probe guess step resolution {limit 40} {span {}}} {
     set used 0
     set cache [dict create]
+    if {[llength $span]} {
+        lassign $span bottom top
+        if {$guess < $bottom || $guess > $top} { error "boundary: the guess $guess lies outside $bottom to $top" }
+    } else {
+        set bottom -1e99
+        set top 1e99
+    }
     set test {{x} {
         upvar used used cache cache probe probe limit limit
         set key [format %.4e $x]
@@ -144,19 +153,21 @@ proc measure::boundary {probe guess step resolution {limit 40}} {
     }}
     if {[apply $test $guess]} {
         set high $guess
-        set low [expr {$guess - $step}]
+        set low [expr {max($bottom, $guess - $step)}]
         while {[apply $test $low]} {
+            if {$low <= $bottom} { error "boundary: the probe still passes at $bottom" }
             set high $low
             set step [expr {$step * 2}]
-            set low [expr {$high - $step}]
+            set low [expr {max($bottom, $high - $step)}]
         }
     } else {
         set low $guess
-        set high [expr {$guess + $step}]
+        set high [expr {min($top, $guess + $step)}]
         while {![apply $test $high]} {
+            if {$high >= $top} { error "boundary: the probe still fails at $top" }
             set low $high
             set step [expr {$step * 2}]
-            set high [expr {$low + $step}]
+            set high [expr {min($top, $low + $step)}]
         }
     }
     while {$high - $low > $resolution} {

@@ -1,6 +1,7 @@
 # Shadow-latch error flop, drive 1. Times in s and loads in F, as in the decks.
 # s is the slave node (Q follows it) and sh the shadow latch, which holds the
-# inverted D, so a start state with no error has sh opposite to Q.
+# inverted D, so a start state with no error has sh opposite to Q. shb, the
+# latch's other node, is set with it.
 
 set cell {
     flow errflop
@@ -11,8 +12,8 @@ set cell {
     supplies {VPWR VPB}
     grounds {VGND VNB}
     states {
-        q0 {s 0 sh 1}
-        q1 {s 1 sh 0}
+        q0 {s 0 sh 1 shb 0}
+        q1 {s 1 sh 0 shb 1}
     }
     setup pushout
     pushout 0.10

@@ -10,7 +10,7 @@ figures=build/tests/char/second_opinion/figures.txt
 for file in "$liberty" "$run/char.spice" "$run/result.tcl"; do
   [[ -f $file ]] || { echo "no $file: run make lib first" >&2; exit 1; }
 done
-if [[ ! -f $figures || $figures -ot $liberty ]]; then
+if [[ ! -f $figures || $figures -ot $liberty || $figures -ot tests/char/second_opinion.tcl ]]; then
   rm -f "$figures"
   timeout 240 tclsh tests/char/second_opinion.tcl "$liberty" "$run" "$figures" >&2 || exit 1
 fi

@@ -90,11 +90,13 @@ lappend lines \
 
 # Setup: D rises 2 ps earlier and 3 ps later than the table, CLK to Q against
 # D long settled (measured above as q_rise).
-foreach {name offset} {setup_early -2e-12 setup_late 3e-12} {
-    set arrival [expr {$edge - $stated(setup_rise) * 1e-9 + $offset}]
-    lappend lines "alter @vd\[pwl\] = \[ 0 0 0.05n 0 [expr {$arrival - 0.0083e-9}] 0 [expr {$arrival + 0.0083e-9}] $vdd \]" \
-        "alter @vclk\[pwl\] = \[ 0 0 0.1n 0 0.1167n $vdd 2n $vdd 2.0167n 0 \]" \
-        "tran 1p 1.2n" \
+# The edge sits at 0.5 ns here, so that a setup time of several hundred ps
+# still starts D after time 0. The reference is D settled 300 ps earlier.
+foreach {name offset} {setup_reference -300e-12 setup_early -2e-12 setup_late 3e-12} {
+    set arrival [expr {0.40833e-9 + $edge - $stated(setup_rise) * 1e-9 + $offset}]
+    lappend lines "alter @vd\[pwl\] = \[ 0 0 0.01n 0 [expr {$arrival - 0.0083e-9}] 0 [expr {$arrival + 0.0083e-9}] $vdd \]" \
+        "alter @vclk\[pwl\] = \[ 0 0 0.5n 0 0.5167n $vdd 2n $vdd 2.0167n 0 \]" \
+        "tran 1p 1.8n" \
         "meas tran $name trig v(clk) val=[expr {$vdd / 2}] rise=1 targ v(q) val=[expr {$vdd / 2}] rise=1"
 }
 
@@ -129,7 +131,7 @@ if {[catch {exec ngspice -b $deck > $log 2>@1} message]} { puts "ngspice: $messa
 set text [slurp $log]
 if {[regexp -line {^Error|failed|aborted|timestep too small} $text problem]} { error "ngspice: $problem (log $log)" }
 set handle [open $figuresPath w]
-foreach name {leakage q_rise energy_q_rise err_rise setup_early setup_late hold_after hold_before pulse_full pulse_short} {
+foreach name {leakage q_rise energy_q_rise err_rise setup_reference setup_early setup_late hold_after hold_before pulse_full pulse_short} {
     if {![regexp -line "^$name\\s+=\\s+(\\S+)" $text -> value] || ![string is double -strict $value]} {
         error "ngspice gave no $name (log $log)"
     }
