@@ -109,7 +109,7 @@ Findings during the design of shadowff
      - The D inverter pull-up is two W 1.0/0.25 fingers, the shadow TG pull-up is L 0.15 and the shadow inverter pull-down L 0.15.
      - err_late_d_fall in tb_shadowff with VIEW=Lay (tests/bench/test_shadowff_function.sh).
    * - N7
-     - On the extracted netlists CLK to Q is 1.28 to 1.38 times dfxtp_1's, where the specification allows 1.25. The schematic is at 1.04 to 1.09. The generator leaves 47 fF of wiring in the cell, about 4 fF on each of clkn and clkp.
+     - On the extracted netlists CLK to Q is 1.30 to 1.42 times dfxtp_1's, where the specification allows 1.25. The schematic is at 1.04 to 1.09. The generator leaves 47 fF of wiring in the cell, about 4 fF on each of clkn and clkp.
      - serious
      - Still open. Denser placement of the main flop and stronger clock inverters are the levers.
      - compare_shadowff_1 tcq row (pending almon:spec:shadowff_1_tcq).
@@ -118,6 +118,22 @@ Findings during the design of shadowff
      - minor
      - Still open. The window generator belongs next to the shadow latch. The late opening shortens nothing that the benches flag today.
      - The window and silent benches (pending almon:spec:shadowff_1_*).
+
+   * - N9
+     - t_close depends on the previous cycle. After a cycle in which Q and the shadow latch held, a falling D must arrive about 200 ps earlier to be flagged than after a switching cycle, more than the window bench's margin, so err_close fails at every corner.
+     - serious
+     - Still open. Liberty states the later history, which keeps hold padding safe. The shadow latch must capture a falling D as fast as a rising one.
+     - window_shadowff_1 err_close (pending almon:spec:shadowff_1_err_close).
+   * - N10
+     - CLK to Q rise is 9.5 to 11% slower in the cycle right after a flagged error than from the error-free state that the characteriser uses, so `signoff`'s arcs check fails that table at every corner.
+     - serious
+     - Still open. The characteriser must also measure the cycle after an error and keep the slower.
+     - arcs (pending almon:arcs:almon__shadowff_1/*/delay/CLK-Q/rise).
+   * - N11
+     - With CLK low for its characterised minimum, ERR rises for on-time D at every corner.
+     - serious
+     - Still open, not analysed yet.
+     - window_shadowff_1 glitch_minlow (pending).
 
 Second review of the plan
 -------------------------

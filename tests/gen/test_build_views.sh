@@ -1,19 +1,24 @@
 #!/bin/bash
 . "$(dirname "$0")/common.sh"
+# The build runs in a copy of the generator, so the project's build/ keeps
+# the views that later steps (the timed Verilog model) have replaced.
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+cp -r "$root/gen" "$work/gen"
 cell=almon__shadowff_1
-if ! (cd "$root" && timeout 600 tclsh gen/almon.tcl shadowff 1); then
+if ! (cd "$work" && timeout 600 tclsh gen/almon.tcl shadowff 1); then
     echo "FAIL: almon.tcl shadowff 1 did not build"
     exit 1
 fi
 for view in $views; do
-    path="$root/build/${view//CELL/$cell}"
+    path="$work/build/${view//CELL/$cell}"
     if [ ! -s "$path" ]; then
         echo "FAIL: $path is missing or empty"
         exit 1
     fi
 done
-grep -q "^.subckt $cell CLK D VGND VNB VPB VPWR Q ERR" "$root/build/spice/$cell.spice" || { echo "FAIL: port order in $cell.spice" ; exit 1 ; }
+grep -q "^.subckt $cell CLK D VGND VNB VPB VPWR Q ERR" "$work/build/spice/$cell.spice" || { echo "FAIL: port order in $cell.spice" ; exit 1 ; }
 for key in "CLASS CORE" "SITE unithd" "SYMMETRY X Y" ANTENNAGATEAREA ANTENNADIFFAREA; do
-    grep -q "$key" "$root/build/lef/$cell.lef" || { echo "FAIL: $cell.lef has no $key" ; exit 1 ; }
+    grep -q "$key" "$work/build/lef/$cell.lef" || { echo "FAIL: $cell.lef has no $key" ; exit 1 ; }
 done
 echo "ok: $cell built all five views"

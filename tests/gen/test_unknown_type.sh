@@ -1,3 +1,6 @@
 #!/bin/bash
 . "$(dirname "$0")/common.sh"
-expect_refusal "$root" almon__nosuchcell_1 nosuchcell 1
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+cp -r "$root/gen" "$work/gen"
+expect_refusal "$work" almon__nosuchcell_1 nosuchcell 1

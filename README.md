@@ -6,10 +6,10 @@ almon is a library of timing-error-detecting flip-flops for the sky130_fd_sc_hd 
 
 Both commands are run from the project's root.
 
-    make          # every view of the library, under build/
+    make          # every view of the library, under build/ (layout, LEF, Liberty, Verilog)
     make test     # every step, the project's own tests and the whole sign-off
 
-The build writes only under build/. The committed views in lef/, spice/ and verilog/ are refreshed from build/ by `make views`, which CI never runs, so the sign-off compares the committed files with fresh ones.
+The build writes only under build/. The committed views in lef/, lib/, spice/ and verilog/ are refreshed from build/ by `make views`, which CI never runs, so the sign-off compares the committed files with fresh ones.
 
 Only SIGNOFF PASS, the last line of `signoff run signoff/almon.toml`, is signed off. SIGNOFF OPEN means that every failure is on signoff/pending. It does not fail CI, but the cells are not signed off either.
 
@@ -28,14 +28,16 @@ CELL selects cells (every cell of the build by default), VIEW is Sch or Lay, and
 | drc, kdrc, lvs | `signoff run --only drc`, `drc,abutment` or `lvs` | build/signoff/almon/ |
 | lpe | `signoff extract` | build/lpe/CELL_lpe.spi |
 | lper | `signoff extract` with library parasitics "rc" | build/lper/CELL_lper.spi |
+| lib | the characteriser (char/) on the netlist of `signoff extract`, one process per cell and corner | build/lib/almon__CORNER.lib |
+| verilog | the Verilog model, timed from the tt Liberty | build/verilog/CELL.v |
 | sim | ngspice on benches/tb_CELL.spice or benches/tb_TYPE.spice | build/sim/CELL/VIEW_CORNER/ |
 | signoff | `signoff run`, whole | build/signoff/almon/ |
-| views | copy the built views over the committed ones | lef/, spice/, verilog/ |
+| views | copy the built views over the committed ones | lef/, lib/, spice/, verilog/ |
 | clean | remove build/ | |
 
 `signoff extract` refuses `-D parasitics=rc` because signoff/almon.toml has no such [vars] entry. `make lper` therefore writes build/lper/almon_rc.toml, which includes signoff/almon.toml and sets the library's parasitics to "rc".
 
-A testbench holds the two lines `.include corner.inc` and `.include dut.inc` and nothing else that depends on the view or the corner. `make sim` runs it in build/sim/CELL/VIEW_CORNER/, where corner.inc selects the model section, sets `.param vdd` and `.temp`, and dut.inc includes build/xsch/CELL.spice (VIEW=Sch) or build/lpe/CELL_lpe.spi (VIEW=Lay). ngspice runs there with one thread. A run fails on a non-zero exit or on an error, fatal or "timestep too small" line in its log.
+A testbench holds the two lines `.include corner.inc` and `.include dut.inc` and nothing else that depends on the view or the corner. `make sim` runs it in build/sim/CELL/BENCH/VIEW_CORNER/ (BENCH=NAME picks benches/tb_NAME.spice instead of the cell's own testbench), where corner.inc selects the model section, sets `.param vdd` and `.temp`, and dut.inc includes build/xsch/CELL.spice (VIEW=Sch) or build/lpe/CELL_lpe.spi (VIEW=Lay). ngspice runs there with one thread. A run fails on a non-zero exit or on an error, fatal or "timestep too small" line in its log.
 
 ## Tests
 
@@ -49,6 +51,10 @@ A test that fails for a known reason is listed in tests/known_misses as its name
 | models/test_device_sizes_ss_bin | pfet_01v8_hvt at W 0.42 um, L 0.5 um fails at ss only |
 | models/test_device_sizes_bad_input | a garbled, an empty and a missing netlist fail before ngspice runs |
 | runner/test_known_misses | tests/run on passing, failing, crashing, hanging and listed cases |
+| gen/test_* | the generator's refusals (unknown type or drive, the pfet_01v8_hvt bin and its edges) and a full build |
+| bench/test_judge, bench/test_window | the testbench judge and the window bench's figures and Liberty reading |
+| bench/test_shadowff_function | the logs of `make sim` in both views at three corners |
+| char/test_* | the characteriser's measurements, its failure cases, an OpenSTA path through ERR and second opinions on the Liberty |
 
 ## CI
 

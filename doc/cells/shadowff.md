@@ -104,17 +104,51 @@ benches/tb_shadowff.spice drives CLK with a 4 ns period and checks, from the sec
 
 CLK to ERR is taken for D 100 ps after the edge, so it is not the Liberty arc, which uses the latest flagged arrival.
 
+## Liberty
+
+The characteriser (char/) runs on the netlist that `signoff extract` writes and produces lib/almon__CORNER.lib with `make lib` and `make views`. The figures below are the first table entries (10 ps slews, smallest load).
+
+| Figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| CLK to Q rise / fall | 418 / 401 ps | 718 / 664 ps | 285 / 282 ps |
+| CLK to ERR rise / fall | 1139 / 297 ps | 1952 / 524 ps | 744 / 195 ps |
+| setup, D rise / fall | 185 / 116 ps | 311 / 215 ps | 128 / 70 ps |
+| hold (t_close), D rise / fall | 493 / 450 ps | 809 / 765 ps | 327 / 300 ps |
+| CLK high / low minimum | 614 / 247 ps | 1019 / 404 ps | 383 / 174 ps |
+| leakage, mean of four states | 20.0 pW | 66.3 pW | 56.7 pW |
+| CLK / D capacitance | 8.7 / 4.9 fF | 8.5 / 4.8 fF | 8.8 / 5.0 fF |
+
+The input capacitances are several times dfxtp_1's, because CLK also drives the delay element and the window NAND, and the D inverter pull-up is two W 1.0 um fingers. The characteriser used 133, 143 and 140 CPU seconds for tt, ff and ss, over the budget of 120.
+
+ERR is described by a second ff group whose state is set at every rising edge and whose inverted output is ERR, so ERR is high at power-up as in the cell. `signoff run` passes liberty and logic at all three corners. Its arcs check fails only the CLK to Q rise tables, which are 9.5 to 11% fast, because the cell is slower in the cycle right after a flagged error.
+
+## Window
+
+window_shadowff_1 (benches/window.tcl) reads t_open and t_close of each D edge from the committed Liberty and launches D at each edge plus and minus the margin m, the larger of 10 ps and 5% of the window. Under `signoff run` on the extracted netlist it gives:
+
+| Figure | Result at every corner | Specification |
+|---|---|---|
+| err_before, err_after | 0 | at most 0 |
+| window_ps | 370 ps (ff) to 1119 ps (ss) | 300 to 1500 ps |
+| err_shorthigh | 0 | at most 0 |
+| err_open | 0 | at least 1 |
+| err_close | 0 | at least 1 |
+| err_minhigh | 0 | at least 1 |
+| glitch_minlow | 1 | at most 0 |
+
+err_open misses because D just after the 10% push-out point is still captured, late, and the shadow latch agrees (case S3). err_close misses because t_close depends on the previous cycle. After a cycle in which Q and the shadow latch held their values, a falling D must arrive about 200 ps earlier than after a switching cycle, and Liberty states the later of the two so that hold padding stays safe. err_minhigh and glitch_minlow are not analysed yet. Each miss has its row in signoff/pending.
+
 ## Against dfxtp_1
 
 compare_shadowff_1 (benches/compare_shadowff_1.spice) runs under `signoff run` on the extracted netlists of both cells, with a 50 ps slew and 10 fF on Q.
 
 | Corner | CLK to Q ratio | leakage, pW (cell / dfxtp_1) | leakage ratio | energy ratio |
 |---|---|---|---|---|
-| tt_025C_1v80 | 1.36 | 20.0 / 15.3 | 1.31 | 2.5 |
-| ss_100C_1v60 | 1.38 | 66.5 / 28.1 | 2.37 | 3.1 |
-| ff_n40C_1v95 | 1.28 | 55.7 / 39.6 | 1.41 | 3.0 |
+| tt_025C_1v80 | 1.36 | 20.0 / 15.3 | 1.31 | 3.1 |
+| ss_100C_1v60 | 1.42 | 66.5 / 28.1 | 2.37 | 3.1 |
+| ff_n40C_1v95 | 1.30 | 55.7 / 39.6 | 1.41 | 3.1 |
 
-CLK to Q is the worse of the rising and falling ratios. On the schematic the ratio is 1.04 to 1.09, so the layout adds about 200 ps at tt. The generator's track router leaves 47 fF of wiring in the cell, and the clock nets clkn and clkp carry about 4 fF each against about 1 fF in the kit cell. The ratio misses the specification's 1.25 at every corner, and the ss leakage ratio misses 1.5 (signoff/pending).
+CLK to Q is the worse of the rising and falling ratios. On the schematic the ratio is 1.04 to 1.09, so the layout adds about 200 ps at tt. Energy is per clock cycle with D toggling every cycle; the window pulse, the delay element and the comparator toggle every cycle as well. The generator's track router leaves 47 fF of wiring in the cell, and the clock nets clkn and clkp carry about 4 fF each against about 1 fF in the kit cell. The ratio misses the specification's 1.25 at every corner, and the ss leakage ratio misses 1.5 (signoff/pending).
 
 ## Sleep leakage by block
 
