@@ -101,7 +101,7 @@ Findings during the design of shadowff
    * - N5
      - The delay element with three W 0.42 um, L 0.9 um pull-ups was 50% slower after extraction than in the schematic, so the window closed 1.96 ns after CLK at ss and the window would pass the specification's 1500 ps.
      - serious
-     - Only stage 2 keeps a long pull-up (W 0.5 um, L 0.55 um), and stages 1 and 3 drive it hard, so parasitics weigh less. w now falls 480, 738 and 1250 ps after CLK at ff, tt and ss on the extracted cell.
+     - Only stage 2 keeps a long pull-up (W 0.5 um, L 0.55 um), and stages 1 and 3 drive it hard, so parasitics weigh less. w now falls 484, 744 and 1256 ps after CLK at ff, tt and ss on the extracted cell (``make sim BENCH=shadowff_w VIEW=Lay``).
      - tb_shadowff with VIEW=Lay; the window bench (pending almon:spec:shadowff_1_*).
    * - N6
      - On the extracted cell a falling D 100 ps after the edge was not flagged at any corner, because dn (5.9 fF on met2) and sh rose too slowly through a W 1.0/0.25 D inverter pull-up and shadow TG.
@@ -114,7 +114,7 @@ Findings during the design of shadowff
      - Still open. Denser placement of the main flop and stronger clock inverters are the levers.
      - compare_shadowff_1 tcq row (pending almon:spec:shadowff_1_tcq).
    * - N8
-     - On the extracted cell the window opens 168 to 435 ps after CLK, because wb crosses the cell on met2 (5.9 fF). A falling D early in that gap reaches the shadow latch late.
+     - On the extracted cell the window opens 162 to 415 ps after CLK, because wb crosses the cell on met2 (5.9 fF). A falling D early in that gap reaches the shadow latch late.
      - minor
      - Still open. The window generator belongs next to the shadow latch. The late opening shortens nothing that the benches flag today.
      - The window and silent benches (pending almon:spec:shadowff_1_*).

@@ -64,15 +64,15 @@ The sizes follow the leakage bins of the kit's models rather than the textbook l
 
 ## Window timing
 
-The window opens when w rises and closes when it falls. Both edges come from the extracted netlist of the current layout, with a 50 ps CLK ramp, and were measured by a sweep deck outside the project (the characteriser's setup and hold tables are the figures that count).
+The window opens when w rises and closes when it falls. The figures come from `make sim BENCH=shadowff_w` (benches/tb_shadowff_w.spice, 50 ps CLK ramp, D held low).
 
-| Corner | w rises after CLK | w falls after CLK |
+| Corner | w rises after CLK, schematic / extracted | w falls after CLK, schematic / extracted |
 |---|---|---|
-| tt_025C_1v80 | 252 ps | 738 ps |
-| ss_100C_1v60 | 435 ps | 1250 ps |
-| ff_n40C_1v95 | 168 ps | 480 ps |
+| tt_025C_1v80 | 130 / 242 ps | 478 / 744 ps |
+| ss_100C_1v60 | 214 / 415 ps | 787 / 1256 ps |
+| ff_n40C_1v95 | 90 / 162 ps | 318 / 484 ps |
 
-The window opens late in the layout because wb runs the length of the cell on met2 (5.9 fF). A window generator next to the shadow latch would shorten it.
+The extracted window is both later and longer. wb runs the length of the cell on met2 (5.9 fF), and the delay element's output nets carry their wiring too, so the sizes were chosen on the extracted netlist. A window generator next to the shadow latch would shorten the late opening.
 
 ## Masking race
 
@@ -169,4 +169,12 @@ At tt the added blocks stay within half of dfxtp_1's leakage, and at ff they are
 
 ## Late Q near setup
 
-A D edge just after the 10% push-out point is still captured, but late, and the shadow latch agrees with Q, so ERR stays low. benches/tb_shadowff_late_q.spice sweeps a rising D from 200 ps to 40 ps before the edge in 5 ps steps (`make sim BENCH=shadowff_late_q VIEW=Lay`). This is the second review's case S3, and it stays open until the silent bench counts such arrivals and the cell has a late-transition detector.
+A D edge just after the 10% push-out point is still captured, but late, and the shadow latch agrees with Q, so ERR stays low. benches/tb_shadowff_late_q.spice sweeps a rising D from 400 ps to 40 ps before the edge in 5 ps steps and counts the arrivals whose CLK to Q exceeds 1.1 times that of the earliest arrival while ERR stays low (`make sim BENCH=shadowff_late_q VIEW=Lay`, 10 fF on Q).
+
+| Corner | nominal CLK to Q | latest captured arrival | late and silent arrivals | worst excess |
+|---|---|---|---|---|
+| tt_025C_1v80 | 486 ps | -125 ps | 11 | 213 ps |
+| ss_100C_1v60 | 838 ps | -225 ps | 10 of the first 60 | 515 ps |
+| ff_n40C_1v95 | 341 ps | -40 ps (end of sweep) | 17 | 54 ps |
+
+At ss the transient stopped at 490 ns with "timestep too small" on the D source, so the last 13 arrivals were not simulated and `make sim` reports the run as failed. This is the second review's case S3. It stays open until the silent bench counts such arrivals and the cell has a late-transition detector.
