@@ -120,7 +120,7 @@ Findings during the design of shadowff
      - The window and silent benches (pending almon:spec:shadowff_1_*).
 
    * - N9
-     - t_close depends on the previous cycle. After a cycle in which Q and the shadow latch held, a falling D must arrive about 200 ps earlier to be flagged than after a switching cycle, more than the window bench's margin, so err_close fails at every corner.
+     - t_close depends on the previous cycle. After a cycle in which Q and the shadow latch held, a falling D must arrive 112 to 263 ps earlier to be flagged than after a switching cycle (the characteriser's search log), more than the window bench's margin, so err_close fails at every corner.
      - serious
      - Still open. Liberty states the later history, which keeps hold padding safe. The shadow latch must capture a falling D as fast as a rising one.
      - window_shadowff_1 err_close (pending almon:spec:shadowff_1_err_close).

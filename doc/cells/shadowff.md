@@ -136,7 +136,7 @@ window_shadowff_1 (benches/window.tcl) reads t_open and t_close of each D edge f
 | err_minhigh | 0 | at least 1 |
 | glitch_minlow | 1 | at most 0 |
 
-err_open misses because D just after the 10% push-out point is still captured, late, and the shadow latch agrees (case S3). err_close misses because t_close depends on the previous cycle. After a cycle in which Q and the shadow latch held their values, a falling D must arrive about 200 ps earlier than after a switching cycle, and Liberty states the later of the two so that hold padding stays safe. err_minhigh and glitch_minlow are not analysed yet. Each miss has its row in signoff/pending.
+err_open misses because D just after the 10% push-out point is still captured, late, and the shadow latch agrees (case S3). err_close misses because t_close depends on the previous cycle. The characteriser's search log (10 ps slews) gives, after a switching cycle and after a holding cycle, 450 and 292 ps for a falling D at tt, 765 and 502 ps at ss and 300 and 188 ps at ff (rising D differs by 21 to 41 ps). Liberty states the later of the two so that hold padding stays safe, and the margin m is too small to cover the difference. err_minhigh and glitch_minlow are not analysed yet. Each miss has its row in signoff/pending.
 
 ## Against dfxtp_1
 
