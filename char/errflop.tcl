@@ -7,6 +7,10 @@ namespace eval errflop {
     # decide pass or fail only, and take the default trtol.
     variable accuracy {table "trtol=1" search "trtol=7"}
     variable mode search
+    # Q edges that are also run from the state after an error. The fall from
+    # there is 0.1% to 0.4% faster than the error-free fall at every corner,
+    # so only the rise is run.
+    variable flaggedEdges {rise}
 }
 
 # STIMULUS
@@ -113,9 +117,10 @@ proc errflop::run {name clock data loads stop} {
 
     # Start state
     set slave [dict get $::cell states $name s]
+    set flagged [expr {[dict get $::cell states $name sh] == $slave}]
     set q [lindex [dict get $waves output] 0]
     set err [lindex [dict get $waves error] 0]
-    if {abs($q - $slave * $::vdd) > 0.1 * $::vdd || $err > 0.1 * $::vdd} {
+    if {abs($q - $slave * $::vdd) > 0.1 * $::vdd || abs($err - $flagged * $::vdd) > 0.1 * $::vdd} {
         error "run from state $name starts with Q at $q V and ERR at $err V"
     }
     return $waves
@@ -375,6 +380,35 @@ proc errflop::grid_point {slew loadQ loadErr lateTimes} {
     return $result
 }
 
+# AFTER AN ERROR
+# Q in the cycle after a flagged error, from rest in e0 with D on time. ERR
+# clears at the same edge, and with sh equal to Q the comparator mux passes
+# Q, which loads it. The run serves the Q arc only, so it ends once Q has had
+# twice its error-free delay and transition.
+proc errflop::flagged_point {slew loadQ loadErr edge clean} {
+    lassign $clean delay transition
+    set edgeTime [expr {20e-12 + 0.5 * [ramp $slew]}]
+    set stop [expr {$edgeTime + 2 * ($delay + $transition) + [ramp $slew]}]
+    set old [expr {$edge eq "rise" ? 0 : 1}]
+    set waves [run e$old [list 0 [list $edgeTime $slew]] [list [expr {1 - $old}] {}] [list $loadQ $loadErr] $stop]
+    return [measure::arc [dict get $waves time] [dict get $waves clock] rise [dict get $waves output] $edge $::vdd 0]
+}
+
+# The slower state's delay and transition, with the charge and interval of
+# the error-free run kept for the energy.
+proc errflop::slower {clean flagged} {
+    if {[llength $clean] != 4 || [llength $flagged] != 2} {
+        error "slower: '$clean' and '$flagged' are not a point and a delay with its transition"
+    }
+    foreach value [concat [lrange $clean 0 1] $flagged] {
+        if {![string is double -strict $value] || [string match -nocase *n* $value] || $value <= 0} {
+            error "slower: '$value' is not a delay or transition"
+        }
+    }
+    if {[lindex $flagged 0] > [lindex $clean 0]} { return [lreplace $clean 0 1 {*}$flagged] }
+    return $clean
+}
+
 # PULSE WIDTHS
 # High phase: a late D at t_close - m must still raise ERR when CLK is high
 # for only this long. Low phase: on-time D must give no ERR glitch over 10% of
@@ -488,6 +522,7 @@ proc errflop::leakage {} {
 
 # FLOW
 proc errflop::characterise {} {
+    variable flaggedEdges
     set clockSlews [dict get $::cell clock_slews]
     set dataSlews [dict get $::cell data_slews]
     set result [dict create]
@@ -542,6 +577,23 @@ proc errflop::characterise {} {
         set j -1
         foreach loadQ $loadsQ loadErr $loadsErr {
             dict set points $i [incr j] [grid_point $slew $loadQ $loadErr $late]
+        }
+    }
+    end_step
+
+    begin_step flagged
+    set i -1
+    foreach slew $slews {
+        incr i
+        set j -1
+        foreach loadQ $loadsQ loadErr $loadsErr {
+            incr j
+            foreach edge $flaggedEdges {
+                set clean [dict get $points $i $j output $edge]
+                set after [flagged_point $slew $loadQ $loadErr $edge $clean]
+                dict set result flagged $i $j $edge $after
+                dict set points $i $j output $edge [slower $clean $after]
+            }
         }
     }
     dict set result points $points

@@ -125,10 +125,10 @@ Findings during the design of shadowff
      - Still open. Liberty states the later history, which keeps hold padding safe. The shadow latch must capture a falling D as fast as a rising one.
      - window_shadowff_1 err_close (pending almon:spec:shadowff_1_err_close).
    * - N10
-     - CLK to Q rise is 9.5 to 11% slower in the cycle right after a flagged error than from the error-free state that the characteriser uses, so `signoff`'s arcs check fails that table at every corner.
+     - CLK to Q rise is 6 to 21% slower in the cycle right after a flagged error than from the error-free state that the characteriser used, so `signoff`'s arcs check failed that table at every corner.
      - serious
-     - Still open. The characteriser must also measure the cycle after an error and keep the slower.
-     - arcs (pending almon:arcs:almon__shadowff_1/*/delay/CLK-Q/rise).
+     - Fixed. Each CLK to Q rise entry is the slower of the error-free state and the cycle after an error. The fall is 0.1 to 0.4% faster after an error, so it keeps the error-free run.
+     - `signoff`'s arcs check and tests/char/test_picks.sh, test_second_err_arc.sh.
    * - N11
      - With CLK low for its characterised minimum, ERR rises for on-time D at every corner.
      - serious

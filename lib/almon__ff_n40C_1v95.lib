@@ -239,11 +239,11 @@ library ("almon__ff_n40C_1v95") {
                 cell_rise ("delay_template") {
                     index_1("0.0100000000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000");
                     index_2("0.0005000000, 0.0034345000, 0.0090016000, 0.0235923000, 0.0618331000");
-                    values("0.2850534852, 0.3010443751, 0.3303865957, 0.4139167457, 0.6571225960", \
-                        "0.2979336748, 0.3138866898, 0.3432239715, 0.4269183088, 0.6702499768", \
-                        "0.3177948040, 0.3337343762, 0.3630612693, 0.4466494962, 0.6898579321", \
-                        "0.3500613724, 0.3660417011, 0.3953464069, 0.4773094070, 0.7184709912", \
-                        "0.3839063814, 0.4001837448, 0.4296616290, 0.5098258415, 0.7467284021");
+                    values("0.3276270209, 0.3504146146, 0.3925270073, 0.4998435538, 0.7638023808", \
+                        "0.3405560755, 0.3633224278, 0.4054597511, 0.5128602913, 0.7768688949", \
+                        "0.3602130814, 0.3830298731, 0.4252100277, 0.5325702963, 0.7964220816", \
+                        "0.3913234512, 0.4142223648, 0.4562039450, 0.5622108082, 0.8254095819", \
+                        "0.4239222181, 0.4463816143, 0.4878569959, 0.5909348254, 0.8537015357");
                 }
                 fall_transition ("delay_template") {
                     index_1("0.0100000000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000");
@@ -258,11 +258,11 @@ library ("almon__ff_n40C_1v95") {
                 rise_transition ("delay_template") {
                     index_1("0.0100000000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000");
                     index_2("0.0005000000, 0.0034345000, 0.0090016000, 0.0235923000, 0.0618331000");
-                    values("0.0558084524, 0.0779299987, 0.1226111412, 0.2701182561, 0.6743579767", \
-                        "0.0557399655, 0.0779472365, 0.1227200948, 0.2704239316, 0.6744340007", \
-                        "0.0555831239, 0.0778334630, 0.1227075770, 0.2702541685, 0.6743406635", \
-                        "0.0551486322, 0.0775918340, 0.1216597561, 0.2668723968, 0.6714554452", \
-                        "0.0563432691, 0.0791182703, 0.1221610807, 0.2620096760, 0.6666794641");
+                    values("0.1071895635, 0.1359137310, 0.1954315574, 0.3407739851, 0.7193135758", \
+                        "0.1071565429, 0.1360427823, 0.1954978685, 0.3407348235, 0.7192632951", \
+                        "0.1071804282, 0.1363239916, 0.1955517568, 0.3410181534, 0.7190594768", \
+                        "0.1074700134, 0.1373411588, 0.1955069468, 0.3413073777, 0.7188555472", \
+                        "0.1092816977, 0.1402043943, 0.1951354713, 0.3419604922, 0.7199983952");
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";

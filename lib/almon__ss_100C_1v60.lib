@@ -239,11 +239,11 @@ library ("almon__ss_100C_1v60") {
                 cell_rise ("delay_template") {
                     index_1("0.0100000000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000");
                     index_2("0.0005000000, 0.0034345000, 0.0090016000, 0.0235923000, 0.0618331000");
-                    values("0.7175427754, 0.7460188551, 0.7958435632, 0.9228843239, 1.2858620891", \
-                        "0.7351934559, 0.7636516773, 0.8134606746, 0.9405394636, 1.3038094629", \
-                        "0.7636706989, 0.7921166709, 0.8419365661, 0.9692337154, 1.3327641866", \
-                        "0.8297876002, 0.8581939266, 0.9079695109, 1.0354946997, 1.3995815975", \
-                        "0.9653655608, 0.9937469254, 1.0435192347, 1.1707350433, 1.5336593053");
+                    values("0.7718552514, 0.8072507515, 0.8702696566, 1.0250804530, 1.4193456591", \
+                        "0.7895805532, 0.8249541622, 0.8880771048, 1.0428806255, 1.4372112057", \
+                        "0.8182553369, 0.8536782618, 0.9168063254, 1.0718322486, 1.4662007013", \
+                        "0.8845960609, 0.9200053324, 0.9833566532, 1.1386361193, 1.5331546378", \
+                        "1.0192973994, 1.0545451502, 1.1175645757, 1.2722993573, 1.6664195395");
                 }
                 fall_transition ("delay_template") {
                     index_1("0.0100000000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000");
@@ -258,11 +258,11 @@ library ("almon__ss_100C_1v60") {
                 rise_transition ("delay_template") {
                     index_1("0.0100000000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000");
                     index_2("0.0005000000, 0.0034345000, 0.0090016000, 0.0235923000, 0.0618331000");
-                    values("0.0985131854, 0.1309236218, 0.1963995947, 0.3936923852, 0.9710946574", \
-                        "0.0983494551, 0.1308707432, 0.1963803709, 0.3940273735, 0.9712152752", \
-                        "0.0983426796, 0.1308092322, 0.1964179882, 0.3945405703, 0.9719303997", \
-                        "0.0983260747, 0.1307903843, 0.1964453584, 0.3955039427, 0.9727867592", \
-                        "0.0983815078, 0.1305080754, 0.1962495297, 0.3943696120, 0.9708475680");
+                    values("0.1543286557, 0.1960960804, 0.2767208316, 0.5004234221, 1.0580311809", \
+                        "0.1542230603, 0.1962841279, 0.2766841893, 0.5004710710, 1.0578608451", \
+                        "0.1542261268, 0.1959938286, 0.2765881154, 0.5005657150, 1.0578386698", \
+                        "0.1538016249, 0.1960693058, 0.2766603441, 0.5006714523, 1.0580685914", \
+                        "0.1537257216, 0.1956678755, 0.2765215035, 0.5011210062, 1.0580589984");
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";

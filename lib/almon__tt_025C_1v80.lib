@@ -239,11 +239,11 @@ library ("almon__tt_025C_1v80") {
                 cell_rise ("delay_template") {
                     index_1("0.0100000000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000");
                     index_2("0.0005000000, 0.0034345000, 0.0090016000, 0.0235923000, 0.0618331000");
-                    values("0.4180945932, 0.4374019779, 0.4719230273, 0.5627035407, 0.8250908189", \
-                        "0.4332539687, 0.4525494971, 0.4870878297, 0.5779485084, 0.8403673014", \
-                        "0.4577093971, 0.4769749228, 0.5114903769, 0.6024955733, 0.8649455918", \
-                        "0.5080976688, 0.5273775697, 0.5618568912, 0.6525638297, 0.9151436460", \
-                        "0.5847605269, 0.6042731949, 0.6388299101, 0.7282712720, 0.9901903793");
+                    values("0.4604330267, 0.4859022453, 0.5316805469, 0.6447310805, 0.9310013509", \
+                        "0.4757309144, 0.5011520358, 0.5469802420, 0.6601040083, 0.9464397693", \
+                        "0.5002245314, 0.5256097725, 0.5714837860, 0.6847907123, 0.9711460321", \
+                        "0.5501651702, 0.5754942987, 0.6212545418, 0.7343510680, 1.0203454860", \
+                        "0.6253843202, 0.6501671761, 0.6949562544, 0.8070745929, 1.0918495564");
                 }
                 fall_transition ("delay_template") {
                     index_1("0.0100000000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000");
@@ -258,11 +258,11 @@ library ("almon__tt_025C_1v80") {
                 rise_transition ("delay_template") {
                     index_1("0.0100000000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000");
                     index_2("0.0005000000, 0.0034345000, 0.0090016000, 0.0235923000, 0.0618331000");
-                    values("0.0665571444, 0.0910469681, 0.1402156440, 0.2893385352, 0.7186130912", \
-                        "0.0665311809, 0.0910275714, 0.1403065535, 0.2896758394, 0.7185483820", \
-                        "0.0665388513, 0.0910619056, 0.1403781643, 0.2900959727, 0.7191810173", \
-                        "0.0663545815, 0.0907676460, 0.1400249319, 0.2891548075, 0.7182320263", \
-                        "0.0670036159, 0.0911656168, 0.1397682201, 0.2846073083, 0.7133298939");
+                    values("0.1166043524, 0.1480630180, 0.2070030651, 0.3678433835, 0.7800223582", \
+                        "0.1165629008, 0.1480407835, 0.2070590431, 0.3677168985, 0.7801808649", \
+                        "0.1164769807, 0.1479513969, 0.2071412108, 0.3676980435, 0.7801121482", \
+                        "0.1161471173, 0.1477648062, 0.2075291661, 0.3675205316, 0.7802648962", \
+                        "0.1155588539, 0.1476842538, 0.2090624798, 0.3678984823, 0.7806965933");
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";

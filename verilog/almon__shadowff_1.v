@@ -48,7 +48,7 @@ module almon__shadowff_1 (CLK, D, Q, ERR
     buf (ERR, IERR);
 
     specify
-        (posedge CLK => (Q +: D)) = (0.4525494971, 0.4273956223);
+        (posedge CLK => (Q +: D)) = (0.5011520358, 0.4273956223);
         (posedge CLK => (ERR +: 1'b0)) = (1.1749600242, 0.3172716507);
         $setuphold(posedge CLK, D, t_setup, t_hold, notifier);
     endspecify

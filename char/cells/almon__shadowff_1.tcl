@@ -1,7 +1,8 @@
 # Shadow-latch error flop, drive 1. Times in s and loads in F, as in the decks.
 # s is the slave node (Q follows it) and sh the shadow latch, which holds the
 # inverted D, so a start state with no error has sh opposite to Q. shb, the
-# latch's other node, is set with it.
+# latch's other node, is set with it. e0 is the state after a late rising D
+# was flagged, with sh equal to Q and ERR high.
 
 set cell {
     flow errflop
@@ -14,6 +15,7 @@ set cell {
     states {
         q0 {s 0 sh 1 shb 0}
         q1 {s 1 sh 0 shb 1}
+        e0 {s 0 sh 0 shb 1}
     }
     setup pushout
     pushout 0.10

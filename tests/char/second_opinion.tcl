@@ -70,10 +70,17 @@ set lines [list "* second opinion on almon__shadowff_1" ".lib $models" ".include
     "xheld clkb db vgnd vnb vpbb vpwrb qb errb almon__shadowff_1" \
     "cqb qb 0 ${qLoad}p" "cerrb errb 0 ${errLoad}p" \
     ".ic v(xheld.s)=0 v(xheld.sh)=$vdd" \
+    "vpwra vpwra 0 $vdd" "vpba vpba 0 $vdd" \
+    "xafter clk d vgnd vnb vpba vpwra qa erra almon__shadowff_1" \
+    "cqa qa 0 ${qLoad}p" "cerra erra 0 ${errLoad}p" \
+    ".ic v(xafter.s)=0 v(xafter.sh)=0" \
+    ".nodeset v(xafter.s)=0 v(xafter.sh)=0" \
     ".control" "set num_threads=1" \
     "option gmin=1e-15" "op" "let leakage = -$vdd * (i(vpwr) + i(vpb))" "print leakage" \
     "option gmin=1e-12" "tran 1p 1.5n" \
     "meas tran q_rise trig v(clk) val=[expr {$vdd / 2}] rise=1 targ v(q) val=[expr {$vdd / 2}] rise=1" \
+    "meas tran q_rise_after trig v(clk) val=[expr {$vdd / 2}] rise=1 targ v(qa) val=[expr {$vdd / 2}] rise=1" \
+    "meas tran err_start find v(erra) at=0.09n" \
     "meas tran charge integ i(vpwr) from=0.09n to=1.5n" \
     "meas tran charge_b integ i(vpb) from=0.09n to=1.5n" \
     "let energy_q_rise = -$vdd * (charge + charge_b) - 0.5 * ${qLoad}e-12 * $vdd * $vdd" \
@@ -131,7 +138,7 @@ if {[catch {exec ngspice -b $deck > $log 2>@1} message]} { puts "ngspice: $messa
 set text [slurp $log]
 if {[regexp -line {^Error|failed|aborted|timestep too small} $text problem]} { error "ngspice: $problem (log $log)" }
 set handle [open $figuresPath w]
-foreach name {leakage q_rise energy_q_rise err_rise setup_reference setup_early setup_late hold_after hold_before pulse_full pulse_short} {
+foreach name {leakage q_rise q_rise_after err_start energy_q_rise err_rise setup_reference setup_early setup_late hold_after hold_before pulse_full pulse_short} {
     if {![regexp -line "^$name\\s+=\\s+(\\S+)" $text -> value] || ![string is double -strict $value]} {
         error "ngspice gave no $name (log $log)"
     }

@@ -19,5 +19,20 @@ set table [errflop::greatest_table {{1 5} {3 2}} {{4 2} {3 7}}]
 near "table (0,0) from the second" [lindex $table 0 0] 4
 near "table (0,1) from the first" [lindex $table 0 1] 5
 near "table (1,1) from the second" [lindex $table 1 1] 7
+
+# Q arc over the error-free state and the cycle after an error
+set clean {418e-12 67e-12 174e-15 1.5e-9}
+set after [errflop::slower $clean {471e-12 72e-12}]
+near "after an error slower: delay" [lindex $after 0] 471e-12
+near "after an error slower: transition" [lindex $after 1] 72e-12
+near "after an error slower: charge kept" [lindex $after 2] 174e-15
+near "after an error slower: interval kept" [lindex $after 3] 1.5e-9
+set kept [errflop::slower $clean {401e-12 80e-12}]
+near "after an error faster: delay" [lindex $kept 0] 418e-12
+near "after an error faster: transition" [lindex $kept 1] 67e-12
+near "after an error faster: charge" [lindex $kept 2] 174e-15
+fails "after an error garbled" {errflop::slower $clean {nan 72e-12}} {not a delay}
+fails "after an error missing" {errflop::slower $clean {}} {not a point}
+fails "error-free point garbled" {errflop::slower {418e-12 67e-12} {471e-12 72e-12}} {not a point}
 finish
 TCL

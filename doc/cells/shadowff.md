@@ -110,7 +110,7 @@ The characteriser (char/) runs on the netlist that `signoff extract` writes and 
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| CLK to Q rise / fall | 418 / 401 ps | 718 / 664 ps | 285 / 282 ps |
+| CLK to Q rise / fall | 460 / 401 ps | 772 / 664 ps | 328 / 282 ps |
 | CLK to ERR rise / fall | 1139 / 297 ps | 1952 / 524 ps | 744 / 195 ps |
 | setup, D rise / fall | 185 / 116 ps | 311 / 215 ps | 128 / 70 ps |
 | hold (t_close), D rise / fall | 493 / 450 ps | 809 / 765 ps | 327 / 300 ps |
@@ -118,9 +118,9 @@ The characteriser (char/) runs on the netlist that `signoff extract` writes and 
 | leakage, mean of four states | 20.0 pW | 66.3 pW | 56.7 pW |
 | CLK / D capacitance | 8.7 / 4.9 fF | 8.5 / 4.8 fF | 8.8 / 5.0 fF |
 
-The input capacitances are several times dfxtp_1's, because CLK also drives the delay element and the window NAND, and the D inverter pull-up is two W 1.0 um fingers. The characteriser used 133, 143 and 140 CPU seconds for tt, ff and ss, over the budget of 120.
+The input capacitances are several times dfxtp_1's, because CLK also drives the delay element and the window NAND, and the D inverter pull-up is two W 1.0 um fingers. The characteriser used 121, 128 and 127 CPU seconds for tt, ff and ss, just over the budget of 120. The CLK to Q rise is the slower of the error-free state and the cycle right after a flagged error, in which Q rises 6 to 21% more slowly because ERR clears at the same edge.
 
-ERR is described by a second ff group whose state is set at every rising edge and whose inverted output is ERR, so ERR is high at power-up as in the cell. `signoff run` passes liberty and logic at all three corners. Its arcs check fails only the CLK to Q rise tables, which are 9.5 to 11% fast, because the cell is slower in the cycle right after a flagged error.
+ERR is described by a second ff group whose state is set at every rising edge and whose inverted output is ERR, so ERR is high at power-up as in the cell. `signoff run` passes liberty, logic and arcs at all three corners.
 
 ## Window
 
