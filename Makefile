@@ -222,6 +222,6 @@ build/lib/almon__%.lib: $(foreach cell,$(CELLS),build/lib/run/$(cell)/%/$(cell).
 # and so the extracted netlist, exists.
 verilog-timing: $(CELL:%=build/verilog/%.timed)
 
-build/verilog/%.timed: build/verilog/%.v build/lib/almon__tt_025C_1v80.lib char/verilog.tcl
+build/verilog/%.timed: build/verilog/%.v build/lib/almon__tt_025C_1v80.lib char/verilog.tcl char/libread.tcl
 	tclsh char/verilog.tcl build/lib/almon__tt_025C_1v80.lib $* build/verilog/$*.v
 	touch $@

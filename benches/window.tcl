@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # usage: window.tcl CELL, run by signoff once per corner
 
-source [file join [file dirname [info script]] liberty.tcl]
+source [file join [file dirname [info script]] .. char libread.tcl]
 
 namespace eval window {
     variable period 4e-9
@@ -55,25 +55,37 @@ proc window::figures {levels} {
         glitch_minlow [greatest $decided(min_low)]]
 }
 
-# First entry of a constraint table, in seconds, and its slews.
+# First entry of a constraint table, in seconds, and its first slew.
 proc window::constraint {timing edge} {
-    set tables [liberty::groups $timing ${edge}_constraint]
-    if {[llength $tables] != 1} { error "window: no single ${edge}_constraint" }
-    set table [lindex $tables 0]
-    set value [lindex [liberty::numbers $table values] 0 0]
-    set slews [list [lindex [liberty::numbers $table index_1] 0 0]]
-    if {[dict exists [dict get $table attributes] index_2]} {
-        lappend slews [lindex [liberty::numbers $table index_2] 0 0]
-    }
-    return [list [expr {$value * 1e-9}] [expr {[lindex $slews 0] * 1e-9}]]
+    set table [libread::only $timing ${edge}_constraint]
+    set value [libread::entry $table 0 0]
+    set attributes [lindex $table 2]
+    if {![dict exists $attributes index_1]} { error "window: ${edge}_constraint has no index_1" }
+    set slew [string trim [lindex [split [lindex [dict get $attributes index_1] 0] ,] 0]]
+    if {![string is double -strict $slew]} { error "window: ${edge}_constraint has index_1 $slew" }
+    return [list [expr {$value * 1e-9}] [expr {$slew * 1e-9}]]
+}
+
+# The arc of PIN of one type, which must be related to CLK.
+proc window::arc {cell pin type} {
+    set timing [libread::timing [libread::only $cell pin $pin] $type]
+    set related [dict get [lindex $timing 2] related_pin]
+    if {$related ne "CLK"} { error "window: $type on $pin is related to $related" }
+    return $timing
 }
 
 # The constraints the bench checks, from the committed Liberty of the corner.
-proc window::limits {cell corner} {
-    set group [liberty::read_cell lib/almon__$corner.lib $cell]
-    set setup [liberty::timing $group D CLK setup_rising]
-    set hold [liberty::timing $group D CLK hold_rising]
-    set pulse [liberty::timing $group CLK CLK min_pulse_width]
+proc window::limits {cellName corner} {
+    set path lib/almon__$corner.lib
+    if {![file readable $path]} { error "window: no file $path" }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    lassign [libread::parse $text] attributes groups
+    set cell [libread::only [lindex $groups 0] cell $cellName]
+    set setup [arc $cell D setup_rising]
+    set hold [arc $cell D hold_rising]
+    set pulse [arc $cell CLK min_pulse_width]
     set limits {}
     foreach edge {rise fall} {
         lassign [constraint $setup $edge] value slew

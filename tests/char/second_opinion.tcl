@@ -3,7 +3,7 @@
 # Writes FIGURES as "name value" lines. Usage: tclsh second_opinion.tcl LIBERTY RUN_FOLDER FIGURES
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
-source [file join $root char verilog.tcl]
+source [file join $root char libread.tcl]
 lassign $argv libertyPath runFolder figuresPath
 set work [file dirname $figuresPath]
 file mkdir $work
@@ -16,26 +16,26 @@ proc slurp {path} {
 }
 
 # LIBERTY FIGURES
-lassign [verilog::parse [slurp $libertyPath]] attributes groups
-set cell [verilog::only [lindex $groups 0] cell almon__shadowff_1]
-set q [verilog::only $cell pin Q]
-set err [verilog::only $cell pin ERR]
-set d [verilog::only $cell pin D]
-set clk [verilog::only $cell pin CLK]
+lassign [libread::parse [slurp $libertyPath]] attributes groups
+set cell [libread::only [lindex $groups 0] cell almon__shadowff_1]
+set q [libread::only $cell pin Q]
+set err [libread::only $cell pin ERR]
+set d [libread::only $cell pin D]
+set clk [libread::only $cell pin CLK]
 proc index {table number} {
     return [string trim [lindex [split [lindex [dict get [lindex $table 2] $number] 0] ,] 0]]
 }
-set qArc [verilog::timing $q rising_edge]
-set errArc [verilog::timing $err rising_edge]
-set stated(err_rise) [verilog::entry [verilog::only $errArc cell_rise] 0 0]
-set stated(q_rise) [verilog::entry [verilog::only $qArc cell_rise] 0 0]
-set stated(energy_q_rise) [verilog::entry [verilog::only [verilog::only $q internal_power] rise_power] 0 0]
-set stated(setup_rise) [verilog::entry [verilog::only [verilog::timing $d setup_rising] rise_constraint] 0 0]
-set stated(hold_fall) [verilog::entry [verilog::only [verilog::timing $d hold_rising] fall_constraint] 0 0]
-set stated(pulse_high) [verilog::entry [verilog::only [verilog::timing $clk min_pulse_width] rise_constraint] 0 0]
-set qLoad [index [verilog::only $qArc cell_rise] index_2]
-set errLoad [index [verilog::only $errArc cell_rise] index_2]
-foreach group [verilog::children $cell leakage_power] {
+set qArc [libread::timing $q rising_edge]
+set errArc [libread::timing $err rising_edge]
+set stated(err_rise) [libread::entry [libread::only $errArc cell_rise] 0 0]
+set stated(q_rise) [libread::entry [libread::only $qArc cell_rise] 0 0]
+set stated(energy_q_rise) [libread::entry [libread::only [libread::only $q internal_power] rise_power] 0 0]
+set stated(setup_rise) [libread::entry [libread::only [libread::timing $d setup_rising] rise_constraint] 0 0]
+set stated(hold_fall) [libread::entry [libread::only [libread::timing $d hold_rising] fall_constraint] 0 0]
+set stated(pulse_high) [libread::entry [libread::only [libread::timing $clk min_pulse_width] rise_constraint] 0 0]
+set qLoad [index [libread::only $qArc cell_rise] index_2]
+set errLoad [index [libread::only $errArc cell_rise] index_2]
+foreach group [libread::children $cell leakage_power] {
     if {[dict get [lindex $group 2] when] eq "!CLK&D&!Q"} { set stated(leakage) [dict get [lindex $group 2] value] }
 }
 
