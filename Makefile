@@ -31,15 +31,15 @@ all: gds lef lib verilog
 # LAYOUT GENERATOR
 gds: $(CELL:%=build/gds/%.gds)
 lef: $(CELL:%=build/lef/%.lef)
-# The generator's untimed model is replaced by one timed from the tt Liberty.
-verilog: $(CELL:%=build/verilog/%.timed)
+# The Verilog model is timed from the tt Liberty (CHARACTERISATION below).
+verilog: $(CELL:%=build/verilog/%.v)
 
-build/gds/%.gds build/mag/%.mag build/spice/%.spice build/lef/%.lef build/verilog/%.v: $(GEN_SOURCES)
+build/gds/%.gds build/mag/%.mag build/spice/%.spice build/lef/%.lef: $(GEN_SOURCES)
 	@[[ $* =~ ^almon__[a-z0-9]+_[0-9]+$$ ]] || { echo "$*: not a cell name of the form almon__TYPE_DRIVE"; exit 1; }
-	@mkdir -p build/mag build/gds build/spice build/lef build/verilog
+	@mkdir -p build/mag build/gds build/spice build/lef
 	name=$*; name=$${name#almon__}; \
 	timeout $(GEN_TIMEOUT) tclsh $(GENERATOR) $${name%_*} $${name##*_} </dev/null
-	@for view in mag/$*.mag gds/$*.gds spice/$*.spice lef/$*.lef verilog/$*.v; do \
+	@for view in mag/$*.mag gds/$*.gds spice/$*.spice lef/$*.lef; do \
 	  [[ -s build/$$view ]] || { echo "$(GENERATOR) wrote no build/$$view"; exit 1; }; \
 	done
 
@@ -202,7 +202,7 @@ CHAR_ERR ?= ff
 CHAR_SOURCES = $(shell find char -type f 2>/dev/null)
 CHAR_TIMEOUT = 1200
 
-.PHONY: lib verilog-timing
+.PHONY: lib
 
 lib: $(LIB_CORNERS:%=build/lib/almon__%.lib)
 
@@ -217,11 +217,7 @@ $(foreach cell,$(CELLS),$(foreach corner,$(LIB_CORNERS),$(eval $(call char_run,$
 build/lib/almon__%.lib: $(foreach cell,$(CELLS),build/lib/run/$(cell)/%/$(cell).lib) char/library.tcl char/liberty.tcl
 	tclsh char/library.tcl $* $@ $(foreach cell,$(CELLS),build/lib/run/$(cell)/$*/$(cell).lib)
 
-# The generator writes an untimed model, which this rule then replaces by
-# one made from the tt Liberty. It stays out of `verilog` until the layout,
-# and so the extracted netlist, exists.
-verilog-timing: $(CELL:%=build/verilog/%.timed)
-
-build/verilog/%.timed: build/verilog/%.v build/lib/almon__tt_025C_1v80.lib char/verilog.tcl char/libread.tcl
-	tclsh char/verilog.tcl build/lib/almon__tt_025C_1v80.lib $* build/verilog/$*.v
-	touch $@
+# The Verilog model of each cell, timed from the tt Liberty.
+build/verilog/%.v: build/lib/almon__tt_025C_1v80.lib char/verilog.tcl char/libread.tcl
+	@mkdir -p $(@D)
+	tclsh char/verilog.tcl build/lib/almon__tt_025C_1v80.lib $* $@

@@ -2,6 +2,7 @@
 # usage: window.tcl CELL, run by signoff once per corner
 
 source [file join [file dirname [info script]] .. char libread.tcl]
+source [file join [file dirname [info script]] .. char measure.tcl]
 
 namespace eval window {
     variable period 4e-9
@@ -13,16 +14,6 @@ proc window::decide {name level} {
     if {$level <= 0.1} { return 0 }
     if {$level >= 0.9} { return 1 }
     error "window: $name left ERR at [format %.2f $level] of the supply"
-}
-
-proc window::greatest {values} {
-    if {[llength $values] == 0} { error "window: no value to compare" }
-    return [tcl::mathfunc::max {*}$values]
-}
-
-proc window::least {values} {
-    if {[llength $values] == 0} { error "window: no value to compare" }
-    return [tcl::mathfunc::min {*}$values]
 }
 
 # LEVELS holds each case's ERR share of the supply: CASE_rise and CASE_fall
@@ -46,23 +37,20 @@ proc window::figures {levels} {
         lappend decided(min_low) [expr {[apply $get min_low_$edge] > 0.1 ? 1 : 0}]
     }
     return [dict create \
-        err_before [greatest $decided(before_open)] \
-        err_open [least $decided(after_open)] \
-        err_close [least $decided(before_close)] \
-        err_after [greatest $decided(after_close)] \
-        err_minhigh [least $decided(min_high)] \
-        err_shorthigh [greatest $decided(short_high)] \
-        glitch_minlow [greatest $decided(min_low)]]
+        err_before [measure::greatest $decided(before_open)] \
+        err_open [measure::least $decided(after_open)] \
+        err_close [measure::least $decided(before_close)] \
+        err_after [measure::greatest $decided(after_close)] \
+        err_minhigh [measure::least $decided(min_high)] \
+        err_shorthigh [measure::greatest $decided(short_high)] \
+        glitch_minlow [measure::greatest $decided(min_low)]]
 }
 
 # First entry of a constraint table, in seconds, and its first slew.
 proc window::constraint {timing edge} {
     set table [libread::only $timing ${edge}_constraint]
     set value [libread::entry $table 0 0]
-    set attributes [lindex $table 2]
-    if {![dict exists $attributes index_1]} { error "window: ${edge}_constraint has no index_1" }
-    set slew [string trim [lindex [split [lindex [dict get $attributes index_1] 0] ,] 0]]
-    if {![string is double -strict $slew]} { error "window: ${edge}_constraint has index_1 $slew" }
+    set slew [libread::index $table index_1 0]
     return [list [expr {$value * 1e-9}] [expr {$slew * 1e-9}]]
 }
 
@@ -76,12 +64,7 @@ proc window::arc {cell pin type} {
 
 # The constraints the bench checks, from the committed Liberty of the corner.
 proc window::limits {cellName corner} {
-    set path lib/almon__$corner.lib
-    if {![file readable $path]} { error "window: no file $path" }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    lassign [libread::parse $text] attributes groups
+    lassign [libread::load lib/almon__$corner.lib] attributes groups
     set cell [libread::only [lindex $groups 0] cell $cellName]
     set setup [arc $cell D setup_rising]
     set hold [arc $cell D hold_rising]
@@ -111,7 +94,7 @@ proc window::deck {cell limits vdd header netlist} {
     variable period
     variable sampleBefore
     set ramp [expr {[dict get $limits slew] / 0.6}]
-    set window [window::least [list \
+    set window [measure::least [list \
         [expr {[dict get $limits close_rise] - [dict get $limits open_rise]}] \
         [expr {[dict get $limits close_fall] - [dict get $limits open_fall]}]]]
     set margin [expr {max(10e-12, 0.05 * $window)}]

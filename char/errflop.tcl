@@ -64,8 +64,8 @@ proc errflop::use_state {name} {
 }
 
 # A run whose first edge would start before time 0 is moved later as a whole,
-# to start after a 20 ps lead-in, and its times are given back on the caller's
-# scale.
+# so that the edge starts 20 ps into the run, and its times are given back on
+# the caller's scale.
 proc errflop::run {name clock data loads stop} {
     use_state $name
     set lead 20e-12
@@ -259,27 +259,26 @@ proc errflop::predict {table model previous row column guess step} {
         if {[llength $model]} { return [list [lindex $model $row $column] 8e-12] }
         return [list $guess $step]
     }
-    set clockSlews [dict get $::cell clock_slews]
-    set dataSlews [dict get $::cell data_slews]
     lassign $previous lastRow lastColumn
     set last [lindex $table $lastRow $lastColumn]
-    if {$row == $lastRow} {
-        if {$row > 0} {
-            set above [expr {$row - 1}]
-            return [list [expr {$last + [lindex $table $above $column] - [lindex $table $above $lastColumn]}] 2e-12]
-        }
-        set before [expr {2 * $lastColumn - $column}]
-        if {$before >= 0 && $before < [llength $dataSlews] && [lindex $table $row $before] ne ""} {
-            return [list [extend $dataSlews $before $lastColumn $column [lindex $table $row $before] $last] 4e-12]
-        }
-        if {[llength $model]} {
-            return [list [expr {$last + [lindex $model $row $column] - [lindex $model $lastRow $lastColumn]}] 4e-12]
-        }
-        return [list $last 8e-12]
+    if {$row == $lastRow && $row > 0} {
+        set above [expr {$row - 1}]
+        return [list [expr {$last + [lindex $table $above $column] - [lindex $table $above $lastColumn]}] 2e-12]
     }
-    set before [expr {2 * $lastRow - $row}]
-    if {$before >= 0 && $before < [llength $clockSlews] && [lindex $table $before $column] ne ""} {
-        return [list [extend $clockSlews $before $lastRow $row [lindex $table $before $column] $last] 4e-12]
+    # The result one step further back along the same row or column.
+    if {$row == $lastRow} {
+        set axis [dict get $::cell data_slews]
+        lassign [list $lastColumn $column] from to
+        set before [expr {2 * $lastColumn - $column}]
+        set earlier [lindex $table $row $before]
+    } else {
+        set axis [dict get $::cell clock_slews]
+        lassign [list $lastRow $row] from to
+        set before [expr {2 * $lastRow - $row}]
+        set earlier [lindex $table $before $column]
+    }
+    if {$before >= 0 && $before < [llength $axis] && $earlier ne ""} {
+        return [list [extend $axis $before $from $to $earlier $last] 4e-12]
     }
     if {[llength $model]} {
         return [list [expr {$last + [lindex $model $row $column] - [lindex $model $lastRow $lastColumn]}] 4e-12]
@@ -401,7 +400,7 @@ proc errflop::slower {clean flagged} {
         error "slower: '$clean' and '$flagged' are not a point and a delay with its transition"
     }
     foreach value [concat [lrange $clean 0 1] $flagged] {
-        if {![string is double -strict $value] || [string match -nocase *n* $value] || $value <= 0} {
+        if {![measure::finite $value] || $value <= 0} {
             error "slower: '$value' is not a delay or transition"
         }
     }
@@ -571,9 +570,9 @@ proc errflop::characterise {} {
     set i -1
     foreach slew $slews {
         incr i
-        set falls {}
-        dict for {row edges} $lates { lappend falls [dict get $edges rise hold] }
-        set late [interpolate $clockSlews $falls $slew]
+        set rises {}
+        dict for {row edges} $lates { lappend rises [dict get $edges rise hold] }
+        set late [interpolate $clockSlews $rises $slew]
         set j -1
         foreach loadQ $loadsQ loadErr $loadsErr {
             dict set points $i [incr j] [grid_point $slew $loadQ $loadErr $late]

@@ -1,5 +1,5 @@
 namespace eval libread {
-    namespace export parse children only entry timing
+    namespace export parse load children only entry index timing
 }
 
 # LIBERTY READER
@@ -14,6 +14,13 @@ proc libread::parse {text} {
     set top [parse_body $tokens position]
     if {$position != [llength $tokens]} { error "liberty: unexpected '[lindex $tokens $position]'" }
     return $top
+}
+
+proc libread::load {path} {
+    if {[catch {open $path} handle]} { error "liberty: no file $path" }
+    set text [read $handle]
+    close $handle
+    return [parse $text]
 }
 
 proc libread::parse_body {tokens positionName} {
@@ -78,12 +85,21 @@ proc libread::only {group kind {argument ""}} {
     return [lindex $found 0]
 }
 
-# Entry (row, column) of a table, in ns.
+# Entry (row, column) of a table, in the library's unit for its kind.
 proc libread::entry {table row column} {
     set rows [dict get [lindex $table 2] values]
     set values [split [lindex $rows $row] ,]
     set value [string trim [lindex $values $column]]
     if {![string is double -strict $value]} { error "liberty: table [lindex $table 0] has no entry ($row, $column)" }
+    return $value
+}
+
+# Entry of an index (index_1, index_2) of a table.
+proc libread::index {table name position} {
+    set attributes [lindex $table 2]
+    if {![dict exists $attributes $name]} { error "liberty: table [lindex $table 0] has no $name" }
+    set value [string trim [lindex [split [lindex [dict get $attributes $name] 0] ,] $position]]
+    if {![string is double -strict $value]} { error "liberty: table [lindex $table 0] has no $name entry $position" }
     return $value
 }
 

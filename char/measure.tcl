@@ -1,5 +1,10 @@
 namespace eval measure {}
 
+# A number that a table or a pick may take: no nan, inf or overflow.
+proc measure::finite {value} {
+    expr {[string is double -strict $value] && ![string match -nocase *n* $value] && abs($value) <= 1e30}
+}
+
 # CROSSINGS
 # Time of the first crossing of level in the direction of edge (rise or fall)
 # after the time from, by linear interpolation between samples.

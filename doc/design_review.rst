@@ -134,6 +134,16 @@ Findings during the design of shadowff
      - serious
      - Still open, not analysed yet.
      - window_shadowff_1 glitch_minlow (pending).
+   * - N12
+     - The generator wrote an untimed Verilog model whose ERR never rises, and a later make step wrote the timed one over it, so ``make gds`` after ``make verilog`` left the untimed one in build/verilog.
+     - minor
+     - The generator writes no Verilog; build/verilog/CELL.v comes only from char/verilog.tcl and the tt Liberty.
+     - The sign-off's rebuilt check of verilog/; tests/gen/test_build_views.sh checks the generator's four views.
+   * - N13
+     - The router checked the via pads on the neighbouring met2 tracks for long nets but not for nets joined at every pin, so such a net could land beside a long one with pads 0.125 um apart (met2 spacing 0.14 um). shadowff_1 routes its one such net first, onto empty met2, so its layout never had the fault.
+     - minor
+     - One check of the track and both neighbours serves both kinds of net.
+     - tests/gen/test_met2_tracks.sh, which fails on the router before the fix.
 
 Second review of the plan
 -------------------------

@@ -20,13 +20,13 @@ proc fail {message} {
 }
 
 if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh gen_alt/almon.tcl TYPE DRIVE"
+    puts stderr "usage: tclsh gen/almon.tcl TYPE DRIVE"
     exit 2
 }
 lassign $argv type drive
 set cell almon__${type}_$drive
 set outputs {}
-foreach {dir ext} {mag mag gds gds spice spice lef lef verilog v} {
+foreach {dir ext} {mag mag gds gds spice spice lef lef} {
     lappend outputs [file join $root build $dir $cell.$ext]
 }
 
@@ -58,7 +58,7 @@ if {[catch {
     fail "$cell: $message"
 }
 
-foreach dir {mag gds spice lef verilog} {
+foreach dir {mag gds spice lef} {
     file mkdir [file join $root build $dir]
 }
 
@@ -125,7 +125,6 @@ file delete $script
 
 # VIEWS
 write_spice [file join $root build spice $cell.spice] $cell $ports $devices
-write_verilog [file join $root build verilog $cell.v] $cell
 lassign [antenna_areas $cols $xs $devices] gatearea diffarea
 finish_lef [file join $root build lef $cell.lef] $signals $gatearea $diffarea
 foreach path $outputs {

@@ -24,8 +24,7 @@ proc gate_lmax {col} {
 }
 
 proc col_option {col key} {
-    set start [expr {[lindex $col 0] eq "c" ? 3 : 3}]
-    foreach {k v} [lrange $col $start end] {
+    foreach {k v} [lrange $col 3 end] {
         if {$k eq $key} {return $v}
     }
     return ""

@@ -119,7 +119,7 @@ proc common_reach {plist} {
 # Nets named long go onto met2 first, along track 1 or 3, and drop to
 # each pin through a via1 pad at the same height. The rest are packed
 # onto met1 tracks by the left-edge rule, outer tracks first because
-# gate strips seldom reach them. Whatever does not fit tries met2.
+# gate strips seldom reach them; a net that does not fit stops the build.
 proc route_nets {pinlist cellpins {long {}}} {
     array set pins $pinlist
     for {set t 0} {$t < 5} {incr t} {
@@ -175,7 +175,7 @@ proc route_nets {pinlist cellpins {long {}}} {
 }
 
 proc crowding {x} {
-    upvar 2 pins pins
+    upvar 1 pins pins
     set count 0
     foreach net [array names pins] {
         if {[llength $pins($net)] < 2 || [common_reach $pins($net)] ni {{1 2 3} {1 2} {2 3} {1 3}}} continue
@@ -209,8 +209,6 @@ proc route_long {nets} {
         set done 0
         foreach t $track(m2) {
             set vias {}
-            set last [expr {[llength $clusters] - 1}]
-            set k 0
             foreach cluster $clusters {
                 # prefer the pin where fewest gate-bound nets pass
                 set scored {}
@@ -229,18 +227,11 @@ proc route_long {nets} {
                 }
                 if {$chosen eq ""} break
                 lappend vias $chosen
-                incr k
             }
             if {[llength $vias] != [llength $clusters]} continue
             set lo [lindex $vias 0 0]
             set hi [lindex $vias end 0]
-            if {![span_free $m2($t) [expr {$lo - 0.16}] [expr {$hi + 0.16}]]} continue
-            # via pads on neighbouring met2 tracks would touch
-            set clash 0
-            foreach u [list [expr {$t - 1}] [expr {$t + 1}]] {
-                if {$u >= 0 && $u < 5 && ![span_free $m2($u) [expr {$lo - 0.16}] [expr {$hi + 0.16}]]} {set clash 1}
-            }
-            if {$clash} continue
+            if {![met2_free m2 $t $lo $hi]} continue
             foreach p $vias {
                 set x [lindex $p 0]
                 lappend m1($t) [list [expr {$x - 0.16}] [expr {$x + 0.16}] $net]
@@ -283,12 +274,13 @@ proc route_met1 {nets} {
         }
     }
     set segments [lsort -real -index 1 $segments]
-    set ::route_budget 400000; set ::route_t0 [clock milliseconds]
+    set budget 400000
+    set ::route_budget $budget
     set ::route_deepest -1
     set plan [met1_search $segments 0 [array get m1] {}]
     if {$plan eq "" && [llength $segments] > 0} {
         lassign [lindex $segments $::route_deepest] net lo hi
-        error "budget $::route_budget [expr {[clock milliseconds]-$::route_t0}]ms met1 tracks cannot take net $net near [format %.2f $lo] to [format %.2f $hi]"
+        error "met1 tracks cannot take net $net near [format %.2f $lo] to [format %.2f $hi] within $budget steps"
     }
     foreach seg $segments t $plan {
         lassign $seg net lo hi
@@ -350,6 +342,16 @@ proc met1_search {segments index state last} {
     return ""
 }
 
+# A met2 run from lo to hi on track t, clear of other runs on it and of
+# the via pads on the tracks either side, which would touch its own.
+proc met2_free {m2name t lo hi} {
+    upvar $m2name m2
+    foreach u [list $t [expr {$t - 1}] [expr {$t + 1}]] {
+        if {[info exists m2($u)] && ![span_free $m2($u) [expr {$lo - 0.16}] [expr {$hi + 0.16}]]} {return 0}
+    }
+    return 1
+}
+
 proc route_met2 {nets} {
     upvar m1 m1 m2 m2 routes routes pins pins
     global track
@@ -357,7 +359,7 @@ proc route_met2 {nets} {
         lassign $item net lo hi
         set done 0
         foreach t $track(m2) {
-            if {![span_free $m2($t) [expr {$lo - 0.16}] [expr {$hi + 0.16}]]} continue
+            if {![met2_free m2 $t $lo $hi]} continue
             set ok 1
             foreach p $pins($net) {
                 lassign $p x reach

@@ -1,16 +1,19 @@
 #!/bin/bash
 # Figures and Liberty reading of the window bench, without ngspice.
 cd "$(dirname "$0")/../.."
-tclsh <<'TCL'
+work=build/tests/bench/window
+rm -rf "$work"; mkdir -p "$work/lib"
+tclsh /dev/stdin "$work" <<'TCL'
+source tests/char/measure.tcl
 source benches/window.tcl
-set failures 0
+set work [file normalize [lindex $argv 0]]
 proc check {name got want} {
-    global failures
-    if {$got ne $want} { puts "FAIL $name: got $got, want $want"; incr failures }
-}
-proc fails {name script} {
-    global failures
-    if {![catch {uplevel 1 $script} message]} { puts "FAIL $name: no error"; incr failures }
+    if {$got ne $want} {
+        puts "FAIL $name: got $got, want $want"
+        incr ::failures
+    } else {
+        puts "ok   $name"
+    }
 }
 
 # LEVELS
@@ -26,8 +29,8 @@ check clean [dict values $f] {0 1 1 0 1 0 0}
 # decided levels just inside and outside the limits
 check low_limit [window::decide x 0.1] 0
 check high_limit [window::decide x 0.9] 1
-fails just_above_low { window::decide x 0.1001 }
-fails just_below_high { window::decide x 0.8999 }
+fails just_above_low { window::decide x 0.1001 } {left ERR at 0.10 }
+fails just_below_high { window::decide x 0.8999 } {left ERR at 0.90 }
 check glitch_limit [dict get [window::figures [dict replace $base min_low_rise 0.1]] glitch_minlow] 0
 check glitch_past [dict get [window::figures [dict replace $base min_low_rise 0.1001]] glitch_minlow] 1
 
@@ -43,18 +46,15 @@ foreach {edge other} {rise fall fall rise} {
 }
 
 # missing, unknown and undecided results
-fails missing { window::figures [dict remove $base after_open_fall] }
-fails unknown { window::figures [dict replace $base after_open_sideways 1] }
-fails undecided { window::figures [dict replace $base before_close_rise 0.5] }
-fails empty { window::greatest {} }
+fails missing { window::figures [dict remove $base after_open_fall] } {no result for after_open_fall}
+fails unknown { window::figures [dict replace $base after_open_sideways 1] } {unknown case after_open_sideways}
+fails undecided { window::figures [dict replace $base before_close_rise 0.5] } {before_close_rise left ERR at 0.50}
 
 # LIBERTY
-cd tests/cases/bench
-file mkdir /tmp/window_test_lib/lib
-file copy -force window_sample.lib /tmp/window_test_lib/lib/almon__tt_025C_1v80.lib
-file copy -force window_no_hold.lib /tmp/window_test_lib/lib/almon__ss_100C_1v60.lib
-file copy -force window_cut.lib /tmp/window_test_lib/lib/almon__ff_n40C_1v95.lib
-cd /tmp/window_test_lib
+foreach {case corner} {window_sample tt_025C_1v80 window_no_hold ss_100C_1v60 window_cut ff_n40C_1v95} {
+    file copy -force tests/cases/bench/$case.lib $work/lib/almon__$corner.lib
+}
+cd $work
 set limits [window::limits almon__shadowff_1 tt_025C_1v80]
 check open_rise [format %.3g [dict get $limits open_rise]] -6e-11
 check open_fall [format %.3g [dict get $limits open_fall]] -1.6e-10
@@ -63,11 +63,16 @@ check close_fall [format %.3g [dict get $limits close_fall]] 4e-10
 check high [format %.3g [dict get $limits high]] 6.6e-10
 check low [format %.3g [dict get $limits low]] 7.5e-10
 check slew [format %.3g [dict get $limits slew]] 1e-11
-fails no_hold { window::limits almon__shadowff_1 ss_100C_1v60 }
-fails cut_file { window::limits almon__shadowff_1 ff_n40C_1v95 }
-fails no_cell { window::limits almon__nokit_1 tt_025C_1v80 }
-fails no_file { window::limits almon__shadowff_1 nokit_corner }
-file delete -force /tmp/window_test_lib
+fails no_hold { window::limits almon__shadowff_1 ss_100C_1v60 } {has no hold_rising arc}
+fails cut_file { window::limits almon__shadowff_1 ff_n40C_1v95 } {^liberty: }
+fails no_cell { window::limits almon__nokit_1 tt_025C_1v80 } {0 groups cell almon__nokit_1}
+fails no_file { window::limits almon__shadowff_1 nokit_corner } {no file lib/almon__nokit_corner.lib}
+set table {rise_constraint {} {index_1 {"0.01, 0.5"} values {"0.06"}} {}}
+check index_first [libread::index $table index_1 0] 0.01
+check index_second [libread::index $table index_1 1] 0.5
+fails no_index { libread::index $table index_2 0 } {has no index_2}
+fails index_past_end { libread::index $table index_1 2 } {has no index_1 entry 2}
+fails garbled_index { libread::index [lreplace $table 2 2 {index_1 {"0.01x"} values {"0.06"}}] index_1 0 } {has no index_1 entry 0}
 
 # DECK
 set deck [lindex [window::deck almon__shadowff_1 $limits 1.8 header.spice netlist.spice] 0]
@@ -81,5 +86,5 @@ set times {}
 foreach {time level} $points { lappend times [string trimright $time n] }
 check data_in_order [expr {$times eq [lsort -real $times]}] 1
 
-exit [expr {$failures > 0}]
+finish
 TCL

@@ -16,15 +16,12 @@ proc slurp {path} {
 }
 
 # LIBERTY FIGURES
-lassign [libread::parse [slurp $libertyPath]] attributes groups
+lassign [libread::load $libertyPath] attributes groups
 set cell [libread::only [lindex $groups 0] cell almon__shadowff_1]
 set q [libread::only $cell pin Q]
 set err [libread::only $cell pin ERR]
 set d [libread::only $cell pin D]
 set clk [libread::only $cell pin CLK]
-proc index {table number} {
-    return [string trim [lindex [split [lindex [dict get [lindex $table 2] $number] 0] ,] 0]]
-}
 set qArc [libread::timing $q rising_edge]
 set errArc [libread::timing $err rising_edge]
 set stated(err_rise) [libread::entry [libread::only $errArc cell_rise] 0 0]
@@ -33,8 +30,8 @@ set stated(energy_q_rise) [libread::entry [libread::only [libread::only $q inter
 set stated(setup_rise) [libread::entry [libread::only [libread::timing $d setup_rising] rise_constraint] 0 0]
 set stated(hold_fall) [libread::entry [libread::only [libread::timing $d hold_rising] fall_constraint] 0 0]
 set stated(pulse_high) [libread::entry [libread::only [libread::timing $clk min_pulse_width] rise_constraint] 0 0]
-set qLoad [index [libread::only $qArc cell_rise] index_2]
-set errLoad [index [libread::only $errArc cell_rise] index_2]
+set qLoad [libread::index [libread::only $qArc cell_rise] index_2 0]
+set errLoad [libread::index [libread::only $errArc cell_rise] index_2 0]
 foreach group [libread::children $cell leakage_power] {
     if {[dict get [lindex $group 2] when] eq "!CLK&D&!Q"} { set stated(leakage) [dict get [lindex $group 2] value] }
 }

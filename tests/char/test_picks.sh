@@ -14,6 +14,15 @@ near "mean" [measure::mean {1.0 2.0 6.0}] 3.0
 fails "greatest of nothing" {measure::greatest {}} {no values}
 fails "mean of nothing" {measure::mean {}} {no values}
 
+# FINITE NUMBERS
+near "finite at the bound" [measure::finite -1e30] 1
+near "finite just past the bound" [measure::finite 1.0001e30] 0
+near "nan" [measure::finite nan] 0
+near "inf" [measure::finite -Inf] 0
+near "garbled" [measure::finite 0.4e-9x] 0
+near "empty" [measure::finite {}] 0
+fails "after an error past the bound" {errflop::slower {418e-12 67e-12 174e-15 1.5e-9} {1e31 72e-12}} {not a delay}
+
 # t_close over the two histories, entry by entry
 set table [errflop::greatest_table {{1 5} {3 2}} {{4 2} {3 7}}]
 near "table (0,0) from the second" [lindex $table 0 0] 4

@@ -26,11 +26,17 @@ proc spice::transient {sources loads stop probes path options} {
 # EDGES BEFORE THE RUN
 set waves [errflop::run q0 {0 {100e-12 0.01e-9}} {1 {-50e-12 0.01e-9}} {1e-15 1e-15} 1e-9]
 set first [lindex [dict get $sources vd] 2]
-near "early D edge starts at the lead-in" $first 20e-12 1e-6
+near "early D edge starts 20 ps into the run" $first 20e-12 1e-6
 near "stop moved with the edges" $stop [expr {1e-9 + 20e-12 + 50e-12 + 0.5 * 0.01e-9 / 0.6}] 1e-6
 near "times given back on the caller's scale" [lindex [dict get $waves time] end] 1e-9 1e-6
 set waves [errflop::run q0 {0 {100e-12 0.01e-9}} {1 {200e-12 0.01e-9}} {1e-15 1e-15} 1e-9]
-near "a run inside the lead-in is not moved" $stop 1e-9
+near "a run with no edge before time 0 is not moved" $stop 1e-9
+set half [expr {0.5 * 0.01e-9 / 0.6}]
+set waves [errflop::run q0 {0 {100e-12 0.01e-9}} [list 1 [list [expr {1e-12 + $half}] 0.01e-9]] {1e-15 1e-15} 1e-9]
+near "D edge starting 1 ps after time 0 is not moved" $stop 1e-9
+set waves [errflop::run q0 {0 {100e-12 0.01e-9}} [list 1 [list [expr {-1e-12 + $half}] 0.01e-9]] {1e-15 1e-15} 1e-9]
+near "D edge starting 1 ps before time 0 moves the run 21 ps" $stop [expr {1e-9 + 21e-12}] 1e-6
+near "and then starts 20 ps into the run" [lindex [dict get $sources vd] 2] 20e-12 1e-6
 fails "edges out of order" {errflop::wave 0 {2e-10 1e-11 1e-10 1e-11} 1.8} {comes before}
 
 # OWNER

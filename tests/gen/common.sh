@@ -1,7 +1,7 @@
 # Shared checks for the generator tests, sourced by each test.
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
-views="mag/CELL.mag gds/CELL.gds spice/CELL.spice lef/CELL.lef verilog/CELL.v"
+views="mag/CELL.mag gds/CELL.gds spice/CELL.spice lef/CELL.lef"
 
 # expect_refusal DIR CELL ARGS...: the run must fail with one stderr line and
 # leave no view of CELL under DIR/build.

@@ -1,7 +1,7 @@
 #!/bin/bash
 . "$(dirname "$0")/common.sh"
-# The build runs in a copy of the generator, so the project's build/ keeps
-# the views that later steps (the timed Verilog model) have replaced.
+# The build runs in a copy of the generator, so that the test never writes
+# the project's build/.
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 cp -r "$root/gen" "$work/gen"
@@ -21,4 +21,4 @@ grep -q "^.subckt $cell CLK D VGND VNB VPB VPWR Q ERR" "$work/build/spice/$cell.
 for key in "CLASS CORE" "SITE unithd" "SYMMETRY X Y" ANTENNAGATEAREA ANTENNADIFFAREA; do
     grep -q "$key" "$work/build/lef/$cell.lef" || { echo "FAIL: $cell.lef has no $key" ; exit 1 ; }
 done
-echo "ok: $cell built all five views"
+echo "ok: $cell built all four views"

@@ -23,7 +23,7 @@ CELL selects cells (every cell of the build by default), VIEW is Sch or Lay, and
 
 | Target | Step | Output |
 |---|---|---|
-| gds, lef, verilog | `tclsh gen/almon.tcl TYPE DRIVE` | build/mag, build/gds, build/spice, build/lef, build/verilog |
+| gds, lef | `tclsh gen/almon.tcl TYPE DRIVE` | build/mag, build/gds, build/spice, build/lef |
 | xsch, cdl | `xschem/netlist.sh xsch\|cdl CELL` | build/xsch/CELL.spice, build/cdl/CELL.spice |
 | drc, kdrc, lvs | `signoff run --only drc`, `drc,abutment` or `lvs` | build/signoff/almon/ |
 | lpe | `signoff extract` | build/lpe/CELL_lpe.spi |
