@@ -118,7 +118,7 @@ The characteriser (char/) runs on the netlist that `signoff extract` writes and 
 | leakage, mean of four states | 20.0 pW | 66.3 pW | 56.7 pW |
 | CLK / D capacitance | 8.7 / 4.9 fF | 8.5 / 4.8 fF | 8.8 / 5.0 fF |
 
-The input capacitances are several times dfxtp_1's, because CLK also drives the delay element and the window NAND, and the D inverter pull-up is two W 1.0 um fingers. In the run of .ci/run on two cores at commit 8c08ad2, the characteriser used 125, 124 and 131 CPU seconds for tt, ff and ss, just over the budget of 120. The CLK to Q rise is the slower of the error-free state and the cycle right after a flagged error, in which Q rises 6 to 21% more slowly because ERR clears at the same edge.
+The input capacitances are several times dfxtp_1's, because CLK also drives the delay element and the window NAND, and the D inverter pull-up is two W 1.0 um fingers. In the runs of .ci/run on two cores at commits 8c08ad2 and f7a4253, which made the same 518, 529 and 506 runs for tt, ff and ss, the characteriser used 125, 124 and 131 CPU seconds and then 109, 117 and 115, so the same work meets the budget of 120 s in one run and misses it in another. The CLK to Q rise is the slower of the error-free state and the cycle right after a flagged error, in which Q rises 6 to 21% more slowly because ERR clears at the same edge.
 
 ERR is described by a second ff group whose state is set at every rising edge and whose inverted output is ERR, so ERR is high at power-up as in the cell. `signoff run` passes liberty, logic and arcs at all three corners.
 
