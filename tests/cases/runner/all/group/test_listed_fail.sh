@@ -1,2 +1,3 @@
 #!/usr/bin/env bash
-exit 3
+echo "FAIL the listed check"
+exit 1

@@ -1,0 +1,3 @@
+#!/usr/bin/env bash
+echo "FAIL another check"
+exit 1
