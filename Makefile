@@ -2,7 +2,8 @@ LIB ?= ALMON_SKY130A
 CELLS = almon__shadowff_1
 CELL ?= $(CELLS)
 VIEW ?= Sch
-CORNER ?= tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+CORNERS := $(shell tclsh char/corners.tcl)
+CORNER ?= $(CORNERS)
 JOBS ?= $(shell nproc)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -93,7 +94,7 @@ build/lper/%_lper.spi: build/gds/%.gds build/cdl/%.spice build/lper/almon_rc.tom
 
 # SIMULATION
 # A testbench holds `.include dut.inc` and `.include corner.inc` and runs in
-# build/sim/CELL/VIEW_CORNER, where both files are written.
+# build/sim/CELL/BENCH/VIEW_CORNER, where both files are written.
 # BENCH=NAME runs benches/tb_NAME.spice instead of the cell's own testbench.
 BENCH ?=
 bench = $(if $(BENCH),$(wildcard benches/tb_$(BENCH).spice),$(firstword $(wildcard benches/tb_$(1).spice \
@@ -107,17 +108,26 @@ BENCH_CELLS = $(foreach cell,$(CELLS),$(if $(call bench,$(cell)),$(cell)))
 ifeq ($(filter $(VIEW),Sch Lay),)
   $(error VIEW is Sch or Lay, not "$(VIEW)")
 endif
+ifeq ($(CORNERS),)
+  $(error char/corners.tcl gave no corners)
+endif
+ifneq ($(filter-out $(CORNERS),$(CORNER)),)
+  $(error CORNER "$(filter-out $(CORNERS),$(CORNER))" is not one of $(CORNERS) (char/corners.tcl))
+endif
+ifneq ($(BENCH),)
+  ifeq ($(wildcard benches/tb_$(BENCH).spice),)
+    $(error BENCH=$(BENCH): no testbench benches/tb_$(BENCH).spice)
+  endif
+endif
 
 define sim_run
 build/sim/$(1)/$(call bench_name,$(1))/$(2)_$(3)/done: $(call bench,$(1)) $(call dut_$(2),$(1)) $(KIT_CELLS:%=build/extracted/%.spice)
 	@[[ -n "$(call bench,$(1))" ]] || { echo "sim $(1): no testbench benches/tb_$(1).spice or benches/tb_TYPE.spice"; exit 1; }
-	@[[ $(3) =~ ^(tt|ss|ff)_n?[0-9]+C_[0-9]v[0-9]+$$$$ ]] || { echo "sim: corner $(3) is not of the form tt_025C_1v80"; exit 1; }
 	@rm -rf $$(@D) && mkdir -p $$(@D)
 	@echo ".include $(CURDIR)/$(call dut_$(2),$(1))" > $$(@D)/dut.inc
 	@for kit in $(KIT_CELLS); do echo ".include $(CURDIR)/build/extracted/$$$$kit.spice"; done > $$(@D)/kit.inc
-	@corner=$(3); process=$$$${corner%%_*}; temp=$$$${corner#*_}; temp=$$$${temp%%C_*}; volts=$$$${corner##*C_}; \
-	sign=; [[ $$$$temp == n* ]] && sign=-; temp=$$$${temp#n}; temp=$$$$(sed 's/^0*\(.\)/\1/' <<<"$$$$temp"); \
-	printf '.lib %s %s\n.param vdd=%s\n.temp %s\n' "$(MODELS)" $$$$process $$$${volts/v/.} "$$$$sign$$$$temp" > $$(@D)/corner.inc
+	@read -r process temp volts < <(tclsh char/corners.tcl $(3)) && [[ -n $$$$volts ]] || exit 1; \
+	printf '.lib %s %s\n.param vdd=%s\n.temp %s\n' "$(MODELS)" $$$$process $$$$volts $$$$temp > $$(@D)/corner.inc
 	@echo 'set num_threads=1' > $$(@D)/.spiceinit
 	@cd $$(@D) && timeout $(SIM_TIMEOUT) ngspice -b $(CURDIR)/$(call bench,$(1)) > ngspice.log 2>&1 </dev/null; status=$$$$?; \
 	problems=$$$$(grep -E '^Error|[Ff]atal|aborted|timestep too small|could not find a valid modelname' ngspice.log); \
@@ -195,7 +205,7 @@ clean:
 # One ngspice process per cell and corner, each in its own run folder. The
 # netlist defaults to the extraction; CHAR_NETLIST=build/xsch/%.spice runs on
 # the schematic while the layout is not finished.
-LIB_CORNERS = tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+LIB_CORNERS = $(CORNERS)
 CHAR_NETLIST ?= build/lpe/%_lpe.spi
 CHAR_LEF ?= build/lef/%.lef
 CHAR_ERR ?= ff

@@ -11,15 +11,19 @@ while getopts w: option; do
 done
 shift $((OPTIND - 1))
 
-corners=(                       # name process temp vdd
-  "tt_025C_1v80 tt 25 1.80"
-  "ss_100C_1v60 ss 100 1.60"
-  "ff_n40C_1v95 ff -40 1.95"
-)
 models=${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice
 run_timeout=120
 
 fail() { echo "FAIL $*"; exit 1; }
+
+# CORNERS
+corners=()                      # name process temp vdd
+names=$(tclsh char/corners.tcl) || fail "char/corners.tcl gave no corners"
+for name in $names; do
+  fields=$(tclsh char/corners.tcl "$name") || fail "char/corners.tcl has no $name"
+  corners+=("$name $fields")
+done
+(( ${#corners[@]} > 0 )) || fail "char/corners.tcl gave no corners"
 
 # INPUTS
 if (( $# == 0 )); then

@@ -1,0 +1,26 @@
+kind = "cells"
+kit = "sky130"
+
+[[corner]]
+name = "tt_025C_1v80"
+process = "tt"
+vdd = 1.80
+temp = 25
+lib = ["lib/almon__tt_025C_1v80.lib"]
+
+[[corner]]
+name = "ss_100C_1v60"
+process = "ss"
+temp = 100
+res = "high"
+cap = "high"
+lib = ["lib/almon__ss_100C_1v60.lib"]
+
+[[corner]]
+name = "ff_n40C_1v95"
+process = "ff"
+vdd = 1.95
+temp = -40
+res = "low"
+cap = "low"
+lib = ["lib/almon__ff_n40C_1v95.lib"]
