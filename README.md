@@ -15,11 +15,11 @@ Only SIGNOFF PASS, the last line of `signoff run signoff/almon.toml`, is signed 
 
 ## Tools
 
-We use magic, netgen, klayout, ngspice, xschem, openroad, yosys, tclsh and `signoff`, with the sky130A PDK under $PDK_ROOT (/opt/pdk when unset). `.ci/run` installs a missing tool from Debian where a package exists and stops with a message otherwise. Where a package named in the requirements is not served, we use the nearest one that is (none so far).
+We use magic, netgen, klayout, ngspice, xschem, openroad, yosys, tclsh and `signoff`, with the sky130A PDK under $PDK_ROOT. make and .ci/run set PDK_ROOT to /opt/pdk when it is unset. The generator and the characteriser read it from the environment, so it must be set when they are run by hand. `.ci/run` installs a missing tool from Debian where a package exists and stops with a message otherwise. Where a package named in the requirements is not served, we use the nearest one that is (none so far).
 
 ## Make targets
 
-CELL selects cells (every cell of the build by default), VIEW is Sch or Lay, and CORNER is one or more of tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 (all three by default).
+CELL selects cells (every cell of the build by default), VIEW is Sch or Lay, and CORNER is one or more of tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 (all three by default). The corners are listed once, in char/corners.tcl, which the Makefile, the characteriser and the tests read, and a test holds that list to the corners of the limits file. make refuses any other corner before it runs anything.
 
 | Target | Step | Output |
 |---|---|---|
@@ -30,27 +30,30 @@ CELL selects cells (every cell of the build by default), VIEW is Sch or Lay, and
 | lper | `signoff extract` with library parasitics "rc" | build/lper/CELL_lper.spi |
 | lib | the characteriser (char/) on the netlist of `signoff extract`, one process per cell and corner | build/lib/almon__CORNER.lib |
 | verilog | the Verilog model, timed from the tt Liberty | build/verilog/CELL.v |
-| sim | ngspice on benches/tb_CELL.spice or benches/tb_TYPE.spice | build/sim/CELL/VIEW_CORNER/ |
+| sim | ngspice on benches/tb_CELL.spice or benches/tb_TYPE.spice | build/sim/CELL/BENCH/VIEW_CORNER/ |
 | signoff | `signoff run`, whole | build/signoff/almon/ |
+| ant | the project's antenna check, not written yet (signoff/pending) | |
+| lpeh | hierarchical extraction of the routed block, not written yet (signoff/pending) | |
 | views | copy the built views over the committed ones | lef/, lib/, spice/, verilog/ |
 | clean | remove build/ | |
 
 `signoff extract` refuses `-D parasitics=rc` because signoff/almon.toml has no such [vars] entry. `make lper` therefore writes build/lper/almon_rc.toml, which includes signoff/almon.toml and sets the library's parasitics to "rc".
 
-A testbench holds the two lines `.include corner.inc` and `.include dut.inc` and nothing else that depends on the view or the corner. `make sim` runs it in build/sim/CELL/BENCH/VIEW_CORNER/ (BENCH=NAME picks benches/tb_NAME.spice instead of the cell's own testbench), where corner.inc selects the model section, sets `.param vdd` and `.temp`, and dut.inc includes build/xsch/CELL.spice (VIEW=Sch) or build/lpe/CELL_lpe.spi (VIEW=Lay). ngspice runs there with one thread. A run fails on a non-zero exit or on an error, fatal or "timestep too small" line in its log.
+A testbench holds the two lines `.include corner.inc` and `.include dut.inc` and nothing else that depends on the view or the corner. `make sim` runs it in build/sim/CELL/BENCH/VIEW_CORNER/ (BENCH=NAME picks benches/tb_NAME.spice instead of the cell's own testbench, and make stops when that file does not exist), where corner.inc selects the model section, sets `.param vdd` and `.temp`, and dut.inc includes build/xsch/CELL.spice (VIEW=Sch) or build/lpe/CELL_lpe.spi (VIEW=Lay). ngspice runs there with one thread. A run fails on a non-zero exit or on an error, fatal or "timestep too small" line in its log.
 
 ## Tests
 
 A test is a bash script tests/GROUP/test_NAME.sh that passes by exiting 0. `tests/run` runs each one from the project's root with a time-out of 300 s (TEST_TIMEOUT), prints a line per test and ends with `N passed, N failed`. A time-out, a crash or a missing tool is a failure. Test inputs that we write are kept in tests/cases/ and files taken from elsewhere in tests/fixtures/, and neither is searched for tests.
 
-A test that fails for a known reason is listed in tests/known_misses as its name (GROUP/test_NAME) and the reason, one per line. It is then reported as a miss and does not fail the run. A listed test that passes is reported so that its line can be removed.
+A test that fails for a known reason is listed in tests/known_misses, one per line, as its name (GROUP/test_NAME), a pattern between slashes and the reason. It is reported as a miss, and does not fail the run, only when it exits 1 with a log line that matches the pattern and no sign of a crash (a Tcl traceback, a command not found, a missing file). A listed test that fails in any other way, times out or crashes is a failure like any other. A listed test that passes is reported so that its line can be removed, and a line that is not in this form fails the run.
 
 | Test | Checks |
 |---|---|
 | models/test_device_sizes | every distinct (model, W, L) in build/spice/*.spice solves an operating point at tt, ss and ff (review finding R4) |
 | models/test_device_sizes_ss_bin | pfet_01v8_hvt at W 0.42 um, L 0.5 um fails at ss only |
 | models/test_device_sizes_bad_input | a garbled, an empty and a missing netlist fail before ngspice runs |
-| runner/test_known_misses | tests/run on passing, failing, crashing, hanging and listed cases |
+| runner/test_known_misses | tests/run on passing, failing, crashing, hanging and listed cases, and on listed tests that crash, hang, lack a tool or fail another check |
+| flow/test_corners | char/corners.tcl against the limits' corners, and make's refusal of an unknown corner or bench |
 | gen/test_* | the generator's refusals (unknown type or drive, the pfet_01v8_hvt bin and its edges) and a full build |
 | bench/test_judge, bench/test_window | the testbench judge and the window bench's figures and Liberty reading |
 | bench/test_shadowff_function | the logs of `make sim` in both views at three corners |
