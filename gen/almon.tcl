@@ -4,19 +4,36 @@ set root [file dirname $here]
 foreach part {rules place route paint views} {
     source [file join $here $part.tcl]
 }
-foreach file [glob -directory [file join $here cells] *.tcl] {
+set types {}
+foreach file [lsort [glob -directory [file join $here cells] *.tcl]] {
     source $file
+    lappend types [file rootname [file tail $file]]
 }
 
 set ports {CLK D VGND VNB VPB VPWR Q ERR}
 set signals {CLK D Q ERR}
 set pindirs {CLK input D input Q output ERR output}
 
-proc fail {message} {
-    global outputs
-    foreach path $outputs {file delete -force $path}
+# A failed run removes what it wrote, except the paths in keep.
+set outputs {}
+set created {}
+proc fail {message {keep {}}} {
+    global outputs created
+    foreach path $outputs {
+        if {$path ni $keep} {file delete -force $path}
+    }
+    foreach dir [lreverse $created] {
+        catch {file delete $dir}
+    }
     puts stderr $message
     exit 1
+}
+
+# Arguments are quoted with control characters replaced, so that the
+# message stays on one line.
+proc shown {text} {
+    regsub -all {[[:cntrl:]]} $text ? text
+    return "\"$text\""
 }
 
 if {[llength $argv] != 2} {
@@ -24,19 +41,39 @@ if {[llength $argv] != 2} {
     exit 2
 }
 lassign $argv type drive
-set cell almon__${type}_$drive
-set outputs {}
-foreach {dir ext} {mag mag gds gds spice spice lef lef} {
-    lappend outputs [file join $root build $dir $cell.$ext]
-}
 
-if {[info procs cell_$type] eq ""} {
-    fail "$cell: unknown cell type $type"
+# CELL TYPE AND DRIVE
+# Drives are compared as strings, because 01, +1 and 0x1 would name other
+# cells than almon__TYPE_1.
+if {$type ni $types} {
+    fail "unknown cell type [shown $type], the types are [join $types {, }]"
 }
-if {![string is integer -strict $drive] || [catch {cell_$type $drive} description]} {
-    fail "$cell: drive $drive is not available for $type"
+set drives [cell_drives_$type]
+if {$drive ni $drives} {
+    fail "$type has no drive [shown $drive], only [join $drives {, }]"
+}
+set cell almon__${type}_$drive
+foreach dir {mag gds spice lef} {
+    set view($dir) [file join $root build $dir $cell.$dir]
+    lappend outputs $view($dir)
+}
+set script [file join $root build mag $cell.paint.tcl]
+set log [file join $root build mag $cell.log]
+lappend outputs $script $log
+
+if {[catch {cell_$type $drive} description]} {
+    fail "$cell: $description"
 }
 set cols [expand_columns $description]
+
+# KIT
+if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+    fail "$cell: PDK_ROOT is not set"
+}
+set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+if {![file isfile $rc]} {
+    fail "$cell: no sky130A Magic rc file at $rc"
+}
 
 # DEVICE CHECKS
 set devices [devices_of $cols]
@@ -58,14 +95,19 @@ if {[catch {
     fail "$cell: $message"
 }
 
-foreach dir {mag gds spice lef} {
-    file mkdir [file join $root build $dir]
+foreach dir {build build/mag build/gds build/spice build/lef} {
+    set path [file join $root $dir]
+    if {![file isdirectory $path]} {
+        file mkdir $path
+        lappend created $path
+    }
 }
 
 # MAGIC SCRIPT
 set height $row(height)
-set script [file join $root build mag $cell.paint.tcl]
 set f [open $script w]
+puts $f "puts \"technology \[tech name\]\""
+puts $f "if {\[tech name\] ne \"sky130A\"} {quit -noprompt}"
 puts $f "drc off"
 puts $f "load $cell -silent"
 foreach s $shapes {
@@ -112,22 +154,44 @@ puts $f "property LEFsymmetry {X Y}"
 puts $f "select top cell"
 puts $f "cd [file join $root build mag]"
 puts $f "save $cell"
-puts $f "gds write [file join $root build gds $cell.gds]"
-puts $f "lef write [file join $root build lef $cell.lef] -hide -pinonly"
+puts $f "gds write $view(gds)"
+puts $f "lef write $view(lef) -hide -pinonly"
 puts $f "quit -noprompt"
 close $f
 
-set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-if {[catch {exec timeout 120 magic -dnull -noconsole -rcfile $rc $script </dev/null >& [file join $root build mag $cell.log]}]} {
-    fail "$cell: magic failed, see build/mag/$cell.log"
+if {[catch {exec timeout 120 magic -dnull -noconsole -rcfile $rc $script </dev/null >& $log}]} {
+    fail "$cell: magic failed, see build/mag/$cell.log" [list $script $log]
+}
+
+# Magic falls back to its minimum technology when the rc file does not load
+# sky130A, and then writes empty views without an error.
+set f [open $log]
+set text [read $f]
+close $f
+if {![regexp -line {^technology (.*)$} $text -> tech]} {
+    fail "$cell: magic did not report its technology"
+}
+if {$tech ne "sky130A"} {
+    fail "$cell: magic loaded technology $tech from $rc, not sky130A"
+}
+foreach dir {mag gds lef} {
+    if {![file isfile $view($dir)] || [file size $view($dir)] == 0} {
+        fail "$cell: magic left build/$dir/$cell.$dir missing or empty"
+    }
 }
 file delete $script
 
 # VIEWS
-write_spice [file join $root build spice $cell.spice] $cell $ports $devices
-lassign [antenna_areas $cols $xs $devices] gatearea diffarea
-finish_lef [file join $root build lef $cell.lef] $signals $gatearea $diffarea
-foreach path $outputs {
-    if {![file exists $path]} {fail "$cell: $path was not written"}
+if {[catch {
+    write_spice $view(spice) $cell $ports $devices
+    lassign [antenna_areas $cols $xs $devices] gatearea diffarea
+    finish_lef $view(lef) $signals $gatearea $diffarea
+} message]} {
+    fail "$cell: $message"
+}
+foreach dir {mag gds spice lef} {
+    if {![file isfile $view($dir)] || [file size $view($dir)] == 0} {
+        fail "$cell: build/$dir/$cell.$dir is empty"
+    }
 }
 puts "$cell: [expr {round($width / $row(site))}] sites, [llength $devices] transistors"

@@ -5,8 +5,12 @@
 #                      (diffusion runs through), | for a diffusion break
 # Device terminals come from the columns on either side of a gate.
 
+proc cell_drives_shadowff {} {
+    return {1}
+}
+
 proc cell_shadowff {drive} {
-    if {$drive != 1} {
+    if {$drive ne "1"} {
         error "shadowff drive $drive is not described"
     }
     set n15 {0.42 0.15}

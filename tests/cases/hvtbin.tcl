@@ -1,7 +1,11 @@
 # Inverter whose pull-up sits in the pfet_01v8_hvt bin that the generator refuses.
 
+proc cell_drives_hvtbin {} {
+    return {1}
+}
+
 proc cell_hvtbin {drive} {
-    if {$drive != 1} {
+    if {$drive ne "1"} {
         error "hvtbin drive $drive is not described"
     }
     return [list \

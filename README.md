@@ -51,7 +51,7 @@ A test that fails for a known reason is listed in tests/known_misses as its name
 | models/test_device_sizes_ss_bin | pfet_01v8_hvt at W 0.42 um, L 0.5 um fails at ss only |
 | models/test_device_sizes_bad_input | a garbled, an empty and a missing netlist fail before ngspice runs |
 | runner/test_known_misses | tests/run on passing, failing, crashing, hanging and listed cases |
-| gen/test_* | the generator's refusals (unknown type or drive, the pfet_01v8_hvt bin and its edges) and a full build |
+| gen/test_* | the generator's refusals (unknown type or drive, other spellings of a drive, no PDK_ROOT or no sky130A, a view Magic leaves missing or empty, the pfet_01v8_hvt bin and its edges), that a refusal leaves no file or directory behind, and a full build |
 | bench/test_judge, bench/test_window | the testbench judge and the window bench's figures and Liberty reading |
 | bench/test_shadowff_function | the logs of `make sim` in both views at three corners |
 | char/test_* | the characteriser's measurements, its failure cases, an OpenSTA path through ERR and second opinions on the Liberty |
