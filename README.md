@@ -53,6 +53,7 @@ A test that fails for a known reason is listed in tests/known_misses as its name
 | runner/test_known_misses | tests/run on passing, failing, crashing, hanging and listed cases |
 | gen/test_* | the generator's refusals (unknown type or drive, the pfet_01v8_hvt bin and its edges) and a full build |
 | bench/test_judge, bench/test_window | the testbench judge and the window bench's figures and Liberty reading |
+| bench/test_late_q | the late-Q bench on a behavioural stand-in for the cell: its counts, a case on each side of every limit, and arrivals that cannot be judged |
 | bench/test_shadowff_function | the logs of `make sim` in both views at three corners |
 | char/test_* | the characteriser's measurements, its failure cases, an OpenSTA path through ERR and second opinions on the Liberty |
 
