@@ -169,12 +169,16 @@ At tt the added blocks stay within half of dfxtp_1's leakage, and at ff they are
 
 ## Late Q near setup
 
-A D edge just after the 10% push-out point is still captured, but late, and the shadow latch agrees with Q, so ERR stays low. benches/tb_shadowff_late_q.spice sweeps a rising D from 400 ps to 40 ps before the edge in 5 ps steps and counts the arrivals whose CLK to Q exceeds 1.1 times that of the earliest arrival while ERR stays low (`make sim BENCH=shadowff_late_q VIEW=Lay`, 10 fF on Q).
+A D edge just after the 10% push-out point is still captured, but late, and the shadow latch agrees with Q, so ERR stays low. benches/tb_shadowff_late_q.spice sweeps a rising D from 400 ps to 40 ps before the edge in 5 ps steps, with 10 fF on Q. Every arrival runs in its own short transient, in which the two edges before the test edge store a high and then a low D. An arrival counts as late and silent when its CLK to Q exceeds 1.1 times that of the earliest arrival while ERR stays low. The log has one line per arrival. An arrival whose levels or CLK to Q cannot be measured, or whose Q or ERR lies between 10% and 90% of the supply, fails the run.
+
+The figures come from `make sim BENCH=shadowff_late_q VIEW=Lay` at commit 1779431.
 
 | Corner | nominal CLK to Q | latest captured arrival | late and silent arrivals | worst excess |
 |---|---|---|---|---|
-| tt_025C_1v80 | 486 ps | -125 ps | 11 | 213 ps |
-| ss_100C_1v60 | 838 ps | -225 ps | 10 of the first 60 | 515 ps |
-| ff_n40C_1v95 | 341 ps | -40 ps (end of sweep) | 17 | 54 ps |
+| tt_025C_1v80 | 485 ps | -125 ps | 11 | 213 ps |
+| ss_100C_1v60 | 837 ps | -225 ps | 11 | 516 ps |
+| ff_n40C_1v95 | 341 ps | -85 ps | 8 | 84 ps |
 
-At ss the transient stopped at 490 ns with "timestep too small" on the D source, so the last 13 arrivals were not simulated and `make sim` reports the run as failed. This is the second review's case S3. It stays open until the silent bench counts such arrivals and the cell has a late-transition detector.
+At every corner the worst excess is at the latest captured arrival, no later arrival is captured, and ERR is high for each of those. The earliest arrival counted at ss (-275 ps) is at 1.101 times nominal, just past the limit.
+
+This is the second review's case S3. It stays open until the silent bench counts such arrivals and the cell has a late-transition detector.
