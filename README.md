@@ -56,6 +56,7 @@ A test that fails for a known reason is listed in tests/known_misses, one per li
 | flow/test_corners | char/corners.tcl against the limits' corners, and make's refusal of an unknown corner or bench |
 | gen/test_* | the generator's refusals (unknown type or drive, other spellings of a drive, no PDK_ROOT or no sky130A, a view Magic leaves missing or empty, the pfet_01v8_hvt bin and its edges), that a refusal leaves no file or directory behind, and a full build |
 | bench/test_judge, bench/test_window | the testbench judge and the window bench's figures and Liberty reading |
+| bench/test_late_q | the late-Q bench on a behavioural stand-in for the cell: its counts, a case on each side of every limit, and arrivals that cannot be judged |
 | bench/test_shadowff_function | the logs of `make sim` in both views at three corners |
 | char/test_* | the characteriser's measurements, its failure cases, an OpenSTA path through ERR and second opinions on the Liberty |
 
