@@ -120,7 +120,7 @@ build/sim/$(1)/$(call bench_name,$(1))/$(2)_$(3)/done: $(call bench,$(1)) $(call
 	printf '.lib %s %s\n.param vdd=%s\n.temp %s\n' "$(MODELS)" $$$$process $$$${volts/v/.} "$$$$sign$$$$temp" > $$(@D)/corner.inc
 	@echo 'set num_threads=1' > $$(@D)/.spiceinit
 	@cd $$(@D) && timeout $(SIM_TIMEOUT) ngspice -b $(CURDIR)/$(call bench,$(1)) > ngspice.log 2>&1 </dev/null; status=$$$$?; \
-	problems=$$$$(grep -E '^Error|[Ff]atal|aborted|timestep too small|could not find a valid modelname' ngspice.log); \
+	problems=$$$$(grep -E '^Error|[Ff]atal|aborted|timestep too small|could not find a valid modelname|Unusual leading characters' ngspice.log); \
 	if (( status != 0 )) || [[ -n $$$$problems ]]; then \
 	  echo "sim $(1) $(2) $(3): FAIL (ngspice exit $$$$status, log $$(@D)/ngspice.log)"; \
 	  [[ -n $$$$problems ]] && echo "$$$$problems" | head -20; tail -20 ngspice.log; exit 1; \

@@ -3,6 +3,7 @@
 
 source [file join [file dirname [info script]] .. char libread.tcl]
 source [file join [file dirname [info script]] .. char measure.tcl]
+source [file join [file dirname [info script]] .. char spice.tcl]
 
 namespace eval window {
     variable period 4e-9
@@ -148,7 +149,7 @@ proc window::deck {cell limits vdd header netlist} {
             [expr {$rise + $high - $ramp / 2}] $vdd [expr {$rise + $high + $ramp / 2}] 0
     }
 
-    set text "* window bench for $cell\n.include $header\n.include $netlist\n"
+    set text "* window bench for $cell\n.include $header\n[join [spice::netlist_lines $netlist] \n]\n"
     append text "Vdd VPWR 0 $vdd\nXdut CLK D 0 0 VPWR VPWR Q ERR $cell\nCq Q 0 5f\nCe ERR 0 2f\n"
     append text [pwl Vclk CLK $clockPoints] [pwl Vd D $dataPoints]
     append text [format ".tran 2p %.5gn\n" [expr {$stop * 1e9}]]
@@ -169,9 +170,7 @@ proc window::main {cell} {
     puts -nonewline $handle $text
     close $handle
 
-    if {[catch {exec ngspice -b $path 2>@1} output]} {
-        error "window: ngspice failed on $path: [lindex [split $output \n] end]"
-    }
+    if {[catch {spice::batch $path} output]} { error "window: $output" }
     set levels {}
     foreach line [split $output \n] {
         if {[regexp {^(\w+_(rise|fall))\s+=\s+(\S+)} $line -> name edge value]} {

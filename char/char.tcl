@@ -96,7 +96,7 @@ close $handle
 set deck [file join $runFolder char.spice]
 set lines [list "* $cellName characterisation at $cornerName" \
     ".lib $models [dict get $corner process]" \
-    ".include $netlist" \
+    {*}[spice::netlist_lines $netlist] \
     ".temp [dict get $corner temp]" \
     ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-10"]
 set parameters {}

@@ -3,23 +3,30 @@ namespace eval spice {
     variable count 0
     variable log ""
     variable runs 0
+    variable deck ""
     # Lines that void a run. ngspice goes on after most of them in pipe mode.
-    variable fatal {^Error|[Ff]atal|aborted|timestep too small|could not find a valid modelname|failed!|singular matrix|[Nn]o convergence|[Uu]nknown (subckt|model|node)|not found|Warning: .*gmin stepping failed|Warning: .*source stepping failed}
+    variable fatal {^Error|[Ff]atal|aborted|timestep too small|could not find a valid modelname|failed!|singular matrix|[Nn]o convergence|[Uu]nknown (subckt|model|node)|not found|Warning: .*gmin stepping failed|Warning: .*source stepping failed|^Netlist line no\.|Run Spice anyway|[Ss]imulation interrupted|No circuit loaded|Unusual leading characters}
 }
 
 # SESSION
 # The sky130 models take seconds to load, so one ngspice process serves every
 # run of a cell and corner. stdbuf keeps ngspice's output line by line, because
 # the end marker of each command would otherwise stay in its buffer.
-proc spice::start {deck logPath} {
+proc spice::start {path logPath} {
     variable channel
     variable log
+    variable deck $path
     variable count 0
     variable runs 0
     if {[auto_execok ngspice] eq ""} { error "ngspice is not on PATH" }
     set log [open $logPath w]
     set channel [open "|stdbuf -oL ngspice -n -p [list $deck] 2>@1" r+]
     fconfigure $channel -buffering line -translation lf
+
+    # A deck with a numparam error makes ngspice ask "Run Spice anyway? y/n"
+    # and read the answer from the pipe, so only the end marker goes in until
+    # the load has been judged.
+    command ""
     command "set num_threads=1\nset wr_singlescale"
 }
 
@@ -27,30 +34,135 @@ proc spice::command {text} {
     variable channel
     variable count
     variable log
-    variable fatal
+    variable deck
     incr count
     set marker "@@end $count"
+    set name [expr {$text eq "" ? "loading the deck" : "command: [lindex [split $text \n] 0]"}]
     puts $log "--> $text"
-    if {[catch {puts $channel $text; puts $channel "echo $marker"} message]} {
+    if {[catch {
+        if {$text ne ""} { puts $channel $text }
+        puts $channel "echo $marker"
+    } message]} {
         error "ngspice stopped: $message"
     }
     set output {}
     while {1} {
         if {[gets $channel line] < 0} {
-            if {[eof $channel]} { error "ngspice ended before command $count finished; see the log" }
+            if {[eof $channel]} {
+                flush $log
+                set problem [problem $output $deck]
+                if {$problem eq ""} { set problem "ended before command $count finished; see the log" }
+                error "ngspice: $problem ($name)"
+            }
             continue
         }
         if {$line eq $marker} break
         puts $log $line
         lappend output $line
-    }
-    flush $log
-    foreach line $output {
-        if {[regexp $fatal $line] && ![regexp {^ngspice [0-9]+ -> } $line]} {
-            error "ngspice: $line (command: [lindex [split $text \n] 0])"
+
+        # The marker was taken as the answer, so nothing more will come.
+        if {[string match "*Run Spice anyway*" $line]} {
+            catch {puts $channel n}
+            flush $log
+            error "ngspice: [problem $output $deck] ($name)"
         }
     }
+    flush $log
+    set problem [problem $output $deck]
+    if {$problem ne ""} { error "ngspice: $problem ($name)" }
     return [join $output \n]
+}
+
+# PROBLEMS
+# The first line of OUTPUT from DECK that voids the run, with the lines that
+# ngspice prints after it. A numparam failure names its line by number alone,
+# and may follow a message on the line as numparam rewrote it, so the numbered
+# line is read back from the deck and preferred.
+proc spice::problem {output deck} {
+    variable fatal
+    set found ""
+    set count [llength $output]
+    for {set i 0} {$i < $count} {incr i} {
+        set line [lindex $output $i]
+        if {![regexp $fatal $line] || [regexp {^ngspice [0-9]+ -> } $line]} continue
+        set line [string trim $line]
+        set next [string trim [lindex $output [expr {$i + 1}]]]
+        set after [string trim [lindex $output [expr {$i + 2}]]]
+        if {[regexp {^Netlist line no\. ([0-9]+):} $line -> number]} {
+            return "[deck_line $deck $number] refused, $next"
+        }
+        if {$found ne ""} continue
+        set following [join [lrange $output $i [expr {$i + 4}]] \n]
+        if {[regexp {Unusual leading characters} $line]
+            && [regexp -line {^\s*line no\. ([0-9]+) from file (.*?)!?$} $following -> number file]} {
+            set where [expr {$file eq $deck ? [deck_line $deck $number] : "line $number of $file"}]
+            set found "$where refused, unusual leading characters"
+        } elseif {[regexp {(:|line)$} $line] && $next ne ""} {
+            set found "$line $next"
+            if {$after ne "" && ![regexp {^ngspice [0-9]+ -> } $after]} { append found " ($after)" }
+        } else {
+            set found $line
+        }
+    }
+    return $found
+}
+
+# Line NUMBER of the deck, and where it came from when it lies between the
+# "* netlist PATH" and "* end of netlist" comments.
+proc spice::deck_line {deck number} {
+    if {[catch {open $deck} handle]} { return "line $number of $deck (unreadable)" }
+    set lines [split [read $handle] \n]
+    close $handle
+    if {$number < 1 || $number > [llength $lines]} { return "line $number of $deck (no such line)" }
+    set text [string trim [lindex $lines [expr {$number - 1}]]]
+    set start 0
+    set index 0
+    foreach line [lrange $lines 0 [expr {$number - 2}]] {
+        incr index
+        if {[regexp {^\* netlist (.+)$} $line -> path]} {
+            set start $index
+        } elseif {$line eq "* end of netlist"} {
+            set start 0
+        }
+    }
+    if {$start > 0 && $text ne "* end of netlist"} {
+        return "line [expr {$number - $start}] of $path \"$text\""
+    }
+    return "line $number of $deck \"$text\""
+}
+
+# DECKS
+# The netlist is copied into a deck rather than included, because ngspice
+# numbers a numparam error by its line in the deck. A .end in it is made a
+# comment, as ngspice ignores one in an included file.
+proc spice::netlist_lines {path} {
+    set handle [open $path]
+    set lines [list "* netlist $path"]
+    foreach line [split [string trimright [read $handle] \n] \n] {
+        if {[regexp -nocase {^\s*\.end\s*$} $line]} { set line "* $line" }
+        lappend lines $line
+    }
+    close $handle
+    lappend lines "* end of netlist"
+    return $lines
+}
+
+# A deck run on its own by ngspice -b, whose output is returned. ngspice
+# carries on past some refused lines in batch mode, so its output is judged as
+# a session's is.
+proc spice::batch {deck {logPath ""}} {
+    if {[auto_execok ngspice] eq ""} { error "ngspice is not on PATH" }
+    set failed [catch {exec ngspice -b $deck </dev/null 2>@1} output]
+    regsub {\n?child process exited abnormally$} $output {} output
+    if {$logPath ne ""} {
+        set handle [open $logPath w]
+        puts $handle $output
+        close $handle
+    }
+    set problem [problem [split $output \n] $deck]
+    if {$problem ne ""} { error "ngspice: $problem" }
+    if {$failed} { error "ngspice failed on $deck: [lindex [split [string trim $output] \n] end]" }
+    return $output
 }
 
 proc spice::cpu_seconds {} {

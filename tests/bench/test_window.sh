@@ -75,7 +75,7 @@ fails index_past_end { libread::index $table index_1 2 } {has no index_1 entry 2
 fails garbled_index { libread::index [lreplace $table 2 2 {index_1 {"0.01x"} values {"0.06"}}] index_1 0 } {has no index_1 entry 0}
 
 # DECK
-set deck [lindex [window::deck almon__shadowff_1 $limits 1.8 header.spice netlist.spice] 0]
+set deck [lindex [window::deck almon__shadowff_1 $limits 1.8 header.spice [file join $root spice almon__shadowff_1.spice]] 0]
 check measures [regexp -all -line {^\.meas tran} $deck] 14
 check sorted_clock [expr {[regexp {Vclk CLK 0 PWL\(([^)]*)\)} $deck -> points] && [llength $points] > 40}] 1
 set times {}

@@ -4,6 +4,7 @@
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root char libread.tcl]
+source [file join $root char spice.tcl]
 lassign $argv libertyPath runFolder figuresPath
 set work [file dirname $figuresPath]
 file mkdir $work
@@ -41,7 +42,7 @@ foreach group [libread::children $cell leakage_power] {
 set netlist ""
 set models ""
 foreach line [split [slurp [file join $runFolder char.spice]] \n] {
-    if {[regexp {^\.include (\S+)} $line -> netlist]} continue
+    if {[regexp {^\* netlist (.+)$} $line -> netlist]} continue
     if {[regexp {^\.lib (\S+) (\S+)} $line -> path section]} { set models "$path $section" }
 }
 if {$netlist eq "" || $models eq ""} { error "no netlist or models in $runFolder/char.spice" }
@@ -53,7 +54,7 @@ set late [expr {$hold - max(0.010, 0.05 * ($hold + $stated(setup_rise)))}]
 # in Liberty, so that arrival comes from the characteriser's record.
 source [file join $runFolder result.tcl]
 set lateHold [expr {[dict get $result late 0 rise hold] * 1e9}]
-set lines [list "* second opinion on almon__shadowff_1" ".lib $models" ".include $netlist" ".temp 25" \
+set lines [list "* second opinion on almon__shadowff_1" ".lib $models" {*}[spice::netlist_lines $netlist] ".temp 25" \
     ".option method=gear reltol=1e-4" \
     "vpwr vpwr 0 $vdd" "vpb vpb 0 $vdd" "vgnd vgnd 0 0" "vnb vnb 0 0" \
     "vclk clk 0 pwl(0 0 0.1n 0 0.1167n $vdd 2n $vdd 2.0167n 0)" \
@@ -131,8 +132,7 @@ close $handle
 
 # RUN
 set log [file join $work second_opinion.log]
-if {[catch {exec ngspice -b $deck > $log 2>@1} message]} { puts "ngspice: $message" }
-set text [slurp $log]
+if {[catch {spice::batch $deck $log} text]} { error "$text (log $log)" }
 if {[regexp -line {^Error|failed|aborted|timestep too small} $text problem]} { error "ngspice: $problem (log $log)" }
 set handle [open $figuresPath w]
 foreach name {leakage q_rise q_rise_after err_start energy_q_rise err_rise setup_reference setup_early setup_late hold_after hold_before pulse_full pulse_short} {

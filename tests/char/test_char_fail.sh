@@ -15,6 +15,15 @@ expect() {
   [[ ! -e $out ]] || { echo "$name: wrote $out"; failures=$((failures + 1)); }
   grep -q -- "$pattern" <<<"$output" || { echo "$name: no line matching '$pattern'"; failures=$((failures + 1)); }
 }
+# A refused netlist line must end the run once the models have loaded, in
+# one line that quotes it, instead of leaving ngspice waiting for an answer.
+refused() {
+  local name=$1 line=$2 text=$3 netlist=tests/cases/char/$1.spice
+  local start=$SECONDS
+  expect "$name" "line $line of [^ ]*$netlist \"$text\" refused" timeout 120 "${char[@]}" -netlist "$netlist"
+  (( SECONDS - start <= 60 )) || { echo "$name: took $((SECONDS - start)) s"; failures=$((failures + 1)); }
+  (( $(wc -l <<<"$output") == 1 )) || { echo "$name: more than one line"; failures=$((failures + 1)); }
+}
 char=(tclsh char/char.tcl -cell almon__shadowff_1 -corner tt_025C_1v80 -lef tests/cases/char/almon__shadowff_1.lef)
 
 expect no_cell "has no .subckt almon__shadowff_1" "${char[@]}" -netlist tests/cases/char/no_cell.spice
@@ -23,4 +32,7 @@ expect no_lef "no LEF" tclsh char/char.tcl -cell almon__shadowff_1 -corner tt_02
 expect no_corner "no corner" tclsh char/char.tcl -cell almon__shadowff_1 -corner tt_nokit -lef tests/cases/char/almon__shadowff_1.lef -netlist tests/cases/char/bad_model.spice
 expect no_kit "no sky130A models" env PDK_ROOT="$PWD/$work/nokit" "${char[@]}" -netlist tests/cases/char/bad_model.spice
 expect bad_model "ngspice" "${char[@]}" -netlist tests/cases/char/bad_model.spice
+refused garbled_width 4 "Xwp1 wb CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.4x2 l=0.25"
+refused noise_line 20 "q8#j w=x7;; l==@"
+refused odd_lead 20 "%\$# ~~ {{ ::"
 (( failures == 0 ))

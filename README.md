@@ -37,7 +37,7 @@ CELL selects cells (every cell of the build by default), VIEW is Sch or Lay, and
 
 `signoff extract` refuses `-D parasitics=rc` because signoff/almon.toml has no such [vars] entry. `make lper` therefore writes build/lper/almon_rc.toml, which includes signoff/almon.toml and sets the library's parasitics to "rc".
 
-A testbench holds the two lines `.include corner.inc` and `.include dut.inc` and nothing else that depends on the view or the corner. `make sim` runs it in build/sim/CELL/BENCH/VIEW_CORNER/ (BENCH=NAME picks benches/tb_NAME.spice instead of the cell's own testbench), where corner.inc selects the model section, sets `.param vdd` and `.temp`, and dut.inc includes build/xsch/CELL.spice (VIEW=Sch) or build/lpe/CELL_lpe.spi (VIEW=Lay). ngspice runs there with one thread. A run fails on a non-zero exit or on an error, fatal or "timestep too small" line in its log.
+A testbench holds the two lines `.include corner.inc` and `.include dut.inc` and nothing else that depends on the view or the corner. `make sim` runs it in build/sim/CELL/BENCH/VIEW_CORNER/ (BENCH=NAME picks benches/tb_NAME.spice instead of the cell's own testbench), where corner.inc selects the model section, sets `.param vdd` and `.temp`, and dut.inc includes build/xsch/CELL.spice (VIEW=Sch) or build/lpe/CELL_lpe.spi (VIEW=Lay). ngspice runs there with one thread. A run fails on a non-zero exit or on an error, fatal, "timestep too small" or "Unusual leading characters" line in its log (ngspice turns a line with such a start into a comment).
 
 ## Tests
 
@@ -54,7 +54,7 @@ A test that fails for a known reason is listed in tests/known_misses as its name
 | gen/test_* | the generator's refusals (unknown type or drive, the pfet_01v8_hvt bin and its edges) and a full build |
 | bench/test_judge, bench/test_window | the testbench judge and the window bench's figures and Liberty reading |
 | bench/test_shadowff_function | the logs of `make sim` in both views at three corners |
-| char/test_* | the characteriser's measurements, its failure cases, an OpenSTA path through ERR and second opinions on the Liberty |
+| char/test_* | the characteriser's measurements, its failure cases (refused netlist lines among them), an OpenSTA path through ERR and second opinions on the Liberty |
 
 ## CI
 
