@@ -1,20 +1,15 @@
 # Second opinion on the tt Liberty of almon__shadowff_1: one ngspice deck of
 # its own, measured with .meas, on the netlist that the characteriser used.
-# Writes FIGURES as "name value" lines. Usage: tclsh second_opinion.tcl LIBERTY RUN_FOLDER FIGURES
+# Writes FIGURES as "name value" lines, or nothing when the run fails.
+# Usage: tclsh second_opinion.tcl LIBERTY RUN_FOLDER NETLIST FIGURES
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root char libread.tcl]
 source [file join $root char spice.tcl]
-lassign $argv libertyPath runFolder figuresPath
+lassign $argv libertyPath runFolder netlist figuresPath
 set work [file dirname $figuresPath]
 file mkdir $work
-
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+file delete $figuresPath $figuresPath.part
 
 # LIBERTY FIGURES
 lassign [libread::load $libertyPath] attributes groups
@@ -38,14 +33,16 @@ foreach group [libread::children $cell leakage_power] {
 }
 
 # DECK
-# The characteriser's own deck is used only for its model and netlist lines.
-set netlist ""
-set models ""
-foreach line [split [slurp [file join $runFolder char.spice]] \n] {
-    if {[regexp {^\* netlist (.+)$} $line -> netlist]} continue
-    if {[regexp {^\.lib (\S+) (\S+)} $line -> path section]} { set models "$path $section" }
+set kit [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set models [file join $kit sky130A libs.tech combined sky130.lib.spice]
+if {![file readable $models]} {
+    puts stderr "second opinion: no sky130A models at $models"
+    exit 1
 }
-if {$netlist eq "" || $models eq ""} { error "no netlist or models in $runFolder/char.spice" }
+if {![file readable $netlist]} {
+    puts stderr "second opinion: no netlist $netlist"
+    exit 1
+}
 
 set vdd 1.8
 set hold $stated(hold_fall)
@@ -54,7 +51,7 @@ set late [expr {$hold - max(0.010, 0.05 * ($hold + $stated(setup_rise)))}]
 # in Liberty, so that arrival comes from the characteriser's record.
 source [file join $runFolder result.tcl]
 set lateHold [expr {[dict get $result late 0 rise hold] * 1e9}]
-set lines [list "* second opinion on almon__shadowff_1" ".lib $models" {*}[spice::netlist_lines $netlist] ".temp 25" \
+set lines [list "* second opinion on almon__shadowff_1" ".lib $models tt" {*}[spice::netlist_lines $netlist] ".temp 25" \
     ".option method=gear reltol=1e-4" \
     "vpwr vpwr 0 $vdd" "vpb vpb 0 $vdd" "vgnd vgnd 0 0" "vnb vnb 0 0" \
     "vclk clk 0 pwl(0 0 0.1n 0 0.1167n $vdd 2n $vdd 2.0167n 0)" \
@@ -134,13 +131,20 @@ close $handle
 set log [file join $work second_opinion.log]
 if {[catch {spice::batch $deck $log} text]} { error "$text (log $log)" }
 if {[regexp -line {^Error|failed|aborted|timestep too small} $text problem]} { error "ngspice: $problem (log $log)" }
-set handle [open $figuresPath w]
+
+# FIGURES
+# Written in full to a part file and then renamed, so that a reader never
+# takes a cut or empty file for a result.
+set figures {}
 foreach name {leakage q_rise q_rise_after err_start energy_q_rise err_rise setup_reference setup_early setup_late hold_after hold_before pulse_full pulse_short} {
     if {![regexp -line "^$name\\s+=\\s+(\\S+)" $text -> value] || ![string is double -strict $value]} {
         error "ngspice gave no $name (log $log)"
     }
-    puts $handle "$name $value"
+    lappend figures "$name $value"
 }
-foreach name [array names stated] { puts $handle "stated_$name $stated($name)" }
-puts $handle "late $late"
+foreach name [array names stated] { lappend figures "stated_$name $stated($name)" }
+lappend figures "late $late"
+set handle [open $figuresPath.part w]
+puts $handle [join $figures \n]
 close $handle
+file rename -force $figuresPath.part $figuresPath

@@ -53,7 +53,8 @@ A test that fails for a known reason is listed in tests/known_misses as its name
 | runner/test_known_misses | tests/run on passing, failing, crashing, hanging and listed cases |
 | gen/test_* | the generator's refusals (unknown type or drive, the pfet_01v8_hvt bin and its edges) and a full build |
 | bench/test_judge, bench/test_window | the testbench judge and the window bench's figures and Liberty reading |
-| bench/test_shadowff_function | the logs of `make sim` in both views at three corners |
+| bench/test_shadowff_function | the logs of `make sim` in both views at three corners, each from a finished run newer than its testbench, netlist, kit cell and models |
+| bench/test_shadowff_function_stale | a stale, missing or unfinished log and ngspice off PATH fail that judgement |
 | char/test_* | the characteriser's measurements, its failure cases (refused netlist lines among them), an OpenSTA path through ERR and second opinions on the Liberty |
 
 ## CI
