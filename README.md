@@ -39,7 +39,7 @@ CELL selects cells (every cell of the build by default), VIEW is Sch or Lay, and
 
 `signoff extract` refuses `-D parasitics=rc` because signoff/almon.toml has no such [vars] entry. `make lper` therefore writes build/lper/almon_rc.toml, which includes signoff/almon.toml and sets the library's parasitics to "rc".
 
-A testbench holds the two lines `.include corner.inc` and `.include dut.inc` and nothing else that depends on the view or the corner. `make sim` runs it in build/sim/CELL/BENCH/VIEW_CORNER/ (BENCH=NAME picks benches/tb_NAME.spice instead of the cell's own testbench, and make stops when that file does not exist), where corner.inc selects the model section, sets `.param vdd` and `.temp`, and dut.inc includes build/xsch/CELL.spice (VIEW=Sch) or build/lpe/CELL_lpe.spi (VIEW=Lay). ngspice runs there with one thread. A run fails on a non-zero exit or on an error, fatal or "timestep too small" line in its log.
+A testbench holds the two lines `.include corner.inc` and `.include dut.inc` and nothing else that depends on the view or the corner. `make sim` runs it in build/sim/CELL/BENCH/VIEW_CORNER/ (BENCH=NAME picks benches/tb_NAME.spice instead of the cell's own testbench, and make stops when that file does not exist), where corner.inc selects the model section, sets `.param vdd` and `.temp`, and dut.inc includes build/xsch/CELL.spice (VIEW=Sch) or build/lpe/CELL_lpe.spi (VIEW=Lay). ngspice runs there with one thread. A run fails on a non-zero exit or on an error, fatal, "timestep too small" or "Unusual leading characters" line in its log (ngspice turns a line with such a start into a comment).
 
 ## Tests
 
@@ -57,8 +57,9 @@ A test that fails for a known reason is listed in tests/known_misses, one per li
 | gen/test_* | the generator's refusals (unknown type or drive, other spellings of a drive, no PDK_ROOT or no sky130A, a view Magic leaves missing or empty, the pfet_01v8_hvt bin and its edges), that a refusal leaves no file or directory behind, and a full build |
 | bench/test_judge, bench/test_window | the testbench judge and the window bench's figures and Liberty reading |
 | bench/test_late_q | the late-Q bench on a behavioural stand-in for the cell: its counts, a case on each side of every limit, and arrivals that cannot be judged |
-| bench/test_shadowff_function | the logs of `make sim` in both views at three corners |
-| char/test_* | the characteriser's measurements, its failure cases, an OpenSTA path through ERR and second opinions on the Liberty |
+| bench/test_shadowff_function | the logs of `make sim` in both views at three corners, each from a finished run newer than its testbench, netlist, kit cell and models |
+| bench/test_shadowff_function_stale | a stale, missing or unfinished log and ngspice off PATH fail that judgement |
+| char/test_* | the characteriser's measurements, its failure cases (refused netlist lines among them), an OpenSTA path through ERR and second opinions on the Liberty |
 
 ## CI
 
