@@ -10,10 +10,6 @@ foreach file [lsort [glob -directory [file join $here cells] *.tcl]] {
     lappend types [file rootname [file tail $file]]
 }
 
-set ports {CLK D VGND VNB VPB VPWR Q ERR}
-set signals {CLK D Q ERR}
-set pindirs {CLK input D input Q output ERR output}
-
 # A failed run removes what it wrote, except the paths in keep.
 set outputs {}
 set created {}
@@ -53,6 +49,33 @@ if {$drive ni $drives} {
     fail "$type has no drive [shown $drive], only [join $drives {, }]"
 }
 set cell almon__${type}_$drive
+
+# PORTS
+# The cell type gives its ports in .subckt order, each with its direction.
+# Supplies are the four row nets, which the labels below know by name.
+if {[catch {cell_ports_$type} portlist] || ![llength $portlist] || [llength $portlist] % 2} {
+    fail "$type gives no ports as names with directions (cell_ports_$type)"
+}
+set ports {}
+set signals {}
+set pindirs {}
+foreach {name direction} $portlist {
+    switch -- $direction {
+        input - output {
+            lappend signals $name
+            lappend pindirs $name $direction
+        }
+        supply {
+            if {$name ni {VGND VNB VPB VPWR}} {
+                fail "$type: supply port [shown $name] is not VGND, VNB, VPB or VPWR"
+            }
+        }
+        default {
+            fail "$type: port [shown $name] has direction [shown $direction], not input, output or supply"
+        }
+    }
+    lappend ports $name
+}
 foreach dir {mag gds spice lef} {
     set view($dir) [file join $root build $dir $cell.$dir]
     lappend outputs $view($dir)

@@ -9,6 +9,10 @@ proc cell_drives_shadowff {} {
     return {1}
 }
 
+proc cell_ports_shadowff {} {
+    return {CLK input D input VGND supply VNB supply VPB supply VPWR supply Q output ERR output}
+}
+
 proc cell_shadowff {drive} {
     if {$drive ne "1"} {
         error "shadowff drive $drive is not described"

@@ -4,6 +4,10 @@ proc cell_drives_hvtbin {} {
     return {1}
 }
 
+proc cell_ports_hvtbin {} {
+    return {A input VGND supply VNB supply VPB supply VPWR supply Y output}
+}
+
 proc cell_hvtbin {drive} {
     if {$drive ne "1"} {
         error "hvtbin drive $drive is not described"

@@ -22,3 +22,16 @@ for key in "CLASS CORE" "SITE unithd" "SYMMETRY X Y" ANTENNAGATEAREA ANTENNADIFF
     grep -q "$key" "$work/build/lef/$cell.lef" || { echo "FAIL: $cell.lef has no $key" ; exit 1 ; }
 done
 echo "ok: $cell built all four views"
+
+# The gate's ports and directions come from its own cell type.
+cell=almon__errmerge4_1
+if ! (cd "$work" && timeout 600 tclsh gen/almon.tcl errmerge4 1); then
+    echo "FAIL: almon.tcl errmerge4 1 did not build"
+    exit 1
+fi
+grep -q "^.subckt $cell A B C D VGND VNB VPB VPWR X$" "$work/build/spice/$cell.spice" || { echo "FAIL: port order in $cell.spice" ; exit 1 ; }
+for pin in A:INPUT B:INPUT C:INPUT D:INPUT X:OUTPUT; do
+    sed -n "/^  PIN ${pin%:*}\$/,/END ${pin%:*}/p" "$work/build/lef/$cell.lef" | grep -q "DIRECTION ${pin#*:} ;" \
+        || { echo "FAIL: $cell.lef has no pin ${pin%:*} of direction ${pin#*:}" ; exit 1 ; }
+done
+echo "ok: $cell built with its own ports"
