@@ -79,8 +79,9 @@ proc lef_area {path name} {
 set netlist [file normalize [dict get $options -netlist]]
 set ports [subcircuit_ports $netlist $cellName]
 set area [lef_area [dict get $options -lef] $cellName]
-set pins [list [dict get $cell clock] [dict get $cell data] [dict get $cell output] [dict get $cell error] \
-    {*}[dict get $cell supplies] {*}[dict get $cell grounds]]
+set flow [dict get $cell flow]
+lassign [${flow}::pins] inputs outputs
+set pins [concat $inputs $outputs [dict get $cell supplies] [dict get $cell grounds]]
 foreach pin $pins {
     if {[lsearch -exact -nocase $ports $pin] < 0} { fail "$netlist: $cellName has no port $pin" }
 }
@@ -101,20 +102,24 @@ set lines [list "* $cellName characterisation at $cornerName" \
     ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-10"]
 set parameters {}
 set nodesets {}
-dict for {net level} [dict get $cell states q0] {
-    lappend parameters "state_$net=[expr {$level * $vdd}]"
-    lappend nodesets "v(xdut.$net)={state_$net}"
+if {[dict exists $cell states]} {
+    dict for {net level} [dict get $cell states q0] {
+        lappend parameters "state_$net=[expr {$level * $vdd}]"
+        lappend nodesets "v(xdut.$net)={state_$net}"
+    }
+    lappend lines ".param [join $parameters]"
 }
-lappend lines ".param [join $parameters]"
 foreach pin [dict get $cell supplies] { lappend lines "v[string tolower $pin] [string tolower $pin] 0 $vdd" }
 foreach pin [dict get $cell grounds] { lappend lines "v[string tolower $pin] [string tolower $pin] 0 0" }
-foreach pin [list [dict get $cell clock] [dict get $cell data]] {
+foreach pin $inputs {
     lappend lines "v[string tolower $pin] [string tolower $pin] 0 pwl(0 0 1 0)"
 }
-foreach pin [list [dict get $cell output] [dict get $cell error]] {
+foreach pin $outputs {
     lappend lines "c[string tolower $pin] [string tolower $pin] 0 1f"
 }
-lappend lines "xdut [string tolower [join $ports]] $cellName" ".nodeset [join $nodesets]" ".end"
+lappend lines "xdut [string tolower [join $ports]] $cellName"
+if {[llength $nodesets]} { lappend lines ".nodeset [join $nodesets]" }
+lappend lines ".end"
 set handle [open $deck w]
 puts $handle [join $lines \n]
 close $handle
@@ -128,10 +133,11 @@ proc own_cpu {} {
 }
 
 if {[catch {
-    spice::start $deck [file join $runFolder ngspice.log]
+    set init [expr {[info exists ${flow}::init] ? [set ${flow}::init] : {}}]
+    spice::start $deck [file join $runFolder ngspice.log] $init
     set loaded [spice::cpu_seconds]
     puts [format "%-10s %-14s %-12s %4d runs %6.1f s CPU" $cellName $cornerName models 0 $loaded]
-    set result [[dict get $cell flow]::characterise]
+    set result [${flow}::characterise]
     set ngspiceSeconds [spice::cpu_seconds]
     set runs $spice::runs
     spice::stop
@@ -139,24 +145,11 @@ if {[catch {
     fail "$message"
 }
 
-# ENERGY
-set powers {}
-foreach {state watts} [dict get $result leakage] { lappend powers $watts }
-set leakage [measure::mean $powers]
-dict for {i row} [dict get $result points] {
-    dict for {j point} $row {
-        foreach key {output error} pin [list [dict get $cell output] [dict get $cell error]] {
-            set load [lindex [dict get $cell loads $pin] $j]
-            foreach edge {rise fall} {
-                lassign [dict get $point $key $edge] delay transition supplied duration
-                dict set result energy $i $j $key $edge [measure::energy $supplied $vdd $leakage $duration $load 1]
-            }
-        }
-    }
-}
-
-# LIBERTY
-if {[catch {liberty::cell $cellName $area $cell $result $vdd [dict get $options -err]} text]} {
+# ENERGY AND LIBERTY
+if {[catch {
+    set result [${flow}::energy $result]
+    ${flow}::liberty $cellName $area $result
+} text]} {
     fail $text
 }
 set handle [open $output.part w]
@@ -175,7 +168,7 @@ set report [format "%-10s %-14s %-12s %4d runs %6.1f s CPU (ngspice %.1f s, Tcl 
     $cellName $cornerName total $runs $total $ngspiceSeconds $tclSeconds $budget \
     [expr {$total > $budget ? [format ", %.1f s OVER" [expr {$total - $budget}]] : ""}]]
 puts $report
-foreach {step seconds count} [set [dict get $cell flow]::steps] { lappend steps [format "%s %.1f %d" $step $seconds $count] }
+foreach {step seconds count} [set ${flow}::steps] { lappend steps [format "%s %.1f %d" $step $seconds $count] }
 set handle [open [file join $runFolder cpu.txt] w]
 puts $handle "models [format %.1f $loaded] 0"
 puts $handle [join $steps \n]

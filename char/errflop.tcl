@@ -13,6 +13,10 @@ namespace eval errflop {
     variable flaggedEdges {rise}
 }
 
+proc errflop::pins {} {
+    return [list [list [dict get $::cell clock] [dict get $::cell data]] [list [dict get $::cell output] [dict get $::cell error]]]
+}
+
 # STIMULUS
 # An edge of slew t (20% to 80%, derate 1) is a straight ramp over t / 0.6,
 # centred on its 50% time, as the kit's driver waveform.
@@ -675,4 +679,27 @@ proc errflop::interpolate {xs ys x} {
     set y0 [lindex $ys $k]
     set y1 [lindex $ys [expr {$k + 1}]]
     return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}
+
+# ENERGY AND LIBERTY
+proc errflop::energy {result} {
+    set powers {}
+    foreach {state watts} [dict get $result leakage] { lappend powers $watts }
+    set leakage [measure::mean $powers]
+    dict for {i row} [dict get $result points] {
+        dict for {j point} $row {
+            foreach key {output error} pin [list [dict get $::cell output] [dict get $::cell error]] {
+                set load [lindex [dict get $::cell loads $pin] $j]
+                foreach edge {rise fall} {
+                    lassign [dict get $point $key $edge] delay transition supplied duration
+                    dict set result energy $i $j $key $edge [measure::energy $supplied $::vdd $leakage $duration $load 1]
+                }
+            }
+        }
+    }
+    return $result
+}
+
+proc errflop::liberty {name area result} {
+    return [liberty::cell $name $area $::cell $result $::vdd [dict get $::options -err]]
 }

@@ -275,3 +275,86 @@ proc liberty::cell {name area cell result vdd errForm} {
     append text "    }\n"
     return $text
 }
+
+# COMBINATIONAL CELL GROUP
+# One arc from each input to the output, in the side state that the
+# characteriser found slowest.
+proc liberty::comb_cell {name area cell result} {
+    set output [dict get $cell output]
+    set slews [dict get $cell slews]
+    set loads [dict get $cell loads]
+
+    set text "    cell (\"$name\") {\n"
+    set watts {}
+    foreach {state power} [dict get $result leakage] {
+        append text "        leakage_power () {\n            value : [number [expr {$power * 1e9}]];\n"
+        append text "            when : \"[when $state]\";\n        }\n"
+        lappend watts $power
+    }
+    append text "        area : [number $area];\n"
+    append text "        cell_leakage_power : [number [expr {[measure::mean $watts] * 1e9}]];\n"
+    append text "        driver_waveform_fall : \"ramp\";\n        driver_waveform_rise : \"ramp\";\n"
+    foreach {pin type} {VGND primary_ground VNB pwell VPB nwell VPWR primary_power} {
+        append text "        pg_pin (\"$pin\") {\n            pg_type : \"$type\";\n"
+        switch $pin {
+            VGND { append text "            related_bias_pin : \"VNB\";\n" }
+            VPWR { append text "            related_bias_pin : \"VPB\";\n" }
+            default { append text "            physical_connection : \"device_layer\";\n" }
+        }
+        append text "            voltage_name : \"$pin\";\n        }\n"
+    }
+
+    # Inputs
+    foreach pin [dict get $cell inputs] {
+        set rise [dict get $result capacitance $pin rise]
+        set fall [dict get $result capacitance $pin fall]
+        append text "        pin (\"$pin\") {\n"
+        append text "            capacitance : [number [expr {0.5 * ($rise + $fall) * 1e12}]];\n"
+        append text "            clock : \"false\";\n"
+        append text "            direction : \"input\";\n"
+        append text "            fall_capacitance : [number [expr {$fall * 1e12}]];\n"
+        append text "            max_transition : [number [dict get $cell max_transition]];\n"
+        append text "            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n"
+        append text "            rise_capacitance : [number [expr {$rise * 1e12}]];\n"
+        append text "        }\n"
+    }
+
+    # Output
+    append text "        pin (\"$output\") {\n            direction : \"output\";\n"
+    append text "            function : \"[dict get $cell function]\";\n"
+    set arcs ""
+    foreach pin [dict get $cell inputs] {
+        foreach kind {delay transition energy} { foreach edge {rise fall} { set rows($kind,$edge) {} } }
+        for {set i 0} {$i < [llength $slews]} {incr i} {
+            foreach kind {delay transition energy} { foreach edge {rise fall} { set line($kind,$edge) {} } }
+            for {set j 0} {$j < [llength $loads]} {incr j} {
+                foreach edge {rise fall} {
+                    lassign [dict get $result points $pin $i $j $edge] delay transition
+                    lappend line(delay,$edge) $delay
+                    lappend line(transition,$edge) $transition
+                    lappend line(energy,$edge) [dict get $result energy $pin $i $j $edge]
+                }
+            }
+            foreach kind {delay transition energy} { foreach edge {rise fall} { lappend rows($kind,$edge) $line($kind,$edge) } }
+        }
+        append text "            internal_power () {\n"
+        append text [table fall_power power_template $slews $loads $rows(energy,fall) 1e12 16]
+        append text "                related_pin : \"$pin\";\n"
+        append text [table rise_power power_template $slews $loads $rows(energy,rise) 1e12 16]
+        append text "            }\n"
+        append arcs "            timing () {\n"
+        append arcs [table cell_fall delay_template $slews $loads $rows(delay,fall) 1e9 16]
+        append arcs [table cell_rise delay_template $slews $loads $rows(delay,rise) 1e9 16]
+        append arcs [table fall_transition delay_template $slews $loads $rows(transition,fall) 1e9 16]
+        append arcs "                related_pin : \"$pin\";\n"
+        append arcs [table rise_transition delay_template $slews $loads $rows(transition,rise) 1e9 16]
+        append arcs "                timing_sense : \"[dict get $result sense $pin]\";\n"
+        append arcs "                timing_type : \"combinational\";\n            }\n"
+    }
+    append text "            max_capacitance : [number [expr {[lindex $loads end] * 1e12}]];\n"
+    append text "            power_down_function : \"(!VPWR + VGND)\";\n"
+    append text "            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n"
+    append text $arcs
+    append text "        }\n    }\n"
+    return $text
+}

@@ -11,16 +11,26 @@ namespace eval spice {
 # The sky130 models take seconds to load, so one ngspice process serves every
 # run of a cell and corner. stdbuf keeps ngspice's output line by line, because
 # the end marker of each command would otherwise stay in its buffer.
-proc spice::start {deck logPath} {
+# Commands in init run before the deck is read, for settings such as
+# ngbehavior that act only while a circuit is parsed.
+proc spice::start {deck logPath {init {}}} {
     variable channel
     variable log
     variable count 0
     variable runs 0
     if {[auto_execok ngspice] eq ""} { error "ngspice is not on PATH" }
+    # ngspice's prompt swallows the end marker after a failed source
+    if {![file readable $deck]} { error "ngspice has no deck $deck" }
     set log [open $logPath w]
-    set channel [open "|stdbuf -oL ngspice -n -p [list $deck] 2>@1" r+]
+    if {![llength $init]} {
+        set channel [open "|stdbuf -oL ngspice -n -p [list $deck] 2>@1" r+]
+        fconfigure $channel -buffering line -translation lf
+        command "set num_threads=1\nset wr_singlescale"
+        return
+    }
+    set channel [open "|stdbuf -oL ngspice -n -p 2>@1" r+]
     fconfigure $channel -buffering line -translation lf
-    command "set num_threads=1\nset wr_singlescale"
+    command "set num_threads=1\nset wr_singlescale\n[join $init \n]\nsource $deck"
 }
 
 proc spice::command {text} {

@@ -23,4 +23,9 @@ expect no_lef "no LEF" tclsh char/char.tcl -cell almon__shadowff_1 -corner tt_02
 expect no_corner "no corner" tclsh char/char.tcl -cell almon__shadowff_1 -corner tt_nokit -lef tests/cases/char/almon__shadowff_1.lef -netlist tests/cases/char/bad_model.spice
 expect no_kit "no sky130A models" env PDK_ROOT="$PWD/$work/nokit" "${char[@]}" -netlist tests/cases/char/bad_model.spice
 expect bad_model "ngspice" "${char[@]}" -netlist tests/cases/char/bad_model.spice
+
+# The gate's pins come from its own flow.
+gate=(tclsh char/char.tcl -cell almon__errmerge4_1 -corner tt_025C_1v80 -lef tests/cases/char/almon__errmerge4_1.lef)
+expect gate_no_output "has no port X" "${gate[@]}" -netlist tests/cases/char/gate_no_output.spice
+expect gate_extra_port "port E of almon__errmerge4_1 is not in the cell data" "${gate[@]}" -netlist tests/cases/char/gate_extra_port.spice
 (( failures == 0 ))
