@@ -1,5 +1,5 @@
 LIB ?= ALMON_SKY130A
-CELLS = almon__shadowff_1
+CELLS = almon__shadowff_1 almon__errmerge4_1
 CELL ?= $(CELLS)
 VIEW ?= Sch
 CORNERS := $(shell tclsh char/corners.tcl)

@@ -182,3 +182,41 @@ Second review of the plan
      - serious
      - Not built yet. tdetff's reach margin will also be measured with CLK low for its declared minimum.
      - pending plan:case:tdetff_min_low
+
+Findings during the design of errmerge4
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - M1
+     - The column generator cannot draw the merge gate in 9 sites (1.5 times or4_1). Input pins sit on the 0.46 um li1 grid while neighbouring gate contact pads need 0.48 um, so input gates are 0.92 um apart; y1, y2 and X need full-height li1 columns 0.34 um from their neighbouring gates, and the NAND's X end forces one diffusion break. Every arrangement of the three stages gave 13 sites or more.
+     - serious
+     - Still open. Staggered poly contacts alone gave 12 sites in a rough trial. A dense style with contacts at several heights and li1 jogs between columns is needed, in the router and painter.
+     - errmerge4_1_area_ratio goal, measured 2.17 (pending almon:goals:errmerge4_1_area_ratio).
+   * - M2
+     - gen/almon.tcl gave every cell the flop's ports, signals and pin directions, so a second cell type could not be built.
+     - serious
+     - Fixed. Each cell type gives its ports in .subckt order with their directions (cell_ports_TYPE), and the generator refuses a type without them or with an unknown direction or supply.
+     - tests/gen/test_port_forms.sh and test_build_views.sh (both cell types).
+   * - M3
+     - The characteriser ran ngspice without the kit's ngbehavior=hsa, which the sign-off uses. For the gate at ff_n40C_1v95 the leakage of !A&B&C&D came out at 0.059 pW against the sign-off's 0.125 pW, and the arcs check failed that state.
+     - serious
+     - Fixed for the gate, whose flow starts ngspice with ngbehavior=hsa. The flop keeps its earlier runs, whose arcs pass, until it is characterised again.
+     - `signoff run` arcs; tests/char/test_session_init.sh (the session reads the deck in hsa) and test_second_gate_leakage.sh; pending plan:case:shadowff_hsa for the flop.
+   * - M4
+     - At the largest load (63.6 fF) X had not settled within 2% of the rail half a characterisation period after the edge, so the next edge started from a wrong level and the energy window was cut short.
+     - minor
+     - The gate's flow checks the output before each edge and at the end, and repeats a run with twice the half period, at most twice.
+     - tests/char/test_gate_measure.sh (settling just inside and past 2%, runs that settle on the second and third try and one that never does).
+   * - M5
+     - The NOR pull-ups of W 1.0 um at L 0.25 um, chosen for their low GIDL, give each input 2.5 to 3.0 fF at tt, about twice or4_1's pins, which every flop's ERR driver sees.
+     - minor
+     - Accepted. ERR has drive 1 and a short net to the merge gate, and the merge gate's leakage ratio against or4_1 is 0.19 at tt.
+     - Liberty pin capacitances; compare_errmerge4_1.

@@ -2,6 +2,8 @@
 
 almon is a library of timing-error-detecting flip-flops for the sky130_fd_sc_hd row, together with the Tcl generator that draws them. A designer places the cells where the kit's dfxtp flops would go and merges their ERR outputs with the errmerge4 gate. Every view of every cell is rebuilt from source and judged by `signoff`.
 
+The cells built so far are almon__shadowff_1 and almon__errmerge4_1, each with a design note in doc/cells/ (shadowff.md, errmerge4.md).
+
 ## Building and testing
 
 Both commands are run from the project's root.
@@ -54,10 +56,10 @@ A test that fails for a known reason is listed in tests/known_misses, one per li
 | models/test_device_sizes_bad_input | a garbled, an empty and a missing netlist fail before ngspice runs |
 | runner/test_known_misses | tests/run on passing, failing, crashing, hanging and listed cases, and on listed tests that crash, hang, lack a tool or fail another check |
 | flow/test_corners | char/corners.tcl against the limits' corners, and make's refusal of an unknown corner or bench |
-| gen/test_* | the generator's refusals (unknown type or drive, other spellings of a drive, no PDK_ROOT or no sky130A, a view Magic leaves missing or empty, the pfet_01v8_hvt bin and its edges), that a refusal leaves no file or directory behind, and a full build |
+| gen/test_* | the generator's refusals (unknown type or drive, other spellings of a drive, no PDK_ROOT or no sky130A, a view Magic leaves missing or empty, the pfet_01v8_hvt bin and its edges, a type without ports or with an unknown direction or supply), that a refusal leaves no file or directory behind, and a full build of both cell types with their own ports |
 | bench/test_judge, bench/test_window | the testbench judge and the window bench's figures and Liberty reading |
 | bench/test_shadowff_function | the logs of `make sim` in both views at three corners |
-| char/test_* | the characteriser's measurements, its failure cases, an OpenSTA path through ERR and second opinions on the Liberty |
+| char/test_* | the characteriser's measurements for the flop and the gate (test_gate_*), its failure cases, an OpenSTA path through ERR, the Liberty and Verilog of both cells, and second opinions on the Liberty (test_second_gate_* for the gate's A to X delay and leakage) |
 
 ## CI
 
