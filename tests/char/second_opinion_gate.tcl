@@ -1,13 +1,16 @@
 # Second opinion on the tt Liberty of almon__errmerge4_1: a deck of its own,
 # measured with .meas, on the netlist that the characteriser used.
-# Writes FIGURES as "name value" lines. Usage: tclsh second_opinion_gate.tcl LIBERTY RUN_FOLDER FIGURES
+# Writes FIGURES as "name value" lines, or nothing when the run fails.
+# Usage: tclsh second_opinion_gate.tcl LIBERTY RUN_FOLDER NETLIST FIGURES
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root char libread.tcl]
-lassign $argv libertyPath runFolder figuresPath
+source [file join $root char spice.tcl]
+lassign $argv libertyPath runFolder netlist figuresPath
 set figuresPath [file normalize $figuresPath]
 set work [file normalize [file dirname $figuresPath]]
 file mkdir $work
+file delete $figuresPath $figuresPath.part
 
 proc slurp {path} {
     set handle [open $path]
@@ -36,20 +39,22 @@ foreach group [libread::children $cell leakage_power] {
 }
 
 # DECK
-# The characteriser's own deck is used only for its model and netlist lines.
-set netlist ""
-set models ""
-foreach line [split [slurp [file join $runFolder char.spice]] \n] {
-    if {[regexp {^\.include (\S+)} $line -> netlist]} continue
-    if {[regexp {^\.lib (\S+) (\S+)} $line -> path section]} { set models "$path $section" }
+set kit [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set models [file join $kit sky130A libs.tech combined sky130.lib.spice]
+if {![file readable $models]} {
+    puts stderr "second opinion: no sky130A models at $models"
+    exit 1
 }
-if {$netlist eq "" || $models eq ""} { error "no netlist or models in $runFolder/char.spice" }
+if {![file readable $netlist]} {
+    puts stderr "second opinion: no netlist $netlist"
+    exit 1
+}
 
 # A rises at 1 ns and falls at 3 ns, a straight ramp over slew / 0.6.
 set vdd 1.8
 set ramp [expr {$slew / 0.6}]
 set a "pwl(0 0 [expr {1.0 - $ramp / 2}]n 0 [expr {1.0 + $ramp / 2}]n $vdd [expr {3.0 - $ramp / 2}]n $vdd [expr {3.0 + $ramp / 2}]n 0)"
-set lines [list "* second opinion on almon__errmerge4_1" ".lib $models" ".include $netlist" ".temp 25" \
+set lines [list "* second opinion on almon__errmerge4_1" ".lib $models tt" {*}[spice::netlist_lines $netlist] ".temp 25" \
     ".option method=gear reltol=1e-4" \
     "vpwr vpwr 0 $vdd" "vpb vpb 0 $vdd" "vgnd vgnd 0 0" "vnb vnb 0 0" \
     "va a 0 $a" "vlow low 0 0" \
@@ -86,16 +91,22 @@ puts $handle "set ngbehavior=hsa"
 close $handle
 set log [file join $work second_opinion_gate.log]
 cd $work
-if {[catch {exec ngspice -b $deck > $log 2>@1} message]} { puts "ngspice: $message" }
-if {![regexp {Compatibility modes selected: hs a} [slurp $log]]} { error "ngspice did not read the models in ngbehavior hsa (log $log)" }
-set text [slurp $log]
-if {[regexp -line {^Error|failed|aborted|timestep too small} $text problem]} { error "ngspice: $problem (log $log)" }
-set handle [open $figuresPath w]
+if {[catch {spice::batch $deck $log} text]} { error "$text (log $log)" }
+if {![regexp {Compatibility modes selected: hs a} $text]} { error "ngspice did not read the models in ngbehavior hsa (log $log)" }
+if {[regexp -line {^Error|failed|aborted|[Tt]imestep too small} $text problem]} { error "ngspice: $problem (log $log)" }
+
+# FIGURES
+# Written in full to a part file and then renamed, so that a reader never
+# takes a cut or empty file for a result.
+set figures {}
 foreach name {leakage leakage_low rise fall} {
     if {![regexp -line "^$name\\s+=\\s+(\\S+)" $text -> value] || ![string is double -strict $value]} {
         error "ngspice gave no $name (log $log)"
     }
-    puts $handle "$name $value"
+    lappend figures "$name $value"
 }
-foreach name [array names stated] { puts $handle "stated_$name $stated($name)" }
+foreach name [array names stated] { lappend figures "stated_$name $stated($name)" }
+set handle [open $figuresPath.part w]
+puts $handle [join $figures \n]
 close $handle
+file rename -force $figuresPath.part $figuresPath

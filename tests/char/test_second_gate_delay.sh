@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 set -u
 cd "$(dirname "$0")/../.."
-figures=$(bash tests/char/second_opinion_gate.sh) || exit 1
+figures=$(bash tests/char/second_opinion.sh gate) || exit 1
 tclsh /dev/stdin "$figures" <<'TCL'
 source tests/char/check.tcl
 # A to X with B, C and D low, at the second slew and third load
