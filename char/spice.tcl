@@ -231,6 +231,8 @@ proc spice::read_waves {path columns stop} {
     set handle [open $path]
     set text [read $handle]
     close $handle
+    set waves [fast_waves $text [expr {$columns + 1}]]
+    if {[llength $waves]} { return [check_waves $path $waves $stop] }
     set waves [lrepeat [expr {$columns + 1}] {}]
     set number 0
     foreach line [split $text \n] {
@@ -249,10 +251,35 @@ proc spice::read_waves {path columns stop} {
             incr column
         }
     }
+    return [check_waves $path $waves $stop]
+}
+
+proc spice::check_waves {path waves stop} {
     set times [lindex $waves 0]
     if {[llength $times] < 2} { error "$path: no waves" }
     if {[lindex $times end] < $stop * 0.9999} {
         error "$path: the run ends at [lindex $times end] s, before $stop s"
+    }
+    return $waves
+}
+
+# Waves of plain numbers in full lines, read about twice as fast as line by
+# line. Anything else gives an empty list, and the reading above names the
+# fault.
+proc spice::fast_waves {text width} {
+    if {[regexp {[^-+.0-9eE\s]} $text]} { return {} }
+    set rows [split [string trim $text] \n]
+    foreach row $rows {
+        if {[catch {llength $row} count] || $count != $width} { return {} }
+    }
+    set fields [join $rows]
+    if {[catch {::tcl::mathop::+ {*}$fields}]} { return {} }
+    set waves {}
+    set count [llength $fields]
+    for {set column 0} {$column < $width} {incr column} {
+        set values {}
+        for {set index $column} {$index < $count} {incr index $width} { lappend values [lindex $fields $index] }
+        lappend waves $values
     }
     return $waves
 }
