@@ -2,10 +2,15 @@ namespace eval errflop {
     variable state ""
     variable steps {}
     variable references {}
+    variable slopes {}
     # Time step control. The tables take trtol 1, which keeps delays within
     # 0.3 ps and slews within 1.5% of trtol 0.15 at half the CPU. The searches
-    # decide pass or fail only, and take the default trtol.
-    variable accuracy {table "trtol=1" search "trtol=7"}
+    # decide pass or fail only. At the default trtol 7 their boundaries lie up
+    # to 4 ps from those of trtol 0.3, so they take trtol 4, which cuts that
+    # by a quarter, and device bypass, which takes back about half of the
+    # extra CPU. Bypass stays off for the tables, where it costs slews another
+    # 0.7%.
+    variable accuracy {table "trtol=1 bypass=0" search "trtol=4 bypass=1"}
     variable mode search
     # Q edges that are also run from the state after an error. The fall from
     # there is 0.1% to 0.4% faster than the error-free fall at every corner,
@@ -70,7 +75,7 @@ proc errflop::use_state {name} {
 # A run whose first edge would start before time 0 is moved later as a whole,
 # so that the edge starts 20 ps into the run, and its times are given back on
 # the caller's scale.
-proc errflop::run {name clock data loads stop} {
+proc errflop::run {name clock data loads stop {extra {}}} {
     use_state $name
     set lead 20e-12
     set earliest 1e99
@@ -97,6 +102,7 @@ proc errflop::run {name clock data loads stop} {
     foreach pin [concat [dict get $::cell supplies] [dict get $::cell clock] [dict get $::cell data]] {
         lappend probes "i(v[string tolower $pin])"
     }
+    foreach net $extra { lappend probes "v(xdut.$net)" }
     variable accuracy
     variable mode
     set path [file join $::runFolder wave.[pid].txt]
@@ -118,6 +124,7 @@ proc errflop::run {name clock data loads stop} {
     dict set waves supply $supply
     dict set waves clock_current [lindex $columns 7]
     dict set waves data_current [lindex $columns 8]
+    foreach net $extra column [lrange $columns 9 end] { dict set waves $net $column }
 
     # Start state
     set slave [dict get $::cell states $name s]
@@ -181,9 +188,30 @@ proc errflop::hold_probe {edge history clockSlew dataSlew hold} {
     set old [expr {$edge eq "rise" ? 0 : 1}]
     set stored [expr {$history eq "hold" ? $old : 1 - $old}]
     set waves [run q$stored [list 0 [list $edgeTime $clockSlew]] \
-        [list $old [list [expr {$edgeTime + $hold}] $dataSlew]] [first_loads] $stop]
+        [list $old [list [expr {$edgeTime + $hold}] $dataSlew]] [first_loads] $stop [shadow_nets]]
     set peak [measure::peak [dict get $waves time] [dict get $waves error] $edgeTime $stop]
-    return [expr {$peak < 0.5 * $::vdd}]
+    return [list [expr {$peak < 0.5 * $::vdd}] {*}[kept $waves $edgeTime $old]]
+}
+
+proc errflop::shadow_nets {} {
+    return [list [dict get $::cell window] {*}[dict get $::cell shadow]]
+}
+
+# Margin of a hold run: how far the shadow latch leans towards the old D, a
+# tenth of the corner's tail after the window closes. Near t_close it moves by
+# 10 to 20 mV per ps and crosses zero within 1 to 3 ps of the ERR decision,
+# long before ERR itself has settled. Empty when the window does not close
+# within the run.
+proc errflop::kept {waves edgeTime old} {
+    set times [dict get $waves time]
+    lassign [dict get $::cell shadow] latched opposite
+    if {[catch {measure::crossing $times [dict get $waves [dict get $::cell window]] [expr {0.5 * $::vdd}] fall $edgeTime} closed]} {
+        return {}
+    }
+    set time [expr {$closed + 0.1 * [dict get $::corner tail]}]
+    if {$time > [lindex $times end]} { return {} }
+    set lean [expr {[at $waves $latched $time] - [at $waves $opposite $time]}]
+    return [list [expr {$old ? -$lean : $lean}]]
 }
 
 # The hold history closes its window earlier, so at most points one run at
@@ -201,14 +229,26 @@ proc errflop::hold_history {edge switch} {
             incr column
             set probe [list errflop::hold_probe $edge hold $clockSlew $dataSlew]
             set later [lindex $switch $row $column]
-            if {$column > 0 && [{*}$probe $later]} continue
+            if {$column > 0 && [lindex [{*}$probe $later] 0]} continue
             set guess [expr {$column == 0 && $row > 0 ? [lindex $table [expr {$row - 1}] 0] + $later - [lindex $switch [expr {$row - 1}] 0] : $later}]
-            lassign [measure::boundary $probe $guess 4e-12 1e-12 40 [span]] found used
+            lassign [search hold $probe $guess 4e-12 [span]] found used
             note "hold $edge hold clock $clockSlew data $dataSlew: guess $guess, found $found, $used runs"
             lset table $row $column $found
         }
     }
     return $table
+}
+
+# Searches of one kind pass on the slope of their margins, which sizes the
+# first step of the next one. The high phase passes again for pulses that
+# never let the window open, so its margins step no further than doubling.
+proc errflop::search {kind probe guess step span} {
+    variable slopes
+    set slope [expr {[dict exists $slopes $kind] ? [dict get $slopes $kind] : ""}]
+    set reach [expr {$kind eq "high" ? 1 : 16}]
+    lassign [measure::boundary $probe $guess $step 1e-12 40 $span $slope $reach] found used slope
+    if {$slope ne ""} { dict set slopes $kind $slope }
+    return [list $found $used]
 }
 
 proc errflop::span {{bottom ""}} {
@@ -247,7 +287,7 @@ proc errflop::grid_search {kind edge history guess firstStep {model {}}} {
             set probe [list errflop::hold_probe $edge $history [lindex $clockSlews $row] [lindex $dataSlews $column]]
         }
         lassign [predict $table $model $previous $row $column $guess $firstStep] guess step
-        lassign [measure::boundary $probe $guess $step 1e-12 40 [span]] found used
+        lassign [search $kind $probe $guess $step [span]] found used
         note "$kind $edge $history clock [lindex $clockSlews $row] data [lindex $dataSlews $column]: guess $guess, found $found, $used runs"
         lset table $row $column $found
         set previous [list $row $column]
@@ -320,12 +360,14 @@ proc errflop::setup_probe {edge clockSlew dataSlew reference setup} {
     set edgeTime [expr {20e-12 + max(0.5 * $rampClock, $setup + 0.5 * $rampData)}]
     set limit [expr {$edgeTime + (1 + [dict get $::cell pushout]) * $reference}]
     set old [expr {$edge eq "rise" ? 0 : 1}]
+    # The run goes on for 15% of the delay past the limit, so that a late Q
+    # still gives its margin.
     set waves [run q$old [list 0 [list $edgeTime $clockSlew]] \
-        [list $old [list [expr {$edgeTime - $setup} ] $dataSlew]] [first_loads] [expr {$limit + 2e-12}]]
+        [list $old [list [expr {$edgeTime - $setup} ] $dataSlew]] [first_loads] [expr {$limit + max(2e-12, 0.15 * $reference)}]]
     if {[catch {measure::crossing [dict get $waves time] [dict get $waves output] [expr {0.5 * $::vdd}] $edge $edgeTime} crossed]} {
         return 0
     }
-    return [expr {$crossed <= $limit}]
+    return [list [expr {$crossed <= $limit}] [expr {$limit - $crossed}]]
 }
 
 # DELAY, SLEW AND ENERGY
@@ -427,17 +469,21 @@ proc errflop::high_probe {edge history clockSlew late width} {
     set waves [run q$stored [list 0 [list $edgeTime $clockSlew [expr {$edgeTime + $width}] $clockSlew]] \
         [list $old [list [expr {$edgeTime + $late}] $dataSlew]] [first_loads] $stop]
 
-    # A pulse too short for Q to take the on-time D also leaves ERR high, so Q
-    # must arrive within the setup pushout of its settled delay.
+    # The margin is ERR's distance above half of VDD at the end. A pulse too
+    # short for Q to take the on-time D also leaves ERR high, so Q must arrive
+    # within the setup pushout of its settled delay, and the lesser margin
+    # counts. Q's is taken at VDD per 10 ps, so that it takes over only within
+    # a few ps of its limit.
+    set margin [expr {[at $waves error [expr {$stop - 1e-12}]] - 0.5 * $::vdd}]
     if {$stored != $old} {
         set qEdge [expr {$old ? "rise" : "fall"}]
         set limit [expr {$edgeTime + (1 + [dict get $::cell pushout]) * [reference $qEdge $clockSlew]}]
-        if {[catch {measure::crossing [dict get $waves time] [dict get $waves output] [expr {0.5 * $::vdd}] $qEdge $edgeTime} crossed]
-            || $crossed > $limit} {
+        if {[catch {measure::crossing [dict get $waves time] [dict get $waves output] [expr {0.5 * $::vdd}] $qEdge $edgeTime} crossed]} {
             return 0
         }
+        set margin [measure::least [list $margin [expr {($limit - $crossed) * $::vdd / 10e-12}]]]
     }
-    return [expr {[at $waves error [expr {$stop - 1e-12}]] >= 0.5 * $::vdd}]
+    return [list [expr {$margin >= 0}] $margin]
 }
 
 proc errflop::low_probe {edge clockSlew width} {
@@ -614,7 +660,7 @@ proc errflop::characterise {} {
             set history [expr {[dict get $lates $row $edge switch] >= [dict get $lates $row $edge hold] ? "switch" : "hold"}]
             set late [dict get $lates $row $edge $history]
             lassign [pulse_guess high $edge $late 0] guess step
-            lassign [measure::boundary [list errflop::high_probe $edge $history $clockSlew $late] $guess $step 1e-12 40 [span 0]] width used
+            lassign [search high [list errflop::high_probe $edge $history $clockSlew $late] $guess $step [span 0]] width used
             note "high $edge $history clock $clockSlew late $late: guess $guess, found $width, $used runs"
             lappend widths $width
             set found(high,$edge) [list $width 0]
@@ -623,7 +669,7 @@ proc errflop::characterise {} {
         set widths {}
         foreach edge {rise fall} {
             lassign [pulse_guess low $edge [dict get $::corner window] [ramp $clockSlew]] guess step
-            lassign [measure::boundary [list errflop::low_probe $edge $clockSlew] $guess $step 1e-12 40 [span 0]] width used
+            lassign [search low [list errflop::low_probe $edge $clockSlew] $guess $step [span 0]] width used
             note "low $edge clock $clockSlew: guess $guess, found $width, $used runs"
             lappend widths $width
             set found(low,$edge) [list $width [ramp $clockSlew]]
@@ -647,11 +693,15 @@ proc errflop::characterise {} {
 
 # Each pulse search starts from the same edge's width one CLK slew lower, and
 # the first row from the late D or the window with a wide first step. The low
-# phase grows by about half of the CLK ramp.
+# phase grows by about half of the CLK ramp. The low phase for a falling D
+# starts from the rising D's at the same slew, which lies within 4 to 62 ps of
+# it at every corner.
 proc errflop::pulse_guess {phase edge start ramp} {
     upvar 1 found found
-    if {![info exists found($phase,$edge)]} { return [list [expr {max(1e-12, $start + 20e-12)}] 32e-12] }
-    lassign $found($phase,$edge) width lastRamp
+    set from $phase,$edge
+    if {$phase eq "low" && $edge eq "fall"} { set from low,rise }
+    if {![info exists found($from)]} { return [list [expr {max(1e-12, $start + 20e-12)}] 32e-12] }
+    lassign $found($from) width lastRamp
     return [list [expr {max(1e-12, $width + ($phase eq "low" ? 0.5 * ($ramp - $lastRamp) : 0.0))}] 16e-12]
 }
 

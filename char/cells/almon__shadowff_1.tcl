@@ -2,7 +2,8 @@
 # s is the slave node (Q follows it) and sh the shadow latch, which holds the
 # inverted D, so a start state with no error has sh opposite to Q. shb, the
 # latch's other node, is set with it. e0 is the state after a late rising D
-# was flagged, with sh equal to Q and ERR high.
+# was flagged, with sh equal to Q and ERR high. w is high while the shadow
+# latch is open.
 
 set cell {
     flow errflop
@@ -19,6 +20,8 @@ set cell {
     }
     setup pushout
     pushout 0.10
+    window w
+    shadow {sh shb}
 
     slews {0.01e-9 0.0531329e-9 0.122474e-9 0.282311e-9 0.650743e-9}
     loads {
