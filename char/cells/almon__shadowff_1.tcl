@@ -2,7 +2,10 @@
 # s is the slave node (Q follows it) and sh the shadow latch, which holds the
 # inverted D, so a start state with no error has sh opposite to Q. shb, the
 # latch's other node, is set with it. e0 is the state after a late rising D
-# was flagged, with sh equal to Q and ERR high.
+# was flagged, with sh equal to Q and ERR high. Every run starts with CLK
+# low, so every state also sets the clock inverters' outputs. Without them
+# the KLU operating point of some device orders in the extracted netlist
+# falls back on gmin stepping, which drops the nodesets and loses s.
 
 set cell {
     flow errflop
@@ -13,9 +16,9 @@ set cell {
     supplies {VPWR VPB}
     grounds {VGND VNB}
     states {
-        q0 {s 0 sh 1 shb 0}
-        q1 {s 1 sh 0 shb 1}
-        e0 {s 0 sh 0 shb 1}
+        q0 {s 0 sh 1 shb 0 xmain_clkn 1 xmain_clkp 0}
+        q1 {s 1 sh 0 shb 1 xmain_clkn 1 xmain_clkp 0}
+        e0 {s 0 sh 0 shb 1 xmain_clkn 1 xmain_clkp 0}
     }
     setup pushout
     pushout 0.10
