@@ -89,7 +89,7 @@ foreach d $devices {
 if {[catch {
     lassign [place_columns $cols] xs kinds width
     lassign [collect_pins $cols $xs $kinds] pinlist cellpins
-    set routes [route_nets $pinlist $cellpins [cell_long_$type]]
+    set routes [route_nets $pinlist $cellpins]
     set shapes [paint_cell $cols $xs $kinds $width $routes]
 } message]} {
     fail "$cell: $message"
@@ -155,7 +155,7 @@ puts $f "select top cell"
 puts $f "cd [file join $root build mag]"
 puts $f "save $cell"
 puts $f "gds write $view(gds)"
-puts $f "lef write $view(lef) -hide -pinonly"
+puts $f "lef write $view(lef)"
 puts $f "quit -noprompt"
 close $f
 

@@ -14,7 +14,7 @@ proc row_range {r width} {
 }
 
 proc paint_cell {cols xs kinds width routes} {
-    global row dev gate li track
+    global row dev gate li track met1 strip
     set shapes {}
     set h $row(height)
 
@@ -101,38 +101,40 @@ proc paint_cell {cols xs kinds width routes} {
             set hl [expr {$l / 2.0}]
             rect [expr {$r eq "n" ? "nfet" : "pfethvt"}] [expr {$x - $hl}] $y1 [expr {$x + $hl}] $y2
         }
+        # a joined gate has no contact of its own, poly runs over the
+        # diffusion column between to the contacted one
+        set joined [col_option $col poly]
+        if {$joined ne ""} {
+            set j [expr {$joined eq "left" ? $i - 2 : $i + 2}]
+            set xj [lindex $xs $j]
+            set halfj [expr {max($gate(padw), [gate_lmax [lindex $cols $j]]) / 2.0}]
+            rect poly [expr {min($x - $half, $xj - $halfj)}] $pad1 [expr {max($x + $half, $xj + $halfj)}] $pad2
+            continue
+        }
         lassign $gate(licon) c1 c2
         rect polycont [expr {$x - 0.085}] $c1 [expr {$x + 0.085}] $c2
-        lassign [gate_extent $cols $xs $kinds $i] l1 l2
-        rect locali [expr {$x - 0.085}] $l1 [expr {$x + 0.085}] $l2
     }
 
-    # ROUTES
+    # LI1 STRIPS AND ROUTES
+    foreach key [array names strip] {
+        set x [lindex $xs [lindex [split $key ,] 0]]
+        lassign $strip($key) y1 y2
+        rect locali [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    }
+    lassign $met1(pad) padx pady
+    set wire $met1(wire)
     foreach route $routes {
-        lassign $route net kind t pinlist
-        set y [lindex $track(y) $t]
-        switch -- $kind {
-            m1 {
-                set lo [lindex $pinlist 0 0]
-                set hi [lindex $pinlist 1 0]
-                rect metal1 [expr {$lo - 0.145}] [expr {$y - 0.115}] [expr {$hi + 0.145}] [expr {$y + 0.115}]
-                foreach x [list $lo $hi] {
-                    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-                }
-            }
-            m2 {
-                set px {}
-                foreach p $pinlist {
-                    set x [lindex $p 0]
-                    lappend px $x
-                    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-                    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-                    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-                }
-                set lo [tcl::mathfunc::min {*}$px]
-                set hi [tcl::mathfunc::max {*}$px]
-                rect metal2 [expr {$lo - 0.16}] [expr {$y - 0.13}] [expr {$hi + 0.16}] [expr {$y + 0.13}]
-            }
+        lassign $route net kind layer level lo hi
+        if {$kind ne "segment"} continue
+        if {$layer eq "li1"} {
+            rect locali [expr {$lo - 0.085}] [expr {$level - 0.085}] [expr {$hi + 0.085}] [expr {$level + 0.085}]
+            continue
+        }
+        set y [lindex $track(y) $level]
+        rect metal1 $lo [expr {$y - $wire}] $hi [expr {$y + $wire}]
+        foreach x [list $lo $hi] {
+            rect metal1 [expr {$x - $padx}] [expr {$y - $pady}] [expr {$x + $padx}] [expr {$y + $pady}]
+            rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
         }
     }
     return $shapes
@@ -150,25 +152,18 @@ proc paint_contact_column {col x kind widths} {
         lassign $dev(${r}licon) c1 c2
         rect [expr {$r eq "n" ? "ndiffc" : "pdiffc"}] [expr {$x - 0.085}] $c1 [expr {$x + 0.085}] $c2
     }
-    foreach piece [li_pieces $col $kind] {
-        lassign $piece y1 y2
-        rect locali [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
-    }
 }
 
 # Li1 rectangle of a cell pin, for its label.
 proc pin_rect {cols xs kinds name} {
-    set i 0
-    foreach col $cols x $xs kind $kinds {
-        if {[col_option $col pin] eq $name} {
-            if {[lindex $col 0] eq "g"} {
-                lassign [gate_extent $cols $xs $kinds $i] y1 y2
-            } else {
-                lassign [lindex [li_pieces $col $kind] 0] y1 y2
-            }
-            return [list [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2]
-        }
-        incr i
+    global strip piece
+    foreach key [array names strip] {
+        if {[lindex $piece($key) 0] ne $name} continue
+        lassign [split $key ,] i
+        if {[col_option [lindex $cols $i] pin] ne $name} continue
+        set x [lindex $xs $i]
+        lassign $strip($key) y1 y2
+        return [list [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2]
     }
     error "no pin $name"
 }

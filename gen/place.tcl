@@ -94,6 +94,14 @@ proc li_kind {col uses_list} {
     return pads
 }
 
+# Columns with an li1 strip that met1 may land on.
+proc has_strip {col} {
+    if {[lindex $col 0] eq "g"} {
+        return [expr {[gate_rows $col] ne "" && [col_option $col poly] eq ""}]
+    }
+    expr {[is_signal [lindex $col 1]] || [is_signal [lindex $col 2]]}
+}
+
 proc snap5 {x} {
     expr {ceil($x / 0.005 - 1e-6) * 0.005}
 }
@@ -136,6 +144,10 @@ proc place_columns {cols} {
             }
             if {[gate_rows $gc] ne "" && $ckind in {full talln tallp split}} {
                 set d [expr {max($d, $rule(lipitch))}]
+            }
+            # a pad beside a pin would block the router's via on it
+            if {([col_option $prev pin] ne "" && [has_strip $col]) || ([col_option $col pin] ne "" && [has_strip $prev])} {
+                set d [expr {max($d, $rule(pinclear))}]
             }
             set x [expr {$xp + $d}]
             # gate to previous gate, across one diffusion column

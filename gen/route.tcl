@@ -1,383 +1,456 @@
-# PIN ACCESS
-# Each li1 strip reaches the met1 tracks whose mcon fits on it.
-proc reach_of {kind side} {
-    switch -- $kind {
-        full  {return {0 1 2 3 4}}
-        talln {return [expr {$side eq "n" ? {0 1 2 3} : {4}}]}
-        tallp {return [expr {$side eq "p" ? {1 2 3 4} : {0}}]}
-        pads  {return [expr {$side eq "n" ? {0} : {4}}]}
-        split {return [expr {$side eq "n" ? {0 1 2} : {3 4}}]}
-    }
-}
-
-# Li1 pieces of a diffusion column, as y ranges.
-proc li_pieces {col kind} {
-    global li
+# LI1 PIECES
+# Every contact gets a piece of li1, {net y1 y2 grows}. A piece that grows
+# is stretched by the router up or down to the met1 tracks and li1 bars
+# it takes; the others are fixed.
+proc column_pieces {col} {
+    global li gate
     lassign $col type nn pn
-    switch -- $kind {
-        full  {return [list $li(full)]}
-        talln {return [list $li(talln) $li(pwr)]}
-        split {return [list $li(splitn) $li(splitp)]}
-        tallp {return [list $li(gnd) $li(tallp)]}
+    if {$type eq "g"} {
+        if {[col_option $col poly] ne ""} {return {}}
+        set nets [lsort -unique [gate_nets $col]]
+        if {$nets eq ""} {return {}}
+        return [list [list $nets {*}$gate(pad) 1]]
+    }
+    if {[is_signal $nn] && $nn eq $pn} {
+        return [list [list $nn {*}$li(full) 0]]
     }
     set pieces {}
-    if {$nn eq "VGND"} {lappend pieces $li(gnd)} elseif {[is_signal $nn]} {lappend pieces $li(npad)}
-    if {$pn eq "VPWR"} {lappend pieces $li(pwr)} elseif {[is_signal $pn]} {lappend pieces $li(ppad)}
+    if {$nn eq "VGND"} {
+        lappend pieces [list VGND {*}$li(gnd) 0]
+    } elseif {[is_signal $nn]} {
+        lappend pieces [list $nn {*}$li(npad) 1]
+    }
+    if {$pn eq "VPWR"} {
+        lappend pieces [list VPWR {*}$li(pwr) 0]
+    } elseif {[is_signal $pn]} {
+        lappend pieces [list $pn {*}$li(ppad) 1]
+    }
     return $pieces
 }
 
-# A gate strip grows up and down until it meets li1 of a close neighbour.
-proc gate_extent {cols xs kinds i} {
-    global li gate
-    lassign $li(full) low high
-    set x [lindex $xs $i]
-    foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
-        if {$j < 0 || $j >= [llength $cols]} continue
-        if {abs([lindex $xs $j] - $x) >= 0.34 - 1e-6} continue
-        foreach piece [li_pieces [lindex $cols $j] [lindex $kinds $j]] {
-            lassign $piece a b
-            if {$b < [lindex $gate(pad) 0]} {
-                set low [expr {max($low, $b + 0.17)}]
-            } elseif {$a > [lindex $gate(pad) 1]} {
-                set high [expr {min($high, $a - 0.17)}]
-            } else {
-                error "li1 of column $j runs into the gate contact at $x"
-            }
-        }
-    }
-    return [list $low $high]
+proc gate_nets {col} {
+    set nets {}
+    foreach {r entry} [gate_rows $col] {lappend nets [lindex $entry 1]}
+    return $nets
 }
 
-proc reach_span {extent} {
-    global track
-    lassign $extent low high
-    set reach {}
-    set t 0
-    foreach y $track(y) {
-        if {$y - 0.085 >= $low - 1e-6 && $y + 0.085 <= $high + 1e-6} {lappend reach $t}
-        incr t
-    }
-    return $reach
-}
-
+# STRIPS
+# Sets strip(i,k) to the li1 extent of piece k of column i, and lists the
+# strips of every net.
 proc collect_pins {cols xs kinds} {
+    global strip piece colx li
+    array unset strip
+    array unset piece
+    array unset colx
+    array unset ::close
     array set pins {}
     set cellpins {}
     set i -1
     foreach col $cols x $xs kind $kinds {
         incr i
+        set colx($i) $x
+        set joined [col_option $col poly]
+        if {$joined ne ""} {
+            set j [expr {$joined eq "left" ? $i - 2 : $i + 2}]
+            set other [lindex $cols $j]
+            set between [lindex $cols [expr {($i + $j) / 2}]]
+            if {$joined ni {left right} || [lindex $other 0] ne "g" || [col_option $other poly] ne ""
+                    || [lindex $between 0] ne "c" || [lsort -unique [gate_nets $other]] ne [lsort -unique [gate_nets $col]]} {
+                error "gate column at [format %.3f $x] has no contacted gate of its net two columns to its $joined"
+            }
+        }
+        if {[llength [lsort -unique [gate_nets $col]]] > 1} {
+            error "gate column at [format %.3f $x] carries two nets: [lsort -unique [gate_nets $col]]"
+        }
         set pin [col_option $col pin]
-        if {[lindex $col 0] eq "g"} {
-            set nets {}
-            foreach {r entry} [gate_rows $col] {lappend nets [lindex $entry 1]}
-            set nets [lsort -unique $nets]
-            if {[llength $nets] > 1} {
-                error "gate column at $x carries two nets: $nets"
+        set k 0
+        foreach p [column_pieces $col] {
+            lassign $p net y1 y2 grows
+            if {$net eq $pin} {
+                lappend cellpins [list $pin $x $i,$k]
             }
-            if {$nets ne ""} {
-                set reach [reach_span [gate_extent $cols $xs $kinds $i]]
-                lappend pins($nets) [list $x $reach]
-                if {$pin ne ""} {lappend cellpins [list $pin $x $reach]}
-            }
-        } else {
-            lassign $col type nn pn
-            if {[is_signal $nn] && $nn eq $pn} {
-                lappend pins($nn) [list $x [reach_of $kind n]]
-            } else {
-                if {[is_signal $nn]} {lappend pins($nn) [list $x [reach_of $kind n]]}
-                if {[is_signal $pn]} {lappend pins($pn) [list $x [reach_of $kind p]]}
-            }
-            if {$pin ne ""} {lappend cellpins [list $pin $x [reach_of $kind n]]}
+            set strip($i,$k) [list $y1 $y2]
+            set piece($i,$k) [list $net $grows]
+            if {[is_signal $net]} {lappend pins($net) [list $x $i,$k]}
+            incr k
+        }
+        if {$pin ne "" && [lsearch -index 0 $cellpins $pin] < 0} {
+            error "column at [format %.3f $x] has no li1 of its pin $pin"
+        }
+    }
+
+    # strips closer than 0.34 um on x, and all strips by x
+    set ::bykey {}
+    foreach key [lsort -dictionary [array names strip]] {
+        lappend ::bykey $colx([lindex [split $key ,] 0]) $key
+    }
+    set ::bykey [lsort -stride 2 -real -index 0 $::bykey]
+    foreach key [array names strip] {
+        set ::close($key) {}
+        set x $colx([lindex [split $key ,] 0])
+        foreach {x2 other} $::bykey {
+            if {$other ne $key && abs($x2 - $x) < 0.34 - 1e-6} {lappend ::close($key) $other}
         }
     }
     return [list [array get pins] $cellpins]
 }
 
+# LI1 CHECKS
+# Li1 of other nets keeps 0.17 um on one axis at least. Columns closer
+# than 0.34 um share the x axis.
+proc li_clear {a1 a2 b1 b2} {
+    expr {$a1 >= $b2 + 0.17 - 1e-6 || $b1 >= $a2 + 0.17 - 1e-6}
+}
+
+# Can piece i,k stretch over y1 to y2? Returns the new extent or "".
+proc stretched {key y1 y2} {
+    global strip piece colx bars li
+    lassign $strip($key) lo hi
+    set lo2 [expr {min($lo, $y1)}]
+    set hi2 [expr {max($hi, $y2)}]
+    if {$lo2 >= $lo - 1e-6 && $hi2 <= $hi + 1e-6} {return [list $lo $hi]}
+    lassign $piece($key) net grows
+    if {!$grows} {return ""}
+    if {$lo2 < [lindex $li(npad) 0] - 1e-6 || $hi2 > [lindex $li(ppad) 1] + 1e-6} {return ""}
+    lassign [split $key ,] i k
+    set x $colx($i)
+    foreach other $::close($key) {
+        if {[lindex $piece($other) 0] eq $net} continue
+        if {![li_clear $lo2 $hi2 {*}$strip($other)]} {return ""}
+    }
+    foreach band [array names bars] {
+        foreach bar $bars($band) {
+            lassign $bar b1 b2 owner
+            if {$owner eq $net || $x - 0.085 >= $b2 + 0.17 - 1e-6 || $x + 0.085 <= $b1 - 0.17 + 1e-6} continue
+            if {![li_clear $lo2 $hi2 [expr {$band - 0.085}] [expr {$band + 0.085}]]} {return ""}
+        }
+    }
+    return [list $lo2 $hi2]
+}
+
+# The widest extent piece key can stretch to, one li1 space from
+# whatever is below and above it.
+proc widest {key} {
+    global strip piece colx bars li
+    lassign $strip($key) lo hi
+    lassign $piece($key) net
+    lassign [split $key ,] i
+    set x $colx($i)
+    set low [lindex $li(npad) 0]
+    set high [lindex $li(ppad) 1]
+    set others {}
+    foreach other [concat $::close($key) [array names strip $i,*]] {
+        if {$other ne $key && [lindex $piece($other) 0] ne $net} {lappend others $strip($other)}
+    }
+    foreach band [array names bars] {
+        foreach bar $bars($band) {
+            lassign $bar b1 b2 owner
+            if {$owner eq $net || $x - 0.085 >= $b2 + 0.17 - 1e-6 || $x + 0.085 <= $b1 - 0.17 + 1e-6} continue
+            lappend others [list [expr {$band - 0.085}] [expr {$band + 0.085}]]
+        }
+    }
+    foreach range $others {
+        lassign $range a b
+        if {$b <= $lo + 1e-6} {set low [expr {max($low, $b + 0.17)}]}
+        if {$a >= $hi - 1e-6} {set high [expr {min($high, $a - 0.17)}]}
+    }
+    return [list $low $high]
+}
+
 # TRACK OCCUPANCY
-proc span_free {spans lo hi {net ""}} {
-    foreach s $spans {
-        lassign $s a b owner
-        if {$net ne "" && [lindex [split $owner #] 0] eq [lindex [split $net #] 0]} continue
-        if {$lo < $b + 0.14 - 1e-6 && $hi > $a - 0.14 + 1e-6} {return 0}
+# Each met1 track holds metal as {x1 x2 owner kind}. Kinds are wire, pad
+# (round an mcon) and access, the met1 that a router above puts on a pin.
+# Pieces of other owners clash when they come closer than the met1 spacing
+# on both axes. Pads of one net on neighbouring tracks clash too, because
+# their mcons would, and a pin's access points never clash with each other
+# because the router above takes one.
+proc half_height {kind} {
+    global met1
+    switch -- $kind {
+        wire   {return $met1(wire)}
+        pad    {return [lindex $met1(pad) 1]}
+        access {return [lindex $met1(access) 1]}
+    }
+    error "no met1 kind $kind"
+}
+
+proc clashes {t x1 x2 owner kind} {
+    global used track met1
+    set y [lindex $track(y) $t]
+    set h [half_height $kind]
+    foreach u [list [expr {$t - 1}] $t [expr {$t + 1}]] {
+        if {![info exists used($u)]} continue
+        set gap [expr {abs([lindex $track(y) $u] - $y) - $h}]
+        foreach item $used($u) {
+            lassign $item a b owner2 kind2
+            if {$owner2 eq $owner && ($u == $t || $kind ne "pad" || $kind2 ne "pad")} continue
+            if {$gap - [half_height $kind2] >= $met1(space) - 1e-6} continue
+            if {$x1 < $b + $met1(space) - 1e-6 && $x2 > $a - $met1(space) + 1e-6} {return 1}
+        }
+    }
+    return 0
+}
+
+proc segment_metal {net lo hi} {
+    global met1
+    set half [lindex $met1(pad) 0]
+    return [list \
+        [list [expr {$lo - $half}] [expr {$hi + $half}] $net wire] \
+        [list [expr {$lo - $half}] [expr {$lo + $half}] $net pad] \
+        [list [expr {$hi - $half}] [expr {$hi + $half}] $net pad]]
+}
+
+proc access_metal {name x} {
+    global met1
+    set half [lindex $met1(access) 0]
+    return [list [list [expr {$x - $half}] [expr {$x + $half}] pin:$name access]]
+}
+
+# CHANGES WITH UNDO
+proc change {name key value} {
+    upvar #0 $name var
+    lappend ::trail [list $name $key [expr {[info exists var($key)] ? [list 1 $var($key)] : {0}}]]
+    set var($key) $value
+}
+
+proc undo {mark} {
+    while {[llength $::trail] > $mark} {
+        lassign [lindex $::trail end] name key old
+        upvar #0 $name var
+        if {[lindex $old 0]} {set var($key) [lindex $old 1]} else {unset var($key)}
+        set ::trail [lrange $::trail 0 end-1]
+    }
+}
+
+# OPTIONS
+# A segment joins two strips of a net on an li1 bar across the channel
+# or on a met1 track; a pin takes two tracks for the router above. Each
+# option is checked without change and then applied.
+proc option_fits {item option} {
+    global track strip colx bars met1
+    lassign $item kind net lo hi a b
+    lassign $option layer level
+    if {$kind eq "access"} {
+        foreach t $level {
+            set y [lindex $track(y) $t]
+            if {[stretched $a [expr {$y - 0.085}] [expr {$y + 0.085}]] eq ""} {return 0}
+            foreach m [access_metal $net $lo] {
+                if {[clashes $t {*}$m]} {return 0}
+            }
+        }
+        return 1
+    }
+    if {$layer eq "met1"} {
+        # two mcons of a segment need 0.19 um between them
+        if {$hi - $lo < 0.36 - 1e-6} {return 0}
+        set y [lindex $track(y) $level]
+        foreach m [segment_metal $net $lo $hi] {
+            if {[clashes $level {*}$m]} {return 0}
+        }
+        foreach key [list $a $b] {
+            if {[stretched $key [expr {$y - 0.085}] [expr {$y + 0.085}]] eq ""} {return 0}
+        }
+        return 1
+    }
+    set y1 [expr {$level - 0.085}]
+    set y2 [expr {$level + 0.085}]
+    set x1 [expr {$lo - 0.085}]
+    set x2 [expr {$hi + 0.085}]
+    foreach bar $bars($level) {
+        lassign $bar b1 b2 owner
+        if {$owner ne $net && $x1 < $b2 + 0.17 - 1e-6 && $x2 > $b1 - 0.17 + 1e-6} {return 0}
+    }
+    foreach {x key} $::bykey {
+        if {$x + 0.085 <= $x1 - 0.17 + 1e-6} continue
+        if {$x - 0.085 >= $x2 + 0.17 - 1e-6} break
+        if {$key eq $a || $key eq $b || [lindex $::piece($key) 0] eq $net} continue
+        if {![li_clear $y1 $y2 {*}$strip($key)]} {return 0}
+    }
+    foreach key [list $a $b] {
+        if {[stretched $key $y1 $y2] eq ""} {return 0}
     }
     return 1
 }
 
-proc common_reach {plist} {
-    set common {0 1 2 3 4}
-    foreach p $plist {
-        set next {}
-        foreach t $common {
-            if {$t in [lindex $p 1]} {lappend next $t}
+proc apply_option {item option} {
+    global track bars used
+    lassign $item kind net lo hi a b
+    lassign $option layer level
+    if {$kind eq "access"} {
+        foreach t $level {
+            set y [lindex $track(y) $t]
+            change strip $a [stretched $a [expr {$y - 0.085}] [expr {$y + 0.085}]]
+            change used $t [concat $used($t) [access_metal $net $lo]]
         }
-        set common $next
+        return
     }
-    return $common
+    if {$layer eq "met1"} {
+        set y [lindex $track(y) $level]
+        change used $level [concat $used($level) [segment_metal $net $lo $hi]]
+        set y1 [expr {$y - 0.085}]
+        set y2 [expr {$y + 0.085}]
+    } else {
+        change bars $level [concat $bars($level) [list [list [expr {$lo - 0.085}] [expr {$hi + 0.085}] $net]]]
+        set y1 [expr {$level - 0.085}]
+        set y2 [expr {$level + 0.085}]
+    }
+    foreach key [list $a $b] {
+        change strip $key [stretched $key $y1 $y2]
+    }
+}
+
+proc item_options {item} {
+    global track li
+    lassign $item kind net lo hi a b
+    set tracks {}
+    foreach t $track(order) {
+        if {[info exists ::previous($net)] && $t == $::previous($net)} {
+            set tracks [linsert $tracks 0 $t]
+        } else {
+            lappend tracks $t
+        }
+    }
+    if {$kind eq "access"} {
+        set pairs {}
+        for {set i 0} {$i < [llength $tracks]} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < [llength $tracks]} {incr j} {
+                lappend pairs [list met1 [list [lindex $tracks $i] [lindex $tracks $j]]]
+            }
+        }
+        return $pairs
+    }
+    set options {}
+    foreach band $li(bars) {lappend options [list li1 $band]}
+    foreach t $tracks {lappend options [list met1 $t]}
+    return $options
 }
 
 # ROUTING
-# Nets named long go onto met2 first, along track 1 or 3, and drop to
-# each pin through a via1 pad at the same height. The rest are packed
-# onto met1 tracks by the left-edge rule, outer tracks first because
-# gate strips seldom reach them; a net that does not fit stops the build.
-proc route_nets {pinlist cellpins {long {}}} {
+# Every net is a chain of segments between neighbouring strips. Segments
+# and pins are searched depth first in left-edge order, li1 before met1.
+# A net that does not fit stops the build.
+proc route_nets {pinlist cellpins} {
+    global track met1 row li used bars strip
     array set pins $pinlist
-    for {set t 0} {$t < 5} {incr t} {
-        set m1($t) {}
-        set m2($t) {}
-    }
-    set routes {}
 
-    set nets {}
-    foreach net [array names pins] {
-        if {[llength $pins($net)] < 2} continue
-        set px {}
-        foreach p $pins($net) {lappend px [lindex $p 0]}
-        lappend nets [list $net [tcl::mathfunc::min {*}$px] [tcl::mathfunc::max {*}$px]]
+    # rails
+    set bottom [expr {[lindex $track(y) 0] - [lindex $met1(access) 1] - $met1(space)}]
+    set top [expr {[lindex $track(y) end] + [lindex $met1(access) 1] + $met1(space)}]
+    if {$bottom < $row(rail) - 1e-6 || $top > $row(height) - $row(rail) + 1e-6} {
+        error "met1 tracks [join $track(y) { }] leave no access clear of the rails"
     }
-    set nets [lsort -real -index 1 $nets]
 
-    set first {}
-    set rest {}
-    set direct {}
-    set everypin {}
-    foreach name $long {
-        if {[string match *:pins $name]} {lappend everypin [string range $name 0 end-5]}
-    }
-    foreach item $nets {
-        if {[lindex $item 0] in $everypin} {
-            lappend direct $item
-        } elseif {[lindex $item 0] in $long} {
-            lappend first $item
-        } else {
-            lappend rest $item
+    set items {}
+    foreach net [lsort [array names pins]] {
+        set sorted [lsort -real -index 0 $pins($net)]
+        foreach p [lrange $sorted 0 end-1] q [lrange $sorted 1 end] {
+            lappend items [list segment $net [lindex $p 0] [lindex $q 0] [lindex $p 1] [lindex $q 1]]
         }
     }
-    route_met2 $direct
-    set rest [concat [route_long $first] $rest]
-    route_met1 $rest
-
-    # Every cell pin keeps one free mcon spot for the router above.
     foreach cp $cellpins {
-        lassign $cp name x reach
-        set done 0
-        foreach t [lsort -command {apply {{a b} {expr {abs($a - 2) - abs($b - 2)}}}} $reach] {
-            if {[span_free $m1($t) [expr {$x - 0.16}] [expr {$x + 0.16}]]} {
-                lappend m1($t) [list [expr {$x - 0.16}] [expr {$x + 0.16}] pin:$name]
-                lappend routes [list $name access $t [list [list $x $reach]]]
-                set done 1
-                break
-            }
+        lassign $cp name x key
+        lappend items [list access $name $x $x $key $key]
+    }
+    set items [lsort -real -index 2 $items]
+
+    array unset used
+    array unset bars
+    for {set t 0} {$t < [llength $track(y)]} {incr t} {set used($t) {}}
+    foreach band $li(bars) {set bars($band) {}}
+    set ::trail {}
+    array unset ::previous
+    # the furthest item found without a place names the failure
+    set ::route_budget 200000
+    set ::route_stuck 0
+    set plan [route_search $items 0]
+    if {$plan eq "" && [llength $items] > 0} {
+        if {$::route_budget < 0} {
+            error "li1 and met1 routing gave up after 200000 steps"
         }
-        if {!$done} {error "pin $name has no free mcon spot"}
+        lassign [lindex $items $::route_stuck] kind net lo hi
+        if {$kind eq "access"} {
+            error "pin $net at [format %.2f $lo] keeps no two free met1 tracks"
+        }
+        error "li1 and met1 cannot take net $net from [format %.2f $lo] to [format %.2f $hi]"
+    }
+    # pins take the whole height left to them
+    foreach cp $cellpins {
+        set key [lindex $cp 2]
+        set strip($key) [widest $key]
+    }
+    report_access $cellpins
+
+    set routes {}
+    foreach item $items option $plan {
+        lassign $item kind net lo hi
+        lappend routes [list $net $kind {*}$option $lo $hi]
     }
     return $routes
 }
 
-proc crowding {x} {
-    upvar 1 pins pins
-    set count 0
-    foreach net [array names pins] {
-        if {[llength $pins($net)] < 2 || [common_reach $pins($net)] ni {{1 2 3} {1 2} {2 3} {1 3}}} continue
-        set px {}
-        foreach p $pins($net) {lappend px [lindex $p 0]}
-        if {$x >= [tcl::mathfunc::min {*}$px] - 0.3 && $x <= [tcl::mathfunc::max {*}$px] + 0.3} {incr count}
+# Every track where a pin's strip takes an mcon and the router's via1
+# clears the cell's own met1 and the rails.
+proc report_access {cellpins} {
+    global strip track
+    foreach cp $cellpins {
+        lassign $cp name x key
+        lassign $strip($key) lo hi
+        set ys {}
+        set t 0
+        foreach y $track(y) {
+            if {$y - 0.085 >= $lo - 1e-6 && $y + 0.085 <= $hi + 1e-6 && ![clashes $t {*}[lindex [access_metal $name $x] 0]]} {
+                lappend ys $y
+            }
+            incr t
+        }
+        puts [format "pin %s: li1 %.3f %.3f %.3f %.3f, access at x %.3f, y %s" $name \
+            [expr {$x - 0.085}] $lo [expr {$x + 0.085}] $hi $x [join $ys { }]]
     }
-    return $count
 }
 
-# A long net is cut where its pins are far apart. Each group keeps its
-# own met1 track, and met2 joins the groups through one via1 pad per
-# group, placed on a pin strip of that group.
-proc route_long {nets} {
-    upvar m1 m1 m2 m2 routes routes pins pins
-    global track
-    set groups {}
-    foreach item $nets {
-        set net [lindex $item 0]
-        set sorted [lsort -real -index 0 $pins($net)]
-        set clusters {}
-        set current {}
-        foreach p $sorted {
-            if {$current ne "" && [lindex $p 0] - [lindex $current end 0] > 3.0} {
-                lappend clusters $current
-                set current {}
-            }
-            lappend current $p
-        }
-        lappend clusters $current
-        set done 0
-        foreach t $track(m2) {
-            set vias {}
-            foreach cluster $clusters {
-                # prefer the pin where fewest gate-bound nets pass
-                set scored {}
-                foreach p $cluster {
-                    lappend scored [list [crowding [lindex $p 0]] $p]
-                }
-                set order {}
-                foreach sp [lsort -integer -index 0 $scored] {lappend order [lindex $sp 1]}
-                set chosen ""
-                foreach p $order {
-                    lassign $p x reach
-                    if {$t in $reach && [span_free $m1($t) [expr {$x - 0.16}] [expr {$x + 0.16}]]} {
-                        set chosen $p
-                        break
-                    }
-                }
-                if {$chosen eq ""} break
-                lappend vias $chosen
-            }
-            if {[llength $vias] != [llength $clusters]} continue
-            set lo [lindex $vias 0 0]
-            set hi [lindex $vias end 0]
-            if {![met2_free m2 $t $lo $hi]} continue
-            foreach p $vias {
-                set x [lindex $p 0]
-                lappend m1($t) [list [expr {$x - 0.16}] [expr {$x + 0.16}] $net]
-            }
-            lappend m2($t) [list [expr {$lo - 0.16}] [expr {$hi + 0.16}]]
-            lappend routes [list $net m2 $t $vias]
-            set done 1
-            break
-        }
-        if {!$done} {error "long net $net finds no met2 track"}
-        set c 0
-        foreach cluster $clusters {
-            if {[llength $cluster] < 2} continue
-            set key $net#[incr c]
-            set pins($key) $cluster
-            lappend groups [list $key [lindex $cluster 0 0] [lindex $cluster end 0]]
-        }
-    }
-    return $groups
-}
-
-# Each net is a chain of segments between neighbouring pins, and a
-# segment may take any track that both of its pin strips reach, so a net
-# changes track on its own strips. Segments are searched depth first in
-# left-edge order.
-proc route_met1 {nets} {
-    upvar m1 m1 routes routes pins pins
-    set segments {}
-    foreach item $nets {
-        set net [lindex $item 0]
-        set sorted [lsort -real -index 0 $pins($net)]
-        for {set k 0} {$k < [llength $sorted] - 1} {incr k} {
-            set a [lindex $sorted $k]
-            set b [lindex $sorted [expr {$k + 1}]]
-            set reach {}
-            foreach t [lindex $a 1] {
-                if {$t in [lindex $b 1]} {lappend reach $t}
-            }
-            lappend segments [list $net [lindex $a 0] [lindex $b 0] $reach]
-        }
-    }
-    set segments [lsort -real -index 1 $segments]
-    set budget 400000
-    set ::route_budget $budget
-    set ::route_deepest -1
-    set plan [met1_search $segments 0 [array get m1] {}]
-    if {$plan eq "" && [llength $segments] > 0} {
-        lassign [lindex $segments $::route_deepest] net lo hi
-        error "met1 tracks cannot take net $net near [format %.2f $lo] to [format %.2f $hi] within $budget steps"
-    }
-    foreach seg $segments t $plan {
-        lassign $seg net lo hi
-        set lo1 [expr {$lo - 0.145}]
-        set hi1 [expr {$hi + 0.145}]
-        lappend m1($t) [list $lo1 $hi1 $net]
-        lappend routes [list [lindex [split $net #] 0] m1 $t [list [list $lo] [list $hi]]]
-    }
-    return {}
-}
-
-# Every later segment that overlaps this one must keep a free track.
-proc lookahead {segments index m1name} {
-    upvar $m1name m1
-    set hi [lindex $segments $index 2]
-    for {set k [expr {$index + 1}]} {$k < [llength $segments]} {incr k} {
-        lassign [lindex $segments $k] net lo hi2 reach
-        if {$lo - 0.145 > $hi + 0.145 + 0.14} break
-        set ok 0
-        foreach t $reach {
-            if {[span_free $m1($t) [expr {$lo - 0.145}] [expr {$hi2 + 0.145}] $net]} {
-                set ok 1
+# Every later item that overlaps this one must keep a free option.
+proc lookahead {items index} {
+    set hi [lindex $items $index 3]
+    for {set k [expr {$index + 1}]} {$k < [llength $items]} {incr k} {
+        set item [lindex $items $k]
+        if {[lindex $item 2] > $hi + 0.75} break
+        set free 0
+        foreach option [item_options $item] {
+            if {[option_fits $item $option]} {
+                set free 1
                 break
             }
         }
-        if {!$ok} {return 0}
+        if {!$free} {
+            set ::route_stuck [expr {max($::route_stuck, $k)}]
+            return 0
+        }
     }
     return 1
 }
 
-proc met1_search {segments index state last} {
-    if {$index >= [llength $segments]} {return {}}
+proc route_search {items index} {
+    if {$index >= [llength $items]} {return {}}
     if {[incr ::route_budget -1] < 0} {return ""}
-    array set m1 $state
-    array set previous $last
-    lassign [lindex $segments $index] net lo hi reach
-    set lo1 [expr {$lo - 0.145}]
-    set hi1 [expr {$hi + 0.145}]
-    set order {0 4 1 3 2}
-    if {[info exists previous($net)]} {
-        set order [linsert [lsearch -all -inline -not $order $previous($net)] 0 $previous($net)]
-    }
-    foreach t $order {
-        if {$t ni $reach || ![span_free $m1($t) $lo1 $hi1 $net]} continue
-        set saved $m1($t)
-        lappend m1($t) [list $lo1 $hi1 $net]
-        if {![lookahead $segments $index m1]} {
-            set m1($t) $saved
-            continue
+    set item [lindex $items $index]
+    set net [lindex $item 1]
+    set tried 0
+    foreach option [item_options $item] {
+        if {![option_fits $item $option]} continue
+        incr tried
+        set mark [llength $::trail]
+        apply_option $item $option
+        if {[lindex $option 0] eq "met1" && [lindex $item 0] eq "segment"} {
+            change ::previous $net [lindex $option 1]
         }
-        set previous($net) $t
-        set rest [met1_search $segments [expr {$index + 1}] [array get m1] [array get previous]]
-        if {$rest ne "" || $index + 1 >= [llength $segments]} {
-            return [concat $t $rest]
+        if {[lookahead $items $index]} {
+            set rest [route_search $items [expr {$index + 1}]]
+            if {$rest ne "" || $index + 1 >= [llength $items]} {
+                return [linsert $rest 0 $option]
+            }
         }
-        set m1($t) $saved
+        undo $mark
     }
-    if {$index > $::route_deepest} {set ::route_deepest $index}
+    if {!$tried} {set ::route_stuck [expr {max($::route_stuck, $index)}]}
     return ""
-}
-
-# A met2 run from lo to hi on track t, clear of other runs on it and of
-# the via pads on the tracks either side, which would touch its own.
-proc met2_free {m2name t lo hi} {
-    upvar $m2name m2
-    foreach u [list $t [expr {$t - 1}] [expr {$t + 1}]] {
-        if {[info exists m2($u)] && ![span_free $m2($u) [expr {$lo - 0.16}] [expr {$hi + 0.16}]]} {return 0}
-    }
-    return 1
-}
-
-proc route_met2 {nets} {
-    upvar m1 m1 m2 m2 routes routes pins pins
-    global track
-    foreach item $nets {
-        lassign $item net lo hi
-        set done 0
-        foreach t $track(m2) {
-            if {![met2_free m2 $t $lo $hi]} continue
-            set ok 1
-            foreach p $pins($net) {
-                lassign $p x reach
-                if {$t ni $reach || ![span_free $m1($t) [expr {$x - 0.16}] [expr {$x + 0.16}]]} {
-                    set ok 0
-                    break
-                }
-            }
-            if {!$ok} continue
-            foreach p $pins($net) {
-                set x [lindex $p 0]
-                lappend m1($t) [list [expr {$x - 0.16}] [expr {$x + 0.16}] $net]
-            }
-            lappend m2($t) [list [expr {$lo - 0.16}] [expr {$hi + 0.16}]]
-            lappend routes [list $net m2 $t $pins($net)]
-            set done 1
-            break
-        }
-        if {!$done} {error "net $net ([format %.3f $lo] to [format %.3f $hi]) finds no track"}
-    }
 }

@@ -9,8 +9,8 @@ set row(edge)    0.26        ;# first diffusion column, half the diffusion space
 set dev(nbot)    0.235
 set dev(ntop)    0.655
 set dev(ptop)    2.485
-set dev(nlicon)  {0.36 0.53}
-set dev(plicon)  {2.19 2.36}
+set dev(nlicon)  {0.345 0.515}
+set dev(plicon)  {2.205 2.375}
 set dev(endcap)  0.13
 set dev(encl)    0.125       ;# licon half width plus diffusion enclosure
 set dev(break)   0.52        ;# contact to contact across a diffusion break
@@ -19,24 +19,31 @@ set dev(break)   0.52        ;# contact to contact across a diffusion break
 set gate(licon)  {0.865 1.035}
 set gate(pad)    {0.785 1.115}
 set gate(padw)   0.27
-set gate(li)     {0.785 1.935}
 
 # LI1 EXTENTS
-set li(npad)     {0.275 0.615}
-set li(ppad)     {2.105 2.445}
-set li(full)     {0.275 2.445}
-set li(talln)    {0.275 1.935}
-set li(splitn)   {0.275 1.365}
-set li(splitp)   {1.535 2.445}
-set li(tallp)    {0.785 2.445}
-set li(gnd)      {-0.085 0.615}
-set li(pwr)      {2.105 2.805}
+# Pads end 0.17 um short of 0.765 and 1.955, so that a gate strip beside
+# one still reaches the met1 tracks at 0.85 and 1.87. They hold the
+# diffusion contacts 0.08 um in from both ends and keep the 0.0561 um2
+# li1 area.
+set li(npad)     {0.265 0.595}
+set li(ppad)     {2.125 2.455}
+set li(full)     {0.265 2.455}
+set li(gnd)      {-0.085 0.595}
+set li(pwr)      {2.125 2.805}
+set li(bars)     {1.53 1.87}  ;# bar centres across the channel, clear of gate contacts and p pads
 
 # SPACINGS
 set rule(contgate) 0.14      ;# diffusion contact to gate plus half a contact
 set rule(lipitch)  0.34
 set rule(polyspace) 0.21
+set rule(pinclear) 0.43      ;# pin to a neighbour's met1 pad, clear of the mcon pad a router lands there
 
 # MET1 TRACKS
-set track(y)     {0.51 0.895 1.28 1.665 2.21}
-set track(m2)    {0 4 1 3 2}
+# The sky130hd met1 grid (0.17 + 0.34 k) between the rails, tried in this
+# order. Sizes are half width and half height.
+set track(y)     {0.51 0.85 1.19 1.53 1.87 2.21}
+set track(order) {0 5 1 4 2 3}
+set met1(wire)   0.07
+set met1(pad)    {0.145 0.115}   ;# round an mcon, as in the kit's cells
+set met1(access) {0.16 0.13}     ;# via1 of a router landing on a pin
+set met1(space)  0.14

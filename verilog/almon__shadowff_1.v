@@ -15,8 +15,8 @@ module almon__shadowff_1 (CLK, D, Q, ERR
     inout VPWR, VGND, VPB, VNB;
 `endif
 
-    specparam t_setup = 0.185;
-    specparam t_hold = 0.49296875;
+    specparam t_setup = 0.14875;
+    specparam t_hold = 0.45859375;
 
     reg IQ;
     reg IERR;
@@ -49,8 +49,8 @@ module almon__shadowff_1 (CLK, D, Q, ERR
     buf (ERR, IERR);
 
     specify
-        (posedge CLK => (Q +: D)) = (0.5011520358, 0.4273956223);
-        (posedge CLK => (ERR +: 1'b0)) = (1.1749600242, 0.3172716507);
+        (posedge CLK => (Q +: D)) = (0.4280382732, 0.3570536458);
+        (posedge CLK => (ERR +: 1'b0)) = (1.0524129186, 0.2659370514);
         $setuphold(posedge CLK, D, t_setup, t_hold, notifier);
     endspecify
 endmodule

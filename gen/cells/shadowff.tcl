@@ -3,7 +3,10 @@
 #                      without a contact, - is no diffusion
 #   g N P              gate column, each row {name gate w l}, - for no gate
 #                      (diffusion runs through), | for a diffusion break
-# Device terminals come from the columns on either side of a gate.
+# Device terminals come from the columns on either side of a gate. Options
+# follow a column: pin NAME makes its li1 the cell pin, and poly left or
+# poly right on a gate joins it in poly to the contacted gate of the same
+# net two columns away, without a contact of its own.
 
 proc cell_drives_shadowff {} {
     return {1}
@@ -40,11 +43,13 @@ proc cell_shadowff {drive} {
         {s}]
 
     # MAIN FLOP
+    # The slave inverter comes before the Q inverter, so that s and sb stay
+    # off the Q pin.
     set main [list \
         {c - VPWR} \
-        [list g - [list Xdp1 D 1.0 0.25]] \
+        [list g - [list Xdp1 D 1.0 0.25] pin D] \
         {c dn dn} \
-        [list g [list Xdn D {*}$n15] [list Xdp0 D 1.0 0.25] pin D] \
+        [list g [list Xdn D {*}$n15] [list Xdp0 D 1.0 0.25] poly left] \
         {c VGND VPWR} \
         [list g | [list Xk1p1 mb 0.42 0.15]] \
         {c dn ~k1p} \
@@ -66,12 +71,31 @@ proc cell_shadowff {drive} {
         {c ~k2n mb} \
         [list g [list Xk2n1 sb {*}$n15] |] \
         {c VGND VPWR} \
-        [list g [list Xqn0 sb {*}$n15] [list Xqp sb 1.0 0.15]] \
-        {c Q Q pin Q} \
-        [list g [list Xqn1 sb {*}$n15] |] \
-        {c VGND VPWR} \
         [list g [list Xsn s {*}$n15] [list Xsp s 1.0 0.15]] \
         {c sb sb} \
+        {s} \
+        {c VGND VPWR} \
+        [list g [list Xqn0 sb {*}$n15] [list Xqp sb 1.0 0.15]] \
+        {c Q Q pin Q} \
+        [list g [list Xqn1 sb {*}$n15] | poly left] \
+        {c VGND -} \
+        {s}]
+
+    # WINDOW INVERTER AND SHADOW LATCH
+    set shadow [list \
+        {c w w} \
+        [list g [list Xw2n wb {*}$n18] [list Xw2p wb 1.0 0.18]] \
+        {c VGND VPWR} \
+        [list g [list Xk3n1 shb {*}$n18] |] \
+        {c ~k3n dn} \
+        [list g [list Xk3n2 wb {*}$n18] [list Xt3p wb 1.0 0.15]] \
+        {c sh sh} \
+        [list g [list Xt3n w {*}$n18] [list Xk3p2 w 0.42 0.15]] \
+        {c dn ~k3p} \
+        [list g | [list Xk3p1 shb 1.0 0.25]] \
+        {c VGND VPWR} \
+        [list g [list Xhn sh {*}$n15] [list Xhp sh 1.0 0.25]] \
+        {c shb shb} \
         {s}]
 
     # COMPARATOR AND ERR DRIVER
@@ -87,35 +111,10 @@ proc cell_shadowff {drive} {
         {c ~qb qb} \
         [list g [list Xqbn Q {*}$n18] [list Xqbp Q 0.42 0.15]] \
         {c VGND VPWR} \
-        {s} \
-        {c ERR ERR pin ERR} \
-        [list g [list Xnx mux {*}$n18] [list Xpx mux 1.0 0.25]] \
-        {c VGND ~pm} \
         [list g [list Xnw w {*}$n18] [list Xpw w 0.42 0.15]] \
-        {c ERR VPWR} \
-        {s}]
+        {c ERR ~pm} \
+        [list g [list Xnx mux {*}$n18] [list Xpx mux 1.0 0.25]] \
+        {c VGND ERR pin ERR}]
 
-    # SHADOW LATCH AND WINDOW PULSE
-    set shadow [list \
-        {c shb shb} \
-        [list g [list Xhn sh {*}$n15] [list Xhp sh 1.0 0.25]] \
-        {c VGND VPWR} \
-        [list g | [list Xk3p1 shb 1.0 0.25]] \
-        {c dn ~k3p} \
-        [list g [list Xt3n w {*}$n18] [list Xk3p2 w 0.42 0.15]] \
-        {c sh sh} \
-        [list g [list Xk3n2 wb {*}$n18] [list Xt3p wb 1.0 0.15]] \
-        {c ~k3n dn} \
-        [list g [list Xk3n1 shb {*}$n18] |] \
-        {c VGND VPWR} \
-        [list g [list Xw2n wb {*}$n18] [list Xw2p wb 1.0 0.18]] \
-        {c w w}]
-
-    return [concat $clock $main $compare $shadow]
-}
-
-# Nets that cross other blocks go onto met2. dn and w are joined group by
-# group, wb at every pin.
-proc cell_long_shadowff {} {
-    return {dn wb:pins w}
+    return [concat $clock $main $shadow $compare]
 }

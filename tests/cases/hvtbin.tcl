@@ -13,7 +13,3 @@ proc cell_hvtbin {drive} {
         [list g {Xyn A 0.42 0.15} {Xyp A 0.42 0.5} pin A] \
         {c VGND VPWR}]
 }
-
-proc cell_long_hvtbin {} {
-    return {}
-}

@@ -1,0 +1,16 @@
+export DESIGN_NAME = quick
+export DESIGN_NICKNAME = quick
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(QUICK_DIR)/quick.v
+export SDC_FILE = $(QUICK_DIR)/constraint.sdc
+
+export ADDITIONAL_LEFS = $(ALMON_LEF)
+export ADDITIONAL_LIBS = $(ALMON_LIB)
+export ADDITIONAL_GDS = $(ALMON_GDS)
+
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.5
+export SYNTH_HIERARCHICAL = 0
+export SKIP_INCREMENTAL_REPAIR = 1
+export REMOVE_ABC_BUFFERS = 1

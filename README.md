@@ -54,10 +54,12 @@ A test that fails for a known reason is listed in tests/known_misses, one per li
 | models/test_device_sizes_bad_input | a garbled, an empty and a missing netlist fail before ngspice runs |
 | runner/test_known_misses | tests/run on passing, failing, crashing, hanging and listed cases, and on listed tests that crash, hang, lack a tool or fail another check |
 | flow/test_corners | char/corners.tcl against the limits' corners, and make's refusal of an unknown corner or bench |
-| gen/test_* | the generator's refusals (unknown type or drive, other spellings of a drive, no PDK_ROOT or no sky130A, a view Magic leaves missing or empty, the pfet_01v8_hvt bin and its edges), that a refusal leaves no file or directory behind, and a full build |
+| gen/test_* | the generator's refusals (unknown type or drive, other spellings of a drive, no PDK_ROOT or no sky130A, a view Magic leaves missing or empty, the pfet_01v8_hvt bin and its edges), that a refusal leaves no file or directory behind, the cell router's met1 and li1 clearances and its refusals, and a full build without met2 or a blanket obstruction, whose li1 pins keep two access points or more |
 | bench/test_judge, bench/test_window | the testbench judge and the window bench's figures and Liberty reading |
 | bench/test_shadowff_function | the logs of `make sim` in both views at three corners |
 | char/test_* | the characteriser's measurements, its failure cases, an OpenSTA path through ERR and second opinions on the Liberty |
+
+block/quick/run.sh is a design-time check outside `make test` and CI. It places and detail-routes eight almon__shadowff_1 wired to kit cells with OpenROAD-flow-scripts (FLOW_HOME, /opt/orfs/flow by default) and the views in build/, under build/quick/, and passes only when detailed routing ends with no violation and `signoff run --only routed` passes on the finished block. It takes about a minute on two cores.
 
 ## CI
 

@@ -2,7 +2,7 @@
 
 The shadow-latch flop is a static master-slave D flop with a second, slower look at D. A shadow latch stays transparent for a short window after every rising CLK edge and holds D as it was when the window closed. When the window closes, a comparator checks the shadow latch against Q. If they differ, D changed after the main flop's setup time but before the window closed, and ERR is asserted until the next rising edge clears it.
 
-At drive 1 the cell has 56 transistors in 55 sites (25.30 um by 2.72 um, 68.816 um2, 3.44 times sky130_fd_sc_hd__dfxtp_1). Every pull-up is a pfet_01v8_hvt and every pull-down an nfet_01v8.
+At drive 1 the cell has 56 transistors in 56 sites (25.76 um by 2.72 um, 70.067 um2, 3.50 times sky130_fd_sc_hd__dfxtp_1). Every pull-up is a pfet_01v8_hvt and every pull-down an nfet_01v8.
 
 ## Ports
 
@@ -62,17 +62,54 @@ The sizes follow the leakage bins of the kit's models rather than the textbook l
 - The delay element's only long pull-up is in stage 2, because only its rising edge sets the window close. Stages 1 and 3 have low outputs only while CLK is high, so their pull-ups need no long L. L 0.45 to 0.6 at W 0.42 to 0.45 is refused because ngspice stops on it at ss (review row R4), so stage 2 is W 0.5.
 - The D inverter pull-up and the shadow TG and inverter are sized so that the shadow latch flips within the window for a late falling D. With the first sizes the extracted cell missed a falling D 100 ps after the edge at every corner, because dn and sh are long nets.
 
+## Layout and pins
+
+The generator (gen/) draws the devices as one row of columns, from left to right: the clock buffers and the delay element, the main flop, the w inverter with the shadow latch, and the comparator with the ERR NOR. The slave inverter comes before the Q inverter, so that s and sb stay off the Q pin, and the NOR shares its supply column with the qb inverter, which puts ERR at the right edge. Poly joins the two gates of the D inverter and the two n fingers of the Q inverter, so each has one contact.
+
+Nets are routed on li1 where it reaches and on met1 otherwise. Li1 bars cross the channel at y = 1.53 and 1.87 um over gate strips that stop 0.17 um below them. Met1 takes the six tracks of the sky130hd grid between the rails (y = 0.51, 0.85, 1.19, 1.53, 1.87 and 2.21 um) with 0.14 um wires and 0.29 by 0.23 um pads round each mcon, as in the kit's cells. Of the 39 segments, 10 are li1 bars and 29 are met1 on all six tracks. The cell has no met2, and a net that fits neither layer stops the build with its name and span.
+
+Every signal pin is the whole li1 strip of its column, on the li1 track grid (x = 0.23 + 0.46 k um). The router keeps two met1 tracks on each pin clear of the cell's met1, with room for an mcon and for the 0.32 by 0.26 um via1 met1 of a router above, and a met1 pad beside a pin stays at least 0.43 um from it. After routing the generator prints every track on which such a via still fits:
+
+| Pin | li1 x1, y1, x2, y2 (um) | Access points, x; y (um) |
+|---|---|---|
+| CLK | 5.665, 0.265, 5.835, 2.455 | 5.75; 1.87, 2.21 |
+| D | 7.045, 0.265, 7.215, 2.455 | 7.13; 0.85, 1.87, 2.21 |
+| Q | 15.785, 0.265, 15.955, 2.455 | 15.87; 0.51, 0.85, 1.19 |
+| ERR | 24.985, 0.765, 25.155, 2.455 | 25.07; 0.85, 2.21 |
+
+The tracks and the pin grid are symmetric about the row, so the points hold in every flip. The LEF comes from Magic's `lef write` without -hide, so each pin shows its li1 and the met1 of its own net, and OBS holds only the li1 and met1 that are drawn.
+
+block/quick/run.sh places and routes eight cells, each wired to kit buffers, inverters and OR gates, with OpenROAD-flow-scripts on sky130hd and the views added through ADDITIONAL_LEFS, ADDITIONAL_LIBS and ADDITIONAL_GDS. It is a design-time check outside CI. In a run on the committed views, with seven cells placed flipped (FS) and one upright (N), detailed routing found access points on all 101 pins of the block's cells and ended with 0 violations, and `signoff run --only routed` on the finished block passed Magic's and KLayout's DRC and matched 640 devices in LVS.
+
+### Against the 55-site layout
+
+The previous generator routed wb and dn on met2 above five met1 tracks off the router's grid, and its LEF, written with -hide -pinonly, obstructed all met1 and met2 over the cell. The 55-site figures come from the Liberty committed with that layout and from `signoff run` on its extracted netlist, the 56-site ones from the same steps on the present layout. CLK to Q and leakage are the first Liberty entries (10 ps slews, smallest load).
+
+| Figure | 55 sites, met2 | 56 sites, li1 and met1 |
+|---|---|---|
+| width, area | 25.30 um, 68.816 um2 (3.44 times dfxtp_1) | 25.76 um, 70.067 um2 (3.50 times) |
+| wiring capacitance | 46.3 fF | 38.3 fF |
+| CLK to Q rise / fall, tt | 460 / 401 ps | 388 / 331 ps |
+| CLK to Q rise / fall, ss | 772 / 664 ps | 643 / 548 ps |
+| CLK to Q rise / fall, ff | 328 / 282 ps | 279 / 234 ps |
+| leakage, tt / ss / ff | 20.0 / 66.3 / 56.7 pW | 20.0 / 67.2 / 56.7 pW |
+| CLK to Q ratio against dfxtp_1, tt / ss / ff | 1.36 / 1.42 / 1.30 | 1.17 / 1.21 / 1.13 |
+| leakage ratio, tt / ss / ff | 1.31 / 2.37 / 1.41 | 1.31 / 2.40 / 1.41 |
+| shortest window_ps (ff) | 370 ps | 317 ps |
+
+Every net but Q lost capacitance, clkn from 4.4 to 3.5 fF and clkp from 4.0 to 3.1 fF, and s and part of sb now run on li1 bars beside the slave inverter, so CLK to Q gains 15 to 18% and the ratio meets 1.25. Q itself grew from 2.5 to 2.9 fF because it crosses the shadow latch to the comparator. The p diffusion of the extracted netlist grew 3% (12.18 to 12.54 um2), and the ss leakage 1%. The shorter t_close narrows the window at ff, still inside its 300 ps bound.
+
 ## Window timing
 
 The window opens when w rises and closes when it falls. The figures come from `make sim BENCH=shadowff_w` (benches/tb_shadowff_w.spice, 50 ps CLK ramp, D held low).
 
 | Corner | w rises after CLK, schematic / extracted | w falls after CLK, schematic / extracted |
 |---|---|---|
-| tt_025C_1v80 | 130 / 242 ps | 478 / 744 ps |
-| ss_100C_1v60 | 214 / 415 ps | 787 / 1256 ps |
-| ff_n40C_1v95 | 90 / 162 ps | 318 / 484 ps |
+| tt_025C_1v80 | 130 / 198 ps | 478 / 684 ps |
+| ss_100C_1v60 | 214 / 336 ps | 787 / 1153 ps |
+| ff_n40C_1v95 | 90 / 133 ps | 318 / 445 ps |
 
-The extracted window is both later and longer. wb runs the length of the cell on met2 (5.9 fF), and the delay element's output nets carry their wiring too, so the sizes were chosen on the extracted netlist. A window generator next to the shadow latch would shorten the late opening.
+The extracted window is both later and longer. wb crosses the main flop on met1 to the w inverter (4.3 fF), and the delay element's output nets carry their wiring too, so the sizes were chosen on the extracted netlist. A window NAND next to the shadow latch would shorten the late opening.
 
 ## Masking race
 
@@ -83,9 +120,9 @@ At the rising edge the slave node s moves before the mask (w) rises, at every co
 | schematic, tt_025C_1v80 | 72 ps | 84 ps | 1.2% of VDD |
 | schematic, ss_100C_1v60 | 112 ps | 128 ps | 1.3% of VDD |
 | schematic, ff_n40C_1v95 | 51 ps | 65 ps | 1.2% of VDD |
-| extracted, tt_025C_1v80 | 154 ps | 156 ps | 1.1% of VDD |
-| extracted, ss_100C_1v60 | 257 ps | 241 ps | 1.2% of VDD |
-| extracted, ff_n40C_1v95 | 104 ps | 110 ps | 1.0% of VDD |
+| extracted, tt_025C_1v80 | 112 ps | 130 ps | 0.8% of VDD |
+| extracted, ss_100C_1v60 | 184 ps | 203 ps | 0.9% of VDD |
+| extracted, ff_n40C_1v95 | 77 ps | 95 ps | 0.8% of VDD |
 
 Both margins are the lesser of the rising and falling Q cases, measured from the 50% point of w to 10% of the swing of s or Q. They come from `make sim VIEW=Sch` and `make sim VIEW=Lay` (benches/tb_shadowff.spice, 10 fF on Q, 50 ps CLK slew).
 
@@ -98,9 +135,9 @@ benches/tb_shadowff.spice drives CLK with a 4 ns period and checks, from the sec
 | schematic, tt_025C_1v80 | 654 ps |
 | schematic, ss_100C_1v60 | 1070 ps |
 | schematic, ff_n40C_1v95 | 439 ps |
-| extracted, tt_025C_1v80 | 970 ps |
-| extracted, ss_100C_1v60 | 1631 ps |
-| extracted, ff_n40C_1v95 | 639 ps |
+| extracted, tt_025C_1v80 | 887 ps |
+| extracted, ss_100C_1v60 | 1489 ps |
+| extracted, ff_n40C_1v95 | 584 ps |
 
 CLK to ERR is taken for D 100 ps after the edge, so it is not the Liberty arc, which uses the latest flagged arrival.
 
@@ -110,15 +147,15 @@ The characteriser (char/) runs on the netlist that `signoff extract` writes and 
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| CLK to Q rise / fall | 460 / 401 ps | 772 / 664 ps | 328 / 282 ps |
-| CLK to ERR rise / fall | 1139 / 297 ps | 1952 / 524 ps | 744 / 195 ps |
-| setup, D rise / fall | 185 / 116 ps | 311 / 215 ps | 128 / 70 ps |
-| hold (t_close), D rise / fall | 493 / 450 ps | 809 / 765 ps | 327 / 300 ps |
-| CLK high / low minimum | 614 / 247 ps | 1019 / 404 ps | 383 / 174 ps |
-| leakage, mean of four states | 20.0 pW | 66.3 pW | 56.7 pW |
-| CLK / D capacitance | 8.7 / 4.9 fF | 8.5 / 4.8 fF | 8.8 / 5.0 fF |
+| CLK to Q rise / fall | 388 / 331 ps | 643 / 548 ps | 279 / 234 ps |
+| CLK to ERR rise / fall | 1017 / 246 ps | 1731 / 431 ps | 665 / 161 ps |
+| setup, D rise / fall | 149 / 88 ps | 251 / 168 ps | 103 / 53 ps |
+| hold (t_close), D rise / fall | 459 / 392 ps | 754 / 664 ps | 302 / 264 ps |
+| CLK high / low minimum | 559 / 205 ps | 939 / 336 ps | 356 / 144 ps |
+| leakage, mean of four states | 20.0 pW | 67.2 pW | 56.7 pW |
+| CLK / D capacitance | 7.8 / 4.6 fF | 7.6 / 4.5 fF | 7.9 / 4.7 fF |
 
-The input capacitances are several times dfxtp_1's, because CLK also drives the delay element and the window NAND, and the D inverter pull-up is two W 1.0 um fingers. In the runs of .ci/run on two cores at commits 8c08ad2 and f7a4253, which made the same 518, 529 and 506 runs for tt, ff and ss, the characteriser used 125, 124 and 131 CPU seconds and then 109, 117 and 115, so the same work meets the budget of 120 s in one run and misses it in another. The CLK to Q rise is the slower of the error-free state and the cycle right after a flagged error, in which Q rises 6 to 21% more slowly because ERR clears at the same edge.
+The input capacitances are several times dfxtp_1's, because CLK also drives the delay element and the window NAND, and the D inverter pull-up is two W 1.0 um fingers. In the runs of .ci/run on two cores at commits 8c08ad2 and f7a4253, which made the same 518, 529 and 506 runs for tt, ff and ss, the characteriser used 125, 124 and 131 CPU seconds and then 109, 117 and 115, so the same work meets the budget of 120 s in one run and misses it in another. On the 56-site layout a run on two cores outside CI made 514, 517 and 498 runs in 96 to 97 CPU seconds a corner. The CLK to Q rise is the slower of the error-free state and the cycle right after a flagged error, in which Q rose 6 to 21% more slowly on the 55-site layout because ERR clears at the same edge.
 
 ERR is described by a second ff group whose state is set at every rising edge and whose inverted output is ERR, so ERR is high at power-up as in the cell. `signoff run` passes liberty, logic and arcs at all three corners.
 
@@ -129,14 +166,14 @@ window_shadowff_1 (benches/window.tcl) reads t_open and t_close of each D edge f
 | Figure | Result at every corner | Specification |
 |---|---|---|
 | err_before, err_after | 0 | at most 0 |
-| window_ps | 370 ps (ff) to 1119 ps (ss) | 300 to 1500 ps |
+| window_ps | 317 ps (ff) to 1005 ps (ss) | 300 to 1500 ps |
 | err_shorthigh | 0 | at most 0 |
 | err_open | 0 | at least 1 |
 | err_close | 0 | at least 1 |
 | err_minhigh | 0 | at least 1 |
 | glitch_minlow | 1 | at most 0 |
 
-err_open misses because D just after the 10% push-out point is still captured, late, and the shadow latch agrees (case S3). err_close misses because t_close depends on the previous cycle. The characteriser's search log (10 ps slews) gives, after a switching cycle and after a holding cycle, 450 and 292 ps for a falling D at tt, 765 and 502 ps at ss and 300 and 188 ps at ff (rising D differs by 21 to 41 ps). Liberty states the later of the two so that hold padding stays safe, and the margin m is too small to cover the difference. err_minhigh and glitch_minlow are not analysed yet. Each miss has its row in signoff/pending.
+err_open misses because D just after the 10% push-out point is still captured, late, and the shadow latch agrees (case S3). err_close misses because t_close depends on the previous cycle. The characteriser's search log (10 ps slews) gives, after a switching cycle and after a holding cycle, 392 and 306 ps for a falling D at tt, 664 and 521 ps at ss and 264 and 197 ps at ff (for a rising D the two differ by 13 to 25 ps). Liberty states the later of the two so that hold padding stays safe, and the margin m is too small to cover the difference. err_minhigh and glitch_minlow are not analysed yet. Each miss has its row in signoff/pending.
 
 ## Against dfxtp_1
 
@@ -144,11 +181,11 @@ compare_shadowff_1 (benches/compare_shadowff_1.spice) runs under `signoff run` o
 
 | Corner | CLK to Q ratio | leakage, pW (cell / dfxtp_1) | leakage ratio | energy ratio |
 |---|---|---|---|---|
-| tt_025C_1v80 | 1.36 | 20.0 / 15.3 | 1.31 | 3.1 |
-| ss_100C_1v60 | 1.42 | 66.5 / 28.1 | 2.37 | 3.1 |
-| ff_n40C_1v95 | 1.30 | 55.7 / 39.6 | 1.41 | 3.1 |
+| tt_025C_1v80 | 1.17 | 20.0 / 15.3 | 1.31 | 2.7 |
+| ss_100C_1v60 | 1.21 | 67.4 / 28.1 | 2.40 | 2.7 |
+| ff_n40C_1v95 | 1.13 | 55.7 / 39.6 | 1.41 | 2.6 |
 
-CLK to Q is the worse of the rising and falling ratios. On the schematic the ratio is 1.04 to 1.09, so the layout adds about 200 ps at tt. Energy is per clock cycle with D toggling every cycle; the window pulse, the delay element and the comparator toggle every cycle as well. The generator's track router leaves 47 fF of wiring in the cell, and the clock nets clkn and clkp carry about 4 fF each against about 1 fF in the kit cell. The ratio misses the specification's 1.25 at every corner, and the ss leakage ratio misses 1.5 (signoff/pending).
+CLK to Q is the worse of the rising and falling ratios. On the schematic the ratio is 1.04 to 1.09. Energy is per clock cycle with D toggling every cycle; the window pulse, the delay element and the comparator toggle every cycle as well. The generator leaves 38 fF of wiring in the cell, and the clock nets clkn and clkp carry 3.5 and 3.1 fF against about 1 fF in the kit cell. The ratio meets the specification's 1.25 at every corner, and the ss leakage ratio misses 1.5 (signoff/pending).
 
 ## Sleep leakage by block
 
@@ -177,4 +214,4 @@ A D edge just after the 10% push-out point is still captured, but late, and the 
 | ss_100C_1v60 | 838 ps | -225 ps | 10 of the first 60 | 515 ps |
 | ff_n40C_1v95 | 341 ps | -40 ps (end of sweep) | 17 | 54 ps |
 
-At ss the transient stopped at 490 ns with "timestep too small" on the D source, so the last 13 arrivals were not simulated and `make sim` reports the run as failed. This is the second review's case S3. It stays open until the silent bench counts such arrivals and the cell has a late-transition detector.
+At ss the transient stopped at 490 ns with "timestep too small" on the D source, so the last 13 arrivals were not simulated and `make sim` reports the run as failed. These figures are from the 55-site layout. On the 56-site layout the same bench stops with "timestep too small" on the D source at 490 ns at tt and ff as well, so the table was not measured again. This is the second review's case S3. It stays open until the silent bench counts such arrivals and the cell has a late-transition detector.
