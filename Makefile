@@ -25,7 +25,7 @@ NETLIST_TIMEOUT = 300
 EXTRACT_TIMEOUT = 900
 SIM_TIMEOUT = 1800
 
-.PHONY: all gds lef verilog xsch cdl drc kdrc lvs lpe lper sim signoff views test clean
+.PHONY: all gds lef verilog xsch cdl drc kdrc lvs lpe lper sim signoff views test clean block block-kit block-cost lpeh
 
 all: gds lef lib verilog
 
@@ -176,6 +176,8 @@ test:
 	step xsch $(MAKE) --no-print-directory -j$(JOBS) xsch; \
 	step lpe $(MAKE) --no-print-directory -j$(JOBS) lpe; \
 	step lib $(MAKE) --no-print-directory -j$(JOBS) lib verilog; \
+	step block $(MAKE) --no-print-directory block; \
+	step lpeh $(MAKE) --no-print-directory lpeh; \
 	if [[ -n "$(BENCH_CELLS)" ]]; then \
 	  step sim-Sch $(MAKE) --no-print-directory -j$(JOBS) sim VIEW=Sch CELL="$(BENCH_CELLS)"; \
 	  step sim-Lay $(MAKE) --no-print-directory -j$(JOBS) sim VIEW=Lay CELL="$(BENCH_CELLS)"; \
@@ -231,3 +233,50 @@ build/lib/almon__%.lib: $(foreach cell,$(CELLS),build/lib/run/$(cell)/%/$(cell).
 build/verilog/%.v: build/lib/almon__tt_025C_1v80.lib char/verilog.tcl char/libread.tcl
 	@mkdir -p $(@D)
 	tclsh char/verilog.tcl build/lib/almon__tt_025C_1v80.lib $* $@
+
+# TEST BLOCK
+# OpenROAD-flow-scripts places and routes block/almon_block.v with the almon
+# views as built. block-kit routes the same adder with sky130_fd_sc_hd__dfxtp_1
+# result registers and no ERR tree, to show what the window costs.
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK_TIMEOUT = 2400
+BLOCK_INPUTS = block/almon_block.v block/constraint.sdc block/config.mk $(CELLS:%=build/lef/%.lef) \
+  $(CELLS:%=build/gds/%.gds) build/lib/almon__tt_025C_1v80.lib
+BLOCK_RESULT = results/sky130hd/almon_block/base/6_final.odb
+
+block: build/block/$(BLOCK_RESULT)
+block-kit: build/block_kit/$(BLOCK_RESULT)
+
+build/block/$(BLOCK_RESULT): $(BLOCK_INPUTS)
+	rm -rf build/block && mkdir -p build/block
+	timeout $(BLOCK_TIMEOUT) $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	  WORK_HOME=$(CURDIR)/build/block ALMON_ROOT=$(CURDIR) NUM_CORES=$(JOBS) </dev/null > build/block/flow.log 2>&1 \
+	  || { tail -30 build/block/flow.log; echo "block: the flow failed, log build/block/flow.log"; exit 1; }
+
+build/block_kit/$(BLOCK_RESULT): $(BLOCK_INPUTS)
+	rm -rf build/block_kit && mkdir -p build/block_kit
+	timeout $(BLOCK_TIMEOUT) $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	  WORK_HOME=$(CURDIR)/build/block_kit ALMON_ROOT=$(CURDIR) NUM_CORES=$(JOBS) VERILOG_DEFINES=-DKIT_REGISTERS \
+	  </dev/null > build/block_kit/flow.log 2>&1 \
+	  || { tail -30 build/block_kit/flow.log; echo "block-kit: the flow failed, log build/block_kit/flow.log"; exit 1; }
+
+# What the window costs: hold buffers in front of almon flops and the cell
+# area of both blocks, from their routed databases.
+block-cost: build/block/$(BLOCK_RESULT) build/block_kit/$(BLOCK_RESULT) block/netlist_graph.tcl block/window_cost.tcl
+	for variant in block block_kit; do \
+	  ODB=build/$$variant/$(BLOCK_RESULT) GRAPH=build/$$variant/graph.txt timeout 300 \
+	    openroad -no_init -exit block/netlist_graph.tcl </dev/null > build/$$variant/graph.log 2>&1 \
+	    || { tail -5 build/$$variant/graph.log; exit 1; }; \
+	done
+	tclsh block/window_cost.tcl build/block/graph.txt build/block_kit/graph.txt
+
+# Magic's hierarchical extraction of the routed block, with capacitance.
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+lpeh: build/lpeh/almon_block.spice
+
+build/lpeh/almon_block.spice: build/block/$(BLOCK_RESULT) block/lpeh.tcl
+	rm -rf build/lpeh && mkdir -p build/lpeh
+	cd build/lpeh && BLOCK_GDS=$(CURDIR)/build/block/$(dir $(BLOCK_RESULT))6_final.gds timeout $(EXTRACT_TIMEOUT) \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/block/lpeh.tcl </dev/null > magic.log 2>&1 \
+	  || { tail -20 magic.log; echo "lpeh: magic failed, log build/lpeh/magic.log"; exit 1; }
+	@[[ -s $@ ]] || { echo "lpeh: magic wrote no $@"; exit 1; }
