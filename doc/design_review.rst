@@ -19,7 +19,7 @@ Review of the plan
      - ERR given the constant function "0" makes OpenSTA treat an ERR merge tree as a tie, so the whole error path goes untimed and no tool complains.
      - serious
      - ERR is a state that every rising edge clears (a second ff group with next_state "0", or a statetable).
-     - OpenSTA test on two flops, an OR and a kit register (arrives with the Liberty, pending plan:view:lib); report_checks on the routed block (pending almon:routed).
+     - tests/char/test_err_path_sta.sh (two flops, an OR and a kit register); tests/block/test_err_path_routed.sh (report_checks on the routed block through errmerge4, with its SPEF, at each corner).
    * - R2
      - The build copied rebuilt views over the committed ones, so the rebuilt check compared a file with its own copy.
      - serious

@@ -34,8 +34,10 @@ CELL selects cells (every cell of the build by default), VIEW is Sch or Lay, and
 | verilog | the Verilog model, timed from the tt Liberty | build/verilog/CELL.v |
 | sim | ngspice on benches/tb_CELL.spice or benches/tb_TYPE.spice | build/sim/CELL/BENCH/VIEW_CORNER/ |
 | signoff | `signoff run`, whole | build/signoff/almon/ |
-| ant | the project's antenna check, not written yet (signoff/pending) | |
-| lpeh | hierarchical extraction of the routed block, not written yet (signoff/pending) | |
+| ant | the cells' antenna check, not written yet (signoff/pending); the block's is in tests/block | |
+| block | OpenROAD-flow-scripts on block/ with the views in build/ (FLOW_HOME, /opt/orfs/flow by default) | build/block/ |
+| block-kit, block-cost | the same block with sky130_fd_sc_hd__dfxtp_1 registers, and the hold buffers and area of both (doc/block.md) | build/block_kit/ |
+| lpeh | Magic's hierarchical extraction of the routed block | build/lpeh/almon_block.spice |
 | views | copy the built views over the committed ones | lef/, lib/, spice/, verilog/ |
 | clean | remove build/ | |
 
@@ -62,8 +64,9 @@ A test that fails for a known reason is listed in tests/known_misses, one per li
 | bench/test_shadowff_function | the logs of `make sim` in both views at three corners, each from a finished run newer than its testbench, netlist, kit cell and models |
 | bench/test_shadowff_function_stale | a stale, missing or unfinished log and ngspice off PATH fail that judgement |
 | char/test_* | the characteriser's measurements for the flop and the gate (test_gate_*), its failure cases, an OpenSTA path through ERR, the Liberty and Verilog of both cells, and second opinions on the Liberty (test_second_gate_* for the gate's A to X delay and leakage) |
-
-block/quick/run.sh is a design-time check outside `make test` and CI. It places and detail-routes eight almon__shadowff_1 wired to kit cells with OpenROAD-flow-scripts (FLOW_HOME, /opt/orfs/flow by default) and the views in build/, under build/quick/, and passes only when detailed routing ends with no violation and `signoff run --only routed` passes on the finished block. It takes about a minute on two cores.
+| block/test_err_path_routed | OpenSTA on the routed block with its SPEF finds a setup and a hold path from CLK through ERR and errmerge4 to the kit register at each corner (review finding R1) |
+| block/test_block_route | no detailed-route or antenna violation in the routed block, and both almon cells in its hierarchical extraction |
+| block/test_window_cost | the hold-buffer count and areas of block/window_cost.tcl on a sample graph, and its refusals |
 
 ## CI
 

@@ -1,0 +1,36 @@
+# Test block
+
+The test block shows that the almon cells drop into an ordinary OpenROAD flow. It is a two-stage 8-bit adder (block/almon_block.v). The first stage registers a, b and valid in kit flops. The second stage registers the 9-bit sum and the valid bit in almon__shadowff_1, and their ten ERR outputs are merged by three almon__errmerge4_1 into one kit register, so that a timing error in any result bit shows on err one cycle later.
+
+OpenROAD-flow-scripts places and routes it on the sky130hd platform (`make block`, configuration in block/config.mk) with the almon LEF, Liberty (tt_025C_1v80) and GDS from build/ added through ADDITIONAL_LEFS, ADDITIONAL_LIBS and ADDITIONAL_GDS. The seed is fixed (OR_SEED = 1), the core utilisation is 35% and the taps are the kit's sky130_fd_sc_hd__tapvpwrvgnd_1, placed every 14 um as the platform does. The almon flops are 25.76 um wide and fit between two taps of a row.
+
+valid_q drives its almon flop with no logic in between. That path, and the sum's least significant bit through one half adder, are the shortest paths into the window, so hold repair has to pad them to t_close.
+
+## Checks
+
+| Check | Where | Result |
+|---|---|---|
+| detailed route | the flow's 5_route_drc.rpt, tests/block/test_block_route | no violation |
+| antennas | OpenROAD's check_antennas on 6_final.odb, tests/block/test_block_route | no violation |
+| DRC and LVS of the routed GDS | `signoff run`, routed | Magic and KLayout clean, 1508 devices match |
+| ERR path timed | OpenSTA with the flow's SPEF, tests/block/test_err_path_routed | a setup and a hold path from CLK through ERR and errmerge4 to the kit register at each corner |
+| hierarchical extraction | `make lpeh` (Magic), tests/block/test_block_route | both almon cells as subcircuits |
+
+The SPEF is the flow's typical extraction, and the ERR path test reads it at all three corners of the almon Liberty with the kit's Liberty of the same corner. The slack of the ERR path, setup and hold, is 2.463 and 0.592 ns at tt_025C_1v80, 1.340 and 1.053 ns at ss_100C_1v60, and 2.986 and 0.402 ns at ff_n40C_1v95, with the 4 ns clock of block/constraint.sdc.
+
+## What the window costs
+
+`make block-kit` routes the same adder with sky130_fd_sc_hd__dfxtp_1 in place of the ten almon flops and no ERR tree (define KIT_REGISTERS), with the same flow settings. `make block-cost` reads both routed databases (block/netlist_graph.tcl) and counts the resizer's hold buffers, and those whose chain of hold buffers ends on the D pin of an almon flop (block/window_cost.tcl). Cell area leaves out taps and fill.
+
+| Figure | almon registers | dfxtp_1 registers |
+|---|---|---|
+| hold buffers | 2 (dlygate4sd3_1) | 0 |
+| hold buffers in front of almon flops | 2 (valid and sum bit 0) | |
+| hold buffer area | 20.02 um2 | 0 |
+| cell area | 1599.03 um2 | 993.45 um2 |
+| design area reported by the flow | 1657 um2, 49% utilisation | 1025 um2, 57% utilisation |
+| instances, with taps and fill | 398 | |
+
+The figures come from `make block block-kit block-cost` with JOBS=6 at commit 3f136d4. Most of the area difference is the flops themselves (ten almon__shadowff_1 at 70.07 um2 against dfxtp_1 at 20.02 um2) and the ERR tree. The hold cost here is two delay cells. One pads the valid path, which has no logic, and the other the least significant sum bit, whose path through one half adder falls just short of the tt hold of the almon flop (0.50 ns). The other sum bits pass through more adder cells. A block whose registers feed each other directly would pay one delay cell for each such path.
+
+The flow took 87 s wall and 127 s CPU on six cores for the almon block.
