@@ -208,14 +208,14 @@ At tt the added blocks stay within half of dfxtp_1's leakage, and at ff they are
 
 A D edge just after the 10% push-out point is still captured, but late, and the shadow latch agrees with Q, so ERR stays low. benches/tb_shadowff_late_q.spice sweeps a rising D from 400 ps to 40 ps before the edge in 5 ps steps, with 10 fF on Q. Every arrival runs in its own short transient, in which the two edges before the test edge store a high and then a low D. An arrival counts as late and silent when its CLK to Q exceeds 1.1 times that of the earliest arrival while ERR stays low. The log has one line per arrival. An arrival whose levels or CLK to Q cannot be measured, or whose Q or ERR lies between 10% and 90% of the supply, fails the run.
 
-The figures come from `make sim BENCH=shadowff_late_q VIEW=Lay` at commit 1779431.
+The figures come from `make sim BENCH=shadowff_late_q VIEW=Lay CELL=almon__shadowff_1` at commit f4972f0, on the 56-site layout.
 
 | Corner | nominal CLK to Q | latest captured arrival | late and silent arrivals | worst excess |
 |---|---|---|---|---|
-| tt_025C_1v80 | 485 ps | -125 ps | 11 | 213 ps |
-| ss_100C_1v60 | 837 ps | -225 ps | 11 | 516 ps |
-| ff_n40C_1v95 | 341 ps | -85 ps | 8 | 84 ps |
+| tt_025C_1v80 | 415 ps | -100 ps | 8 | 195 ps |
+| ss_100C_1v60 | 695 ps | -180 ps | 10 | 647 ps |
+| ff_n40C_1v95 | 297 ps | -65 ps | 7 | 99 ps |
 
-At every corner the worst excess is at the latest captured arrival, no later arrival is captured, and ERR is high for each of those. The earliest arrival counted at ss (-275 ps) is at 1.101 times nominal, just past the limit.
+At every corner the worst excess is at the latest captured arrival, no later arrival is captured, and ERR is high for each of those. On the 55-site layout the same bench counted 11, 11 and 8 arrivals (commit 1779431).
 
 This is the second review's case S3. It stays open until the silent bench counts such arrivals and the cell has a late-transition detector.
