@@ -155,7 +155,7 @@ The characteriser (char/) runs on the netlist that `signoff extract` writes and 
 | leakage, mean of four states | 20.0 pW | 67.2 pW | 56.7 pW |
 | CLK / D capacitance | 7.8 / 4.6 fF | 7.6 / 4.5 fF | 7.9 / 4.7 fF |
 
-The input capacitances are several times dfxtp_1's, because CLK also drives the delay element and the window NAND, and the D inverter pull-up is two W 1.0 um fingers. In the runs of .ci/run on two cores at commits 8c08ad2 and f7a4253, which made the same 518, 529 and 506 runs for tt, ff and ss, the characteriser used 125, 124 and 131 CPU seconds and then 109, 117 and 115, so the same work meets the budget of 120 s in one run and misses it in another. On the 56-site layout a run on two cores outside CI made 514, 517 and 498 runs in 96 to 97 CPU seconds a corner. The CLK to Q rise is the slower of the error-free state and the cycle right after a flagged error, in which Q rose 6 to 21% more slowly on the 55-site layout because ERR clears at the same edge.
+The input capacitances are several times dfxtp_1's, because CLK also drives the delay element and the window NAND, and the D inverter pull-up is two W 1.0 um fingers. The constraint searches step towards the point where the margin of each run (Q's time inside its push-out limit, the shadow latch's lean after the window closes, ERR's level) crosses zero and then close a 1 ps bracket, at trtol 4 with device bypass, while the tables keep trtol 1. In the run of .ci/run pinned to two cores at commit f4972f0, with other simulations on the machine, the flop took 416, 423 and 427 runs and 84.2, 96.7 and 103.4 CPU seconds at tt, ss and ff, and the merge gate 8.8 to 13.5 s, against the budget of 120 s. Before the margin searches the same runs had taken 506 to 529 runs and 109 to 131 s (commits 8c08ad2 and f7a4253). The CLK to Q rise is the slower of the error-free state and the cycle right after a flagged error, in which Q rose 6 to 21% more slowly on the 55-site layout because ERR clears at the same edge.
 
 ERR is described by a second ff group whose state is set at every rising edge and whose inverted output is ERR, so ERR is high at power-up as in the cell. `signoff run` passes liberty, logic and arcs at all three corners.
 
