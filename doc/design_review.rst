@@ -49,7 +49,7 @@ Review of the plan
      - Characterisation needed about eleven times its CPU budget.
      - serious
      - One transient per grid point, constraint searches from the neighbour's result, runs started near the edge.
-     - The characteriser's CPU report of each cell and corner, printed by `make lib` in every CI run (84 to 103 s for the flop at f4972f0).
+     - The characteriser's CPU report of each cell and corner, printed by ``make lib`` in every CI run (84 to 103 s for the flop at f4972f0).
    * - R8
      - A fine window sweep per cell overran the sign-off and the fault run.
      - serious
