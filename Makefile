@@ -25,7 +25,7 @@ NETLIST_TIMEOUT = 300
 EXTRACT_TIMEOUT = 900
 SIM_TIMEOUT = 1800
 
-.PHONY: all gds lef verilog xsch cdl drc kdrc lvs lpe lper sim signoff views test clean block block-kit block-cost lpeh
+.PHONY: all gds lef verilog xsch cdl drc kdrc lvs ant lpe lper sim signoff views test clean block block-kit block-cost lpeh
 
 all: gds lef lib verilog
 
@@ -91,6 +91,15 @@ build/lper/%_lper.spi: build/gds/%.gds build/cdl/%.spice build/lper/almon_rc.tom
 	@rm -f build/lper/extracted/$*.spice
 	timeout $(EXTRACT_TIMEOUT) signoff extract build/lper/almon_rc.toml --out build/lper/$*.signoff --to build/lper/extracted $* </dev/null
 	cp build/lper/extracted/$*.spice $@
+
+# ANTENNA CHECK
+# The LEF's antenna areas of each signal pin against Magic's extraction.
+ant: $(CELL:%=build/ant/%.txt)
+
+build/ant/%.txt: build/lef/%.lef build/lpe/%_lpe.spi flow/antenna.tcl
+	@mkdir -p $(@D)
+	tclsh flow/antenna.tcl $* build/lef/$*.lef build/lpe/$*_lpe.spi > $@.part || { cat $@.part; rm -f $@.part; exit 1; }
+	@mv $@.part $@ && cat $@
 
 # SIMULATION
 # A testbench holds `.include dut.inc` and `.include corner.inc` and runs in
@@ -175,6 +184,7 @@ test:
 	step cdl $(MAKE) --no-print-directory -j$(JOBS) cdl; \
 	step xsch $(MAKE) --no-print-directory -j$(JOBS) xsch; \
 	step lpe $(MAKE) --no-print-directory -j$(JOBS) lpe; \
+	step ant $(MAKE) --no-print-directory ant; \
 	step lib $(MAKE) --no-print-directory -j$(JOBS) lib verilog; \
 	step block $(MAKE) --no-print-directory block; \
 	step lpeh $(MAKE) --no-print-directory lpeh; \

@@ -34,7 +34,7 @@ CELL selects cells (every cell of the build by default), VIEW is Sch or Lay, and
 | verilog | the Verilog model, timed from the tt Liberty | build/verilog/CELL.v |
 | sim | ngspice on benches/tb_CELL.spice or benches/tb_TYPE.spice | build/sim/CELL/BENCH/VIEW_CORNER/ |
 | signoff | `signoff run`, whole | build/signoff/almon/ |
-| ant | the cells' antenna check, not written yet (signoff/pending); the block's is in tests/block | |
+| ant | flow/antenna.tcl: each signal pin's ANTENNAGATEAREA and ANTENNADIFFAREA in the LEF against Magic's extraction, within 1% or 0.0005 um2 (the routed block's check_antennas is in tests/block) | build/ant/CELL.txt |
 | block | OpenROAD-flow-scripts on block/ with the views in build/ (FLOW_HOME, /opt/orfs/flow by default) | build/block/ |
 | block-kit, block-cost | the same block with sky130_fd_sc_hd__dfxtp_1 registers, and the hold buffers and area of both (doc/block.md) | build/block_kit/ |
 | lpeh | Magic's hierarchical extraction of the routed block | build/lpeh/almon_block.spice |
@@ -57,6 +57,7 @@ A test that fails for a known reason is listed in tests/known_misses, one per li
 | models/test_device_sizes_ss_bin | pfet_01v8_hvt at W 0.42 um, L 0.5 um fails at ss only |
 | models/test_device_sizes_bad_input | a garbled, an empty and a missing netlist fail before ngspice runs |
 | runner/test_known_misses | tests/run on passing, failing, crashing, hanging and listed cases, and on listed tests that crash, hang, lack a tool or fail another check |
+| flow/test_antenna | flow/antenna.tcl on a made-up cell: areas summed by hand, just inside and just past the 1% bound, areas on the wrong pin, a missing area, a garbled, cut or missing netlist |
 | flow/test_corners | char/corners.tcl against the limits' corners, and make's refusal of an unknown corner or bench |
 | gen/test_* | the generator's refusals (unknown type or drive, other spellings of a drive, no PDK_ROOT or no sky130A, a view Magic leaves missing or empty, the pfet_01v8_hvt bin and its edges, a type without ports or with an unknown direction or supply), that a refusal leaves no file or directory behind, the cell router's met1 and li1 clearances and its refusals, and a full build of both cell types with their own ports, without met2 or a blanket obstruction, whose li1 pins keep two access points or more |
 | bench/test_judge, bench/test_window | the testbench judge and the window bench's figures and Liberty reading |
