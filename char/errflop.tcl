@@ -1,4 +1,6 @@
 namespace eval errflop {
+    # The kit's spinit sets ngbehavior=hsa and the sign-off simulates so.
+    variable init {"set ngbehavior=hsa"}
     variable state ""
     variable steps {}
     variable references {}
