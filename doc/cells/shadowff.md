@@ -143,16 +143,16 @@ CLK to ERR is taken for D 100 ps after the edge, so it is not the Liberty arc, w
 
 ## Liberty
 
-The characteriser (char/) runs on the netlist that `signoff extract` writes and produces lib/almon__CORNER.lib with `make lib` and `make views`. The figures below are the first table entries (10 ps slews, smallest load).
+The characteriser (char/) runs on the netlist that `signoff extract` writes and produces lib/almon__CORNER.lib with `make lib` and `make views`. ngspice reads the models with ngbehavior=hsa, as the kit's spinit and the sign-off do. The figures below are the first table entries (10 ps slews, smallest load), from the views committed at cde0433.
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| CLK to Q rise / fall | 388 / 331 ps | 643 / 548 ps | 279 / 234 ps |
-| CLK to ERR rise / fall | 1017 / 246 ps | 1731 / 431 ps | 665 / 161 ps |
-| setup, D rise / fall | 149 / 88 ps | 251 / 168 ps | 103 / 53 ps |
-| hold (t_close), D rise / fall | 459 / 392 ps | 754 / 664 ps | 302 / 264 ps |
-| CLK high / low minimum | 559 / 205 ps | 939 / 336 ps | 356 / 144 ps |
-| leakage, mean of four states | 20.0 pW | 67.2 pW | 56.7 pW |
+| CLK to Q rise / fall | 388 / 331 ps | 644 / 548 ps | 277 / 233 ps |
+| CLK to ERR rise / fall | 1018 / 246 ps | 1687 / 426 ps | 669 / 159 ps |
+| setup, D rise / fall | 149 / 87 ps | 252 / 168 ps | 104 / 52 ps |
+| hold (t_close), D rise / fall | 459 / 391 ps | 736 / 652 ps | 305 / 262 ps |
+| CLK high / low minimum | 560 / 206 ps | 914 / 338 ps | 359 / 144 ps |
+| leakage, mean of four states | 20.0 pW | 67.4 pW | 55.7 pW |
 | CLK / D capacitance | 7.8 / 4.6 fF | 7.6 / 4.5 fF | 7.9 / 4.7 fF |
 
 The input capacitances are several times dfxtp_1's, because CLK also drives the delay element and the window NAND, and the D inverter pull-up is two W 1.0 um fingers. The constraint searches step towards the point where the margin of each run (Q's time inside its push-out limit, the shadow latch's lean after the window closes, ERR's level) crosses zero and then close a 1 ps bracket, at trtol 4 with device bypass, while the tables keep trtol 1. In the run of .ci/run pinned to two cores at commit f4972f0, with other simulations on the machine, the flop took 416, 423 and 427 runs and 84.2, 96.7 and 103.4 CPU seconds at tt, ss and ff, and the merge gate 8.8 to 13.5 s, against the budget of 120 s. Before the margin searches the same runs had taken 506 to 529 runs and 109 to 131 s (commits 8c08ad2 and f7a4253). The CLK to Q rise is the slower of the error-free state and the cycle right after a flagged error, in which Q rose 6 to 21% more slowly on the 55-site layout because ERR clears at the same edge.
