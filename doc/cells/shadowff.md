@@ -143,7 +143,7 @@ CLK to ERR is taken for D 100 ps after the edge, so it is not the Liberty arc, w
 
 ## Liberty
 
-The characteriser (char/) runs on the netlist that `signoff extract` writes and produces lib/almon__CORNER.lib with `make lib` and `make views`. ngspice reads the models with ngbehavior=hsa, as the kit's spinit and the sign-off do. The figures below are the first table entries (10 ps slews, smallest load), from the views committed at cde0433.
+The characteriser (char/) runs on the netlist that `signoff extract` writes and produces lib/almon__CORNER.lib with `make lib` and `make views`. ngspice reads the models with ngbehavior=hsa, as the kit's spinit and the sign-off do. The figures below are the first table entries (10 ps slews, smallest load), from `make views` on the code of commit cde0433.
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
