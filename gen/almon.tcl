@@ -89,6 +89,17 @@ if {[catch {cell_$type $drive} description]} {
 }
 set cols [expand_columns $description]
 
+# A cell type may ask for a style, which overrides some rules.
+if {[info procs cell_style_$type] ne ""} {
+    set name [cell_style_$type]
+    if {![info exists style($name)]} {
+        fail "$cell: no style [shown $name], the styles are [join [lsort [array names style]] {, }]"
+    }
+    foreach {var value} $style($name) {
+        set $var $value
+    }
+}
+
 # KIT
 if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
     fail "$cell: PDK_ROOT is not set"
@@ -168,7 +179,11 @@ set scale 100
 puts $f "property FIXED_BBOX {0 0 [expr {round($width * $scale)}] [expr {round($height * $scale)}]}"
 # Implants span the whole row as in the kit, so that abutting cells never
 # leave a gap under the 0.38 um implant spacing.
-foreach {mask y1 y2} {NSDM -0.19 1.015 PSDM 1.355 2.91 HVTP 1.25 2.72} {
+# In the dense style NPC spans the high contact band in the same way, so
+# that a contact near the edge merges with a neighbour's band.
+set hints {NSDM -0.19 1.015 PSDM 1.355 2.91 HVTP 1.25 2.72}
+if {$gate(npc) ne ""} {lappend hints NPC {*}$gate(npc)}
+foreach {mask y1 y2} $hints {
     puts $f "property MASKHINTS_$mask {0 [expr {round($y1 * $scale)}] [expr {round($width * $scale)}] [expr {round($y2 * $scale)}]}"
 }
 puts $f "property LEFclass CORE"

@@ -81,10 +81,26 @@ proc paint_cell {cols xs kinds width routes} {
 
         # GATE POLY, CHANNELS AND CONTACT
         set rows [gate_rows $col]
-        if {$rows eq ""} continue
-        lassign $gate(pad) pad1 pad2
-        set half [expr {max($gate(padw), [gate_lmax $col]) / 2.0}]
-        rect poly [expr {$x - $half}] $pad1 [expr {$x + $half}] $pad2
+        if {[gate_nets $col] eq ""} continue
+        set band [band_of $cols $i]
+        if {$band eq ""} {
+            lassign $gate(pad) pad1 pad2
+            lassign $gate(licon) c1 c2
+        } else {
+            lassign $gate($band) c1 c2
+            set pad1 [expr {$c1 - 0.08}]
+            set pad2 [expr {$c2 + 0.08}]
+        }
+        set lmax [gate_lmax $col]
+        set half [expr {max($gate(padw), $lmax) / 2.0}]
+        set padhalf [expr {$gate(padw) / 2.0}]
+        set joined [col_option $col poly]
+        set cx $::contactx($i)
+        if {$band eq ""} {
+            rect poly [expr {$x - $half}] $pad1 [expr {$x + $half}] $pad2
+        } elseif {$joined eq ""} {
+            rect poly [expr {min($x - $lmax / 2.0, $cx - $padhalf)}] $pad1 [expr {max($x + $lmax / 2.0, $cx + $padhalf)}] $pad2
+        }
         foreach {r entry} $rows {
             lassign $entry name net w l
             lassign [row_range $r $w] y1 y2
@@ -103,23 +119,29 @@ proc paint_cell {cols xs kinds width routes} {
         }
         # a joined gate has no contact of its own, poly runs over the
         # diffusion column between to the contacted one
-        set joined [col_option $col poly]
         if {$joined ne ""} {
             set j [expr {$joined eq "left" ? $i - 2 : $i + 2}]
             set xj [lindex $xs $j]
-            set halfj [expr {max($gate(padw), [gate_lmax [lindex $cols $j]]) / 2.0}]
-            rect poly [expr {min($x - $half, $xj - $halfj)}] $pad1 [expr {max($x + $half, $xj + $halfj)}] $pad2
+            if {$band eq ""} {
+                set halfj [expr {max($gate(padw), [gate_lmax [lindex $cols $j]]) / 2.0}]
+                rect poly [expr {min($x - $half, $xj - $halfj)}] $pad1 [expr {max($x + $half, $xj + $halfj)}] $pad2
+            } else {
+                set cj $::contactx($j)
+                rect poly [expr {min($x - $lmax / 2.0, $cj - $padhalf)}] $pad1 [expr {max($x + $lmax / 2.0, $cj + $padhalf)}] $pad2
+            }
             continue
         }
-        lassign $gate(licon) c1 c2
-        rect polycont [expr {$x - 0.085}] $c1 [expr {$x + 0.085}] $c2
+        rect polycont [expr {$cx - 0.085}] $c1 [expr {$cx + 0.085}] $c2
     }
 
     # LI1 STRIPS AND ROUTES
     foreach key [array names strip] {
-        set x [lindex $xs [lindex [split $key ,] 0]]
+        lassign $::px($key) x1 x2
         lassign $strip($key) y1 y2
-        rect locali [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+        rect locali $x1 $y1 $x2 $y2
+    }
+    foreach fill [notch_fills] {
+        rect locali {*}$fill
     }
     lassign $met1(pad) padx pady
     set wire $met1(wire)
@@ -140,6 +162,26 @@ proc paint_cell {cols xs kinds width routes} {
     return $shapes
 }
 
+# Strips of one net closer than the li1 space are filled between where
+# they overlap in height, so that no notch is left. Returns {x1 y1 x2 y2}.
+proc notch_fills {} {
+    global strip piece px
+    set fills {}
+    foreach key [lsort -dictionary [array names strip]] {
+        lassign $px($key) a1 a2
+        lassign $strip($key) ya1 ya2
+        foreach other $::close($key) {
+            lassign $px($other) b1 b2
+            if {[lindex $piece($other) 0] ne [lindex $piece($key) 0] || $b1 <= $a2 + 1e-6} continue
+            lassign $strip($other) yb1 yb2
+            set y1 [expr {max($ya1, $yb1)}]
+            set y2 [expr {min($ya2, $yb2)}]
+            if {$y2 > $y1 + 1e-6} {lappend fills [list $a2 $y1 $b1 $y2]}
+        }
+    }
+    return $fills
+}
+
 proc paint_contact_column {col x kind widths} {
     global dev li
     upvar shapes shapes
@@ -149,21 +191,35 @@ proc paint_contact_column {col x kind widths} {
         lassign [row_range $r $w] y1 y2
         rect [expr {$r eq "n" ? "ndiff" : "pdiff"}] [expr {$x - $dev(encl)}] $y1 [expr {$x + $dev(encl)}] $y2
         if {[string index $net 0] eq "~"} continue
-        lassign $dev(${r}licon) c1 c2
+        set licon [expr {$net eq "VGND" ? "gndlicon" : "${r}licon"}]
+        lassign $dev($licon) c1 c2
         rect [expr {$r eq "n" ? "ndiffc" : "pdiffc"}] [expr {$x - 0.085}] $c1 [expr {$x + 0.085}] $c2
     }
 }
 
 # Li1 rectangle of a cell pin, for its label.
 proc pin_rect {cols xs kinds name} {
-    global strip piece
+    global strip piece px
     foreach key [array names strip] {
-        if {[lindex $piece($key) 0] ne $name} continue
+        if {[lindex $piece($key) 0] ne $name || [info exists ::foot($key)]} continue
         lassign [split $key ,] i
         if {[col_option [lindex $cols $i] pin] ne $name} continue
-        set x [lindex $xs $i]
+        lassign $px($key) x1 x2
         lassign $strip($key) y1 y2
-        return [list [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2]
+        return [list $x1 $y1 $x2 $y2]
     }
     error "no pin $name"
+}
+
+# Contact band of a gate column: its own, or that of the gate its poly
+# joins.
+proc band_of {cols i} {
+    set col [lindex $cols $i]
+    set band [col_option $col band]
+    set joined [col_option $col poly]
+    if {$band eq "" && $joined ne ""} {
+        set j [expr {$joined eq "left" ? $i - 2 : $i + 2}]
+        set band [col_option [lindex $cols $j] band]
+    }
+    return $band
 }

@@ -1,47 +1,67 @@
 # LI1 PIECES
-# Every contact gets a piece of li1, {net y1 y2 grows}. A piece that grows
-# is stretched by the router up or down to the met1 tracks and li1 bars
-# it takes; the others are fixed.
-proc column_pieces {col} {
+# Every contact gets a piece of li1, {net y1 y2 grows x half foot}: its
+# height, its centre and half width. A piece that grows is stretched by the
+# router up or down to the met1 tracks and li1 bars it takes; the others
+# are fixed. A gate's piece sits on its lane sx; when that is off its
+# contact cx, a foot joins them in the contact's band and joins no route.
+proc column_pieces {col x {cx ""} {sx ""}} {
     global li gate
     lassign $col type nn pn
+    if {$cx eq ""} {set cx $x}
+    if {$sx eq ""} {set sx $cx}
     if {$type eq "g"} {
+        set lane [col_option $col strip]
+        if {$lane ne ""} {
+            return [list [list $lane {*}$li(full) 0 $sx 0.085 0]]
+        }
         if {[col_option $col poly] ne ""} {return {}}
         set nets [lsort -unique [gate_nets $col]]
         if {$nets eq ""} {return {}}
-        return [list [list $nets {*}$gate(pad) 1]]
+        set band [col_option $col band]
+        set range [expr {$band eq "" ? $gate(pad) : $li($band)}]
+        set pieces [list [list $nets {*}$range 1 $sx 0.085 0]]
+        if {abs($sx - $cx) > 1e-6} {
+            lappend pieces [list $nets {*}$range 0 [expr {($cx + $sx) / 2.0}] [expr {abs($sx - $cx) / 2.0 + 0.085}] 1]
+        }
+        return $pieces
     }
     if {[is_signal $nn] && $nn eq $pn} {
-        return [list [list $nn {*}$li(full) 0]]
+        return [list [list $nn {*}$li(full) 0 $x 0.085 0]]
     }
     set pieces {}
     if {$nn eq "VGND"} {
-        lappend pieces [list VGND {*}$li(gnd) 0]
+        lappend pieces [list VGND {*}$li(gnd) 0 $x $li(gndhalf) 0]
     } elseif {[is_signal $nn]} {
-        lappend pieces [list $nn {*}$li(npad) 1]
+        lappend pieces [list $nn {*}$li(npad) 1 $x 0.085 0]
     }
     if {$pn eq "VPWR"} {
-        lappend pieces [list VPWR {*}$li(pwr) 0]
+        lappend pieces [list VPWR {*}$li(pwr) 0 $x 0.085 0]
     } elseif {[is_signal $pn]} {
-        lappend pieces [list $pn {*}$li(ppad) 1]
+        lappend pieces [list $pn {*}$li(ppad) 1 $x 0.085 0]
     }
     return $pieces
 }
 
+# Nets of a gate column's poly: its devices' gates, or the net of a
+# column without devices that holds only a contact.
 proc gate_nets {col} {
     set nets {}
     foreach {r entry} [gate_rows $col] {lappend nets [lindex $entry 1]}
+    set contact [col_option $col contact]
+    if {$contact ne ""} {lappend nets $contact}
     return $nets
 }
 
 # STRIPS
-# Sets strip(i,k) to the li1 extent of piece k of column i, and lists the
-# strips of every net.
+# Sets strip(i,k) to the li1 height of piece k of column i and px(i,k) to
+# its x extent, and lists the strips of every net.
 proc collect_pins {cols xs kinds} {
-    global strip piece colx li
+    global strip piece px colx li
     array unset strip
     array unset piece
+    array unset px
     array unset colx
+    array unset ::foot
     array unset ::close
     array set pins {}
     set cellpins {}
@@ -49,6 +69,7 @@ proc collect_pins {cols xs kinds} {
     foreach col $cols x $xs kind $kinds {
         incr i
         set colx($i) $x
+        set where "column at [format %.3f $x]"
         set joined [col_option $col poly]
         if {$joined ne ""} {
             set j [expr {$joined eq "left" ? $i - 2 : $i + 2}]
@@ -62,16 +83,29 @@ proc collect_pins {cols xs kinds} {
         if {[llength [lsort -unique [gate_nets $col]]] > 1} {
             error "gate column at [format %.3f $x] carries two nets: [lsort -unique [gate_nets $col]]"
         }
+        set band [col_option $col band]
+        if {$band ni {"" low high}} {
+            error "$where has band [list $band], not low or high"
+        }
+        if {[col_option $col contact] ne "" && [gate_rows $col] ne ""} {
+            error "$where has devices and a contact of its own net"
+        }
+        if {[col_option $col strip] ne "" && $joined eq ""} {
+            error "$where holds a strip of [col_option $col strip] beside its own gate contact"
+        }
         set pin [col_option $col pin]
         set k 0
-        foreach p [column_pieces $col] {
-            lassign $p net y1 y2 grows
-            if {$net eq $pin} {
-                lappend cellpins [list $pin $x $i,$k]
-            }
+        foreach p [column_pieces $col $x [get_or_default ::contactx $i $x] [get_or_default ::lanex $i $x]] {
+            lassign $p net y1 y2 grows xc half foot
             set strip($i,$k) [list $y1 $y2]
             set piece($i,$k) [list $net $grows]
-            if {[is_signal $net]} {lappend pins($net) [list $x $i,$k]}
+            set px($i,$k) [list [expr {$xc - $half}] [expr {$xc + $half}]]
+            if {$foot} {
+                set ::foot($i,$k) 1
+            } else {
+                if {$net eq $pin} {lappend cellpins [list $pin $xc $i,$k]}
+                if {[is_signal $net]} {lappend pins($net) [list $xc $i,$k]}
+            }
             incr k
         }
         if {$pin ne "" && [lsearch -index 0 $cellpins $pin] < 0} {
@@ -79,20 +113,28 @@ proc collect_pins {cols xs kinds} {
         }
     }
 
-    # strips closer than 0.34 um on x, and all strips by x
+    # strips closer than 0.17 um on x, and all strips by left edge
     set ::bykey {}
     foreach key [lsort -dictionary [array names strip]] {
-        lappend ::bykey $colx([lindex [split $key ,] 0]) $key
+        lappend ::bykey [lindex $px($key) 0] $key
     }
     set ::bykey [lsort -stride 2 -real -index 0 $::bykey]
     foreach key [array names strip] {
         set ::close($key) {}
-        set x $colx([lindex [split $key ,] 0])
-        foreach {x2 other} $::bykey {
-            if {$other ne $key && abs($x2 - $x) < 0.34 - 1e-6} {lappend ::close($key) $other}
+        lassign $px($key) x1 x2
+        foreach {a other} $::bykey {
+            if {$other ne $key && $a < $x2 + 0.17 - 1e-6 && [lindex $px($other) 1] > $x1 - 0.17 + 1e-6} {
+                lappend ::close($key) $other
+            }
         }
     }
     return [list [array get pins] $cellpins]
+}
+
+proc get_or_default {name key default} {
+    upvar #0 $name a
+    if {[info exists a($key)]} {return $a($key)}
+    return $default
 }
 
 # LI1 CHECKS
@@ -104,7 +146,7 @@ proc li_clear {a1 a2 b1 b2} {
 
 # Can piece i,k stretch over y1 to y2? Returns the new extent or "".
 proc stretched {key y1 y2} {
-    global strip piece colx bars li
+    global strip piece px bars li
     lassign $strip($key) lo hi
     set lo2 [expr {min($lo, $y1)}]
     set hi2 [expr {max($hi, $y2)}]
@@ -112,8 +154,7 @@ proc stretched {key y1 y2} {
     lassign $piece($key) net grows
     if {!$grows} {return ""}
     if {$lo2 < [lindex $li(npad) 0] - 1e-6 || $hi2 > [lindex $li(ppad) 1] + 1e-6} {return ""}
-    lassign [split $key ,] i k
-    set x $colx($i)
+    lassign $px($key) x1 x2
     foreach other $::close($key) {
         if {[lindex $piece($other) 0] eq $net} continue
         if {![li_clear $lo2 $hi2 {*}$strip($other)]} {return ""}
@@ -121,7 +162,7 @@ proc stretched {key y1 y2} {
     foreach band [array names bars] {
         foreach bar $bars($band) {
             lassign $bar b1 b2 owner
-            if {$owner eq $net || $x - 0.085 >= $b2 + 0.17 - 1e-6 || $x + 0.085 <= $b1 - 0.17 + 1e-6} continue
+            if {$owner eq $net || $x1 >= $b2 + 0.17 - 1e-6 || $x2 <= $b1 - 0.17 + 1e-6} continue
             if {![li_clear $lo2 $hi2 [expr {$band - 0.085}] [expr {$band + 0.085}]]} {return ""}
         }
     }
@@ -131,11 +172,11 @@ proc stretched {key y1 y2} {
 # The widest extent piece key can stretch to, one li1 space from
 # whatever is below and above it.
 proc widest {key} {
-    global strip piece colx bars li
+    global strip piece px bars li
     lassign $strip($key) lo hi
     lassign $piece($key) net
     lassign [split $key ,] i
-    set x $colx($i)
+    lassign $px($key) x1 x2
     set low [lindex $li(npad) 0]
     set high [lindex $li(ppad) 1]
     set others {}
@@ -145,7 +186,7 @@ proc widest {key} {
     foreach band [array names bars] {
         foreach bar $bars($band) {
             lassign $bar b1 b2 owner
-            if {$owner eq $net || $x - 0.085 >= $b2 + 0.17 - 1e-6 || $x + 0.085 <= $b1 - 0.17 + 1e-6} continue
+            if {$owner eq $net || $x1 >= $b2 + 0.17 - 1e-6 || $x2 <= $b1 - 0.17 + 1e-6} continue
             lappend others [list [expr {$band - 0.085}] [expr {$band + 0.085}]]
         }
     }
@@ -227,7 +268,7 @@ proc undo {mark} {
 # or on a met1 track; a pin takes two tracks for the router above. Each
 # option is checked without change and then applied.
 proc option_fits {item option} {
-    global track strip colx bars met1
+    global track strip px bars met1
     lassign $item kind net lo hi a b
     lassign $option layer level
     if {$kind eq "access"} {
@@ -260,9 +301,9 @@ proc option_fits {item option} {
         lassign $bar b1 b2 owner
         if {$owner ne $net && $x1 < $b2 + 0.17 - 1e-6 && $x2 > $b1 - 0.17 + 1e-6} {return 0}
     }
-    foreach {x key} $::bykey {
-        if {$x + 0.085 <= $x1 - 0.17 + 1e-6} continue
-        if {$x - 0.085 >= $x2 + 0.17 - 1e-6} break
+    foreach {left key} $::bykey {
+        if {[lindex $px($key) 1] <= $x1 - 0.17 + 1e-6} continue
+        if {$left >= $x2 + 0.17 - 1e-6} break
         if {$key eq $a || $key eq $b || [lindex $::piece($key) 0] eq $net} continue
         if {![li_clear $y1 $y2 {*}$strip($key)]} {return 0}
     }

@@ -15,8 +15,8 @@ module almon__shadowff_1 (CLK, D, Q, ERR
     inout VPWR, VGND, VPB, VNB;
 `endif
 
-    specparam t_setup = 0.14875;
-    specparam t_hold = 0.45859375;
+    specparam t_setup = 0.1493146984;
+    specparam t_hold = 0.4587709458;
 
     reg IQ;
     reg IERR;
@@ -50,7 +50,7 @@ module almon__shadowff_1 (CLK, D, Q, ERR
 
     specify
         (posedge CLK => (Q +: D)) = (0.4280382732, 0.3570536458);
-        (posedge CLK => (ERR +: 1'b0)) = (1.0524129186, 0.2659370514);
+        (posedge CLK => (ERR +: 1'b0)) = (1.0532782302, 0.2659506096);
         $setuphold(posedge CLK, D, t_setup, t_hold, notifier);
     endspecify
 endmodule
