@@ -198,8 +198,8 @@ Findings during the design of errmerge4
    * - M1
      - The column generator cannot draw the merge gate in 9 sites (1.5 times or4_1). Input pins sit on the 0.46 um li1 grid while neighbouring gate contact pads need 0.48 um, so input gates are 0.92 um apart; y1, y2 and X need full-height li1 columns 0.34 um from their neighbouring gates, and the NAND's X end forces one diffusion break. Every arrangement of the three stages gave 13 sites or more.
      - serious
-     - Still open. Staggered poly contacts alone gave 12 sites in a rough trial. A dense style with contacts at several heights and li1 jogs between columns is needed, in the router and painter.
-     - errmerge4_1_area_ratio goal, measured 2.17 (pending almon:goals:errmerge4_1_area_ratio).
+     - Fixed. The gate is drawn in the generator's dense style in 9 sites: gate contacts in a low and a high band that slide off their gates, pin strips moved onto the grid by li1 feet, VGND pads short enough for an li1 bar at 0.74 um, y1 at both ends of its n row and the X pin on the lane of y1's NAND gate, whose contact sits in the diffusion break (almon__errmerge4 design note, Layout).
+     - errmerge4_1_area_ratio goal, measured 1.50; tests/gen/test_dense_style.sh (lanes, sliding contacts, pin strips, notch fills, option and style refusals) and test_build_views.sh (access points of the gate's pins).
    * - M2
      - gen/almon.tcl gave every cell the flop's ports, signals and pin directions, so a second cell type could not be built.
      - serious
