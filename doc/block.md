@@ -12,11 +12,11 @@ valid_q drives its almon flop with no logic in between. That path, and the sum's
 |---|---|---|
 | detailed route | the flow's 5_route_drc.rpt, tests/block/test_block_route | no violation |
 | antennas | OpenROAD's check_antennas on 6_final.odb, tests/block/test_block_route | no violation |
-| DRC and LVS of the routed GDS | `signoff run`, routed | Magic and KLayout clean, 1508 devices match |
+| DRC and LVS of the routed GDS | `signoff run`, routed | Magic and KLayout clean, 1490 devices match |
 | ERR path timed | OpenSTA with the flow's SPEF, tests/block/test_err_path_routed | a setup and a hold path from CLK through ERR and errmerge4 to the kit register at each corner |
 | hierarchical extraction | `make lpeh` (Magic), tests/block/test_block_route | both almon cells as subcircuits |
 
-The SPEF is the flow's typical extraction, and the ERR path test reads it at all three corners of the almon Liberty with the kit's Liberty of the same corner. The slack of the ERR path, setup and hold, is 2.463 and 0.592 ns at tt_025C_1v80, 1.340 and 1.053 ns at ss_100C_1v60, and 2.986 and 0.402 ns at ff_n40C_1v95, with the 4 ns clock of block/constraint.sdc.
+The SPEF is the flow's typical extraction, and the ERR path test reads it at all three corners of the almon Liberty with the kit's Liberty of the same corner. The slack of the ERR path, setup and hold, is 2.465 and 0.576 ns at tt_025C_1v80, 1.395 and 1.014 ns at ss_100C_1v60, and 2.980 and 0.391 ns at ff_n40C_1v95, with the 4 ns clock of block/constraint.sdc.
 
 ## What the window costs
 
@@ -24,13 +24,13 @@ The SPEF is the flow's typical extraction, and the ERR path test reads it at all
 
 | Figure | almon registers | dfxtp_1 registers |
 |---|---|---|
-| hold buffers | 2 (dlygate4sd3_1) | 0 |
-| hold buffers in front of almon flops | 2 (valid and sum bit 0) | |
-| hold buffer area | 20.02 um2 | 0 |
-| cell area | 1599.03 um2 | 993.45 um2 |
-| design area reported by the flow | 1657 um2, 49% utilisation | 1025 um2, 57% utilisation |
-| instances, with taps and fill | 398 | |
+| hold buffers | 1 (dlygate4sd3_1) | 0 |
+| hold buffers in front of almon flops | 1 (valid) | |
+| hold buffer area | 10.01 um2 | 0 |
+| cell area | 1569.00 um2 | 993.45 um2 |
+| design area reported by the flow | 1627 um2, 48% utilisation | 1025 um2, 57% utilisation |
+| instances, with taps and fill | 433 | |
 
-The figures come from `make block block-kit block-cost` with JOBS=6 at commit 3f136d4. Most of the area difference is the flops themselves (ten almon__shadowff_1 at 70.07 um2 against dfxtp_1 at 20.02 um2) and the ERR tree. The hold cost here is two delay cells. One pads the valid path, which has no logic, and the other the least significant sum bit, whose path through one half adder falls just short of the tt hold of the almon flop (0.50 ns). The other sum bits pass through more adder cells. A block whose registers feed each other directly would pay one delay cell for each such path.
+The figures come from `make block block-kit block-cost` with JOBS=6 at commit 428a166. Most of the area difference is the flops themselves (ten almon__shadowff_1 at 70.07 um2 against dfxtp_1 at 20.02 um2) and the ERR tree (three almon__errmerge4_1 at 11.26 um2). The hold cost here is one delay cell, which pads the valid path, where valid_q drives its almon flop with no logic between. The least significant sum bit passes through one half adder, and with the kit flop's CLK to Q that path meets the tt hold of the almon flop (0.50 ns) with no slack to spare, so a slightly different placement pads it too. An earlier run with a 13-site merge gate placed it so and needed two buffers. A block whose registers feed each other directly would pay one delay cell for each such path.
 
-The flow took 87 s wall and 127 s CPU on six cores for the almon block.
+In the CI run at 698bec4, pinned to two cores, `make block` took 82 s wall and 109 s CPU.
