@@ -1,0 +1,1 @@
+* no models for the stand-in

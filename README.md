@@ -61,6 +61,7 @@ A test that fails for a known reason is listed in tests/known_misses, one per li
 | gen/test_* | the generator's refusals (unknown type or drive, other spellings of a drive, no PDK_ROOT or no sky130A, a view Magic leaves missing or empty, the pfet_01v8_hvt bin and its edges, a type without ports or with an unknown direction or supply), that a refusal leaves no file or directory behind, the cell router's met1 and li1 clearances and its refusals, and a full build of both cell types with their own ports, without met2 or a blanket obstruction, whose li1 pins keep two access points or more |
 | bench/test_judge, bench/test_window | the testbench judge and the window bench's figures and Liberty reading |
 | bench/test_late_q | the late-Q bench on a behavioural stand-in for the cell: its counts, a case on each side of every limit, and arrivals that cannot be judged |
+| bench/test_silent | the silent sweep's judging on each side of the window edges and the 1.1 ratio, its worst, latest and narrowest picks in both orders, levels and output lines it cannot judge, its Liberty reading on a cut, a short and a missing table, and its deck on a stand-in for the cell in ngspice |
 | bench/test_shadowff_function | the logs of `make sim` in both views at three corners, each from a finished run newer than its testbench, netlist, kit cell and models |
 | bench/test_shadowff_function_stale | a stale, missing or unfinished log and ngspice off PATH fail that judgement |
 | char/test_* | the characteriser's measurements for the flop and the gate (test_gate_*), its failure cases, an OpenSTA path through ERR, the Liberty and Verilog of both cells, and second opinions on the Liberty (test_second_gate_* for the gate's A to X delay and leakage) |
