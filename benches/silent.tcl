@@ -13,7 +13,11 @@ namespace eval silent {
     variable near 20e-12                ;# fine steps this close to t_open and t_close
     variable before 200e-12             ;# first arrival before t_open
     variable after 100e-12              ;# last arrival after t_close
-    variable widths {20e-12 40e-12 60e-12 80e-12 100e-12 120e-12 140e-12 160e-12 180e-12 200e-12}
+    # Pulse widths. The main flop takes no pulse under about 230 ps at ss,
+    # because a pulse must reach from its setup to past the edge, so the list
+    # goes on past 200 ps until every corner captures one.
+    variable widths {20e-12 40e-12 60e-12 80e-12 100e-12 120e-12 140e-12 160e-12 180e-12 200e-12
+        250e-12 300e-12 350e-12 400e-12}
 }
 
 # LIBERTY
@@ -105,11 +109,12 @@ proc silent::values {list} {
     return [join $text]
 }
 
-# One .control loop per D edge and history. Every run starts with D at its
-# first level and three CLK edges, e0, e1 and the test edge e2. The hold
-# history keeps D at the old level from the start, so e0 and e1 store it. The
-# turn history starts at the new level and moves to the old one in the low
-# phase before e1, so Q and the shadow latch turn over at e1.
+# One .control loop per D edge and history. Every run has three CLK edges,
+# e0, e1 and the test edge e2, and D moves from the old to the new level at
+# the arrival after e2. The hold history keeps D at the old level from the
+# start, so Q and the shadow latch hold it at e2. The turn history stores the
+# new level at e0 and e1 and moves D to the old one in the low phase before
+# e2, so Q and the shadow latch turn over at e2 before the late D comes.
 proc silent::deck {cell limits vdd header netlist blocks} {
     variable longest
     variable load
@@ -121,7 +126,7 @@ proc silent::deck {cell limits vdd header netlist blocks} {
     set test [expr {$e0 + 2 * $period}]
     set sample [expr {$test + $period - 150e-12}]
     set stop [expr {$sample + 50e-12}]
-    set turn [expr {$e0 + 0.75 * $period}]
+    set turn [expr {$e0 + 1.75 * $period}]
 
     set clock [list 0 0]
     foreach k {0 1 2} {
@@ -141,7 +146,6 @@ proc silent::deck {cell limits vdd header netlist blocks} {
         set old [expr {$edge eq "rise" ? 0 : $vdd}]
         set new [expr {$edge eq "rise" ? $vdd : 0}]
         set start [expr {$history eq "hold" ? $old : $new}]
-        set qEdge [expr {$kind eq "step" ? $edge : ""}]
         append text "\n* $kind $edge $history\n"
         append text "compose arrivals values [values $times]\n"
         if {$kind eq "pulse"} { append text "compose widths values [values $widths]\n" }
@@ -161,10 +165,11 @@ proc silent::deck {cell limits vdd header netlist blocks} {
         append text [format "  meas tran err_end find v(ERR) at=%.6e\n" $sample]
 
         # A measure that finds no crossing voids the run, so CLK to Q is
-        # measured only when Q ends past the middle on the new side.
-        if {$qEdge ne ""} {
-            set test_side [expr {$edge eq "rise" ? "gt" : "lt"}]
-            append text [format "  if q_end %s %g\n" $test_side [expr {$vdd / 2}]]
+        # measured only when Q ends past the middle on the new side after
+        # holding the old level.
+        if {$kind eq "step" && $history eq "hold"} {
+            set side [expr {$edge eq "rise" ? "gt" : "lt"}]
+            append text [format "  if q_end %s %g\n" $side [expr {$vdd / 2}]]
             append text [format "    meas tran tcq trig v(CLK) val=%g td=%.6e rise=1 targ v(Q) val=%g td=%.6e %s=1\n" \
                 [expr {$vdd / 2}] [expr {$test - 100e-12}] [expr {$vdd / 2}] [expr {$test - 100e-12}] $edge]
             append text "  end\n"
@@ -215,9 +220,12 @@ proc silent::level {name volts vdd} {
 
 # Judges one run. CASE is a dict of kind (step or pulse), edge, history,
 # arrival and width; RUN holds Q before the test edge, Q and ERR at the end and
-# CLK to Q. A step must leave the new level up to t_close and the old one
-# after it; a pulse must leave the old level. Returns the verdict (ok, flagged,
-# silent or late), the Q level and CLK to Q.
+# CLK to Q. Q must start at the old level after the hold history and at the
+# new one after the turn history. A step must leave the new level up to
+# t_close and the old one after it; a pulse must leave the old level. Only a
+# step after the hold history moves Q to the new level, so only it can be
+# late. Returns the verdict (ok, flagged, silent or late), the Q level and
+# CLK to Q.
 proc silent::judge {case run limits vdd} {
     variable missing
     lassign $run before after err tcq
@@ -225,10 +233,11 @@ proc silent::judge {case run limits vdd} {
     set name "[dict get $case kind] $edge [dict get $case history] [format %.1f [expr {[dict get $case arrival] * 1e12}]] ps"
     if {[dict get $case kind] eq "pulse"} { append name [format " wide %.0f ps" [expr {[dict get $case width] * 1e12}]] }
     set old [expr {$edge eq "rise" ? 0 : 1}]
-    if {[level "Q before the $name" $before $vdd] != $old} { error "silent: $name found Q at the new level before the edge" }
+    set first [expr {[dict get $case history] eq "hold" ? $old : 1 - $old}]
+    if {[level "Q before the $name" $before $vdd] != $first} { error "silent: $name found Q at [expr {$first ? 0 : 1}] before the edge" }
     set q [level "Q of the $name" $after $vdd]
     set e [level "ERR of the $name" $err $vdd]
-    set moved [expr {$q != $old}]
+    set moved [expr {$q != $first && $first == $old}]
     if {[dict get $case kind] eq "pulse"} {
         set want $old
     } else {

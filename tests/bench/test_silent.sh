@@ -57,9 +57,16 @@ check on_time [lindex [silent::judge $step {0 1.8 0 240e-12} $limits $vdd] 0] ok
 check at_ratio [lindex [silent::judge $step {0 1.8 0 275e-12} $limits $vdd] 0] ok
 check past_ratio [lindex [silent::judge $step {0 1.8 0 275.1e-12} $limits $vdd] 0] late
 check late_flagged [lindex [silent::judge $step {0 1.8 1.8 400e-12} $limits $vdd] 0] flagged
-set fall {kind step edge fall history turn arrival -200e-12}
+set fall {kind step edge fall history hold arrival -200e-12}
 check fall_ratio [lindex [silent::judge $fall {1.8 0 0 277.5e-12} $limits $vdd] 0] ok
 check fall_past_ratio [lindex [silent::judge $fall {1.8 0 0 277.6e-12} $limits $vdd] 0] late
+set turn {kind step edge fall history turn arrival 300e-12}
+check turn_kept [lindex [silent::judge $turn {0 0 0 -1000} $limits $vdd] 0] ok
+check turn_silent [lindex [silent::judge $turn {0 1.8 0 -1000} $limits $vdd] 0] silent
+check turn_flagged [lindex [silent::judge $turn {0 1.8 1.8 -1000} $limits $vdd] 0] flagged
+check turn_after_close [lindex [silent::judge [dict replace $turn arrival 400.1e-12] {0 1.8 0 -1000} $limits $vdd] 0] ok
+check turn_never_late [lindex [silent::judge [dict replace $turn arrival -300e-12] {0 0 0 -1000} $limits $vdd] 0] ok
+fails turn_not_turned { silent::judge $turn {1.8 1.8 0 -1000} $limits $vdd } {found Q at 1 before the edge}
 set closing [dict replace $step arrival 640e-12]
 check wrong_at_close [lindex [silent::judge $closing {0 0 0 -1000} $limits $vdd] 0] silent
 check flagged_at_close [lindex [silent::judge $closing {0 0 1.8 -1000} $limits $vdd] 0] flagged
@@ -68,13 +75,16 @@ set after [dict replace $step arrival 640.1e-12]
 check old_after_close [lindex [silent::judge $after {0 0 0 -1000} $limits $vdd] 0] ok
 check new_after_close [lindex [silent::judge $after {0 1.8 0 300e-12} $limits $vdd] 0] silent
 set pulse {kind pulse edge fall history hold arrival -100e-12 width 60e-12}
+set pulseTurn [dict replace $pulse history turn]
+check pulse_turn_missed [lindex [silent::judge $pulseTurn {0 1.8 0 -1000} $limits $vdd] 0] ok
+check pulse_turn_silent [lindex [silent::judge $pulseTurn {0 0 0 -1000} $limits $vdd] 0] silent
 check pulse_missed [lindex [silent::judge $pulse {1.8 1.8 0 -1000} $limits $vdd] 0] ok
 check pulse_silent [lindex [silent::judge $pulse {1.8 0 0 -1000} $limits $vdd] 0] silent
 check pulse_flagged [lindex [silent::judge $pulse {1.8 0 1.8 -1000} $limits $vdd] 0] flagged
 check level_edge [silent::level x 0.18 $vdd] 0
 fails q_undecided { silent::judge $step {0 1.61 0 240e-12} $limits $vdd } {Q of the step rise hold -200.0 ps left at 0.89}
 fails err_undecided { silent::judge $step {0 1.8 0.1801 240e-12} $limits $vdd } {ERR of the step rise hold -200.0 ps left at 0.10}
-fails q_early { silent::judge $step {1.8 1.8 0 240e-12} $limits $vdd } {found Q at the new level before the edge}
+fails q_early { silent::judge $step {1.8 1.8 0 240e-12} $limits $vdd } {found Q at 1 before the edge}
 fails q_missing { silent::judge $step {0 -1000 0 240e-12} $limits $vdd } {Q of the step rise hold -200.0 ps has no level}
 fails no_delay { silent::judge $step {0 1.8 0 -1000} $limits $vdd } {has no CLK to Q}
 fails over_supply { silent::judge $step {0 2.2 0 240e-12} $limits $vdd } {left at 1.22}
@@ -129,7 +139,8 @@ fails garbled_line { silent::runs "run 0 1 nan 3 4\nrun 1 1 2 3 4" 2 } {unparsed
 check bracketed [silent::values {-1e-10 2e-10}] {(-1.000000e-10) (2.000000e-10)}
 
 # DECK ON THE STAND-IN
-# Q is D 400 ps late and ERR is low, so CLK to Q is the arrival plus 400 ps.
+# Q is D 400 ps late and ERR is low, so CLK to Q is the arrival plus 400 ps
+# after the hold history.
 # A step is late past 1.1 times Liberty (rise after -125 ps, fall after
 # -122.5 ps, both between two arrivals) up to t_close and silent after it.
 set netlist [file join $root tests cases bench silent_dut.inc]
@@ -138,7 +149,7 @@ set cases {}
 set want [dict create silent 0 late 0]
 foreach edge {rise fall} from {-125e-12 -122.5e-12} {
     set times [silent::arrivals [dict get $limits open_$edge] [dict get $limits close_$edge]]
-    foreach history {hold turn} {
+    foreach history {hold} {
         lappend blocks [list $edge $history step $times {}]
         foreach time $times {
             lappend cases [dict create kind step edge $edge history $history arrival $time]
@@ -161,13 +172,21 @@ lassign [silent::figures $cases $runs $limits $vdd] counts lines
 check stand_in_counts $counts $want
 set worst [regexp {^worst late step rise hold: arrival 640.0 ps, CLK to Q (\S+) ps, (\S+) of Liberty$} [lindex $lines end] -> tcq ratio]
 check stand_in_worst [expr {$worst && abs($tcq - 1040) < 20 && abs($ratio - $tcq / 250.0) < 0.001}] 1
-set pulses [list [list rise turn pulse {-100e-12 -100e-12} {20e-12 200e-12}]]
+set pulses [list [list rise hold pulse {-100e-12 -100e-12} {20e-12 200e-12}]]
 set handle [open stand_in_pulses.sp w]
 puts $handle [silent::deck almon__shadowff_1 $limits $vdd [file join $root tests cases bench silent_header.spice] $netlist $pulses]
 close $handle
 set runs [silent::runs [spice::batch stand_in_pulses.sp] 2]
-set short [dict create kind pulse edge rise history turn arrival -100e-12 width 20e-12]
+set short [dict create kind pulse edge rise history hold arrival -100e-12 width 20e-12]
 check stand_in_pulses [lindex [silent::figures [list $short [dict replace $short width 200e-12]] $runs $limits $vdd] 0] {silent 0 late 0}
+
+# The stand-in keeps no state, so Q does not start the turn history at the
+# new level and no run of it can be judged.
+set handle [open stand_in_turn.sp w]
+puts $handle [silent::deck almon__shadowff_1 $limits $vdd [file join $root tests cases bench silent_header.spice] $netlist [list [list fall turn step {-100e-12 -50e-12} {}]]]
+close $handle
+set runs [silent::runs [spice::batch stand_in_turn.sp] 2]
+fails stand_in_turn { silent::figures [list [dict replace $turn arrival -100e-12] [dict replace $turn arrival -50e-12]] $runs $limits $vdd } {step fall turn -100.0 ps found Q at 1 before the edge}
 
 # a deck that ngspice refuses
 set handle [open garbled.sp w]
