@@ -258,8 +258,9 @@ proc silent::judge {case run limits vdd} {
 }
 
 # Counts and worst cases over every case and its run. The worst late case
-# has the largest ratio of CLK to Q to Liberty. Silent arrivals are grouped by
-# kind, edge and history, each group with its first and last arrival.
+# has the largest ratio of CLK to Q to Liberty. Silent cases are grouped by
+# kind, edge and history, each group with its first and last arrival (steps)
+# or width (pulses).
 proc silent::figures {cases runs limits vdd} {
     set counts [dict create silent 0 late 0]
     set worst {}
@@ -270,7 +271,7 @@ proc silent::figures {cases runs limits vdd} {
         set key "[dict get $case kind] [dict get $case edge] [dict get $case history]"
         if {$verdict in {silent late}} { dict incr counts $verdict }
         if {$verdict eq "silent"} {
-            set arrival [dict get $case arrival]
+            set arrival [dict get $case [expr {[dict get $case kind] eq "pulse" ? "width" : "arrival"}]]
             if {[dict exists $groups $key]} {
                 lassign [dict get $groups $key] count first last
                 dict set groups $key [list [incr count] [expr {min($first, $arrival)}] [expr {max($last, $arrival)}]]
@@ -287,7 +288,8 @@ proc silent::figures {cases runs limits vdd} {
     }
     dict for {key group} $groups {
         lassign $group count first last
-        lappend lines [format "silent %s: %d arrivals from %.1f to %.1f ps" $key $count [expr {$first * 1e12}] [expr {$last * 1e12}]]
+        set what [expr {[string match pulse* $key] ? "pulses of widths" : "arrivals"}]
+        lappend lines [format "silent %s: %d %s from %.1f to %.1f ps" $key $count $what [expr {$first * 1e12}] [expr {$last * 1e12}]]
     }
     if {$worst ne ""} {
         lassign $worst ratio key arrival tcq
@@ -333,6 +335,21 @@ proc silent::narrowest {cases runs vdd} {
         }
     }
     return $least
+}
+
+# Pulses up to 200 ps, or up to the narrowest captured one where that is
+# wider. The wider ones only search for a captured pulse, and their trailing
+# edge falls where the steps are judged already.
+proc silent::counted {cases runs least} {
+    set keptCases {}
+    set keptRuns {}
+    foreach case $cases run $runs {
+        set key "[dict get $case edge] [dict get $case history]"
+        if {[dict get $case width] > max(200e-12, [dict get $least $key]) + 1e-15} continue
+        lappend keptCases $case
+        lappend keptRuns $run
+    }
+    return [list $keptCases $keptRuns]
 }
 
 # SWEEPS
@@ -389,6 +406,7 @@ proc silent::main {cell} {
     set pulseRuns [runs $output [llength $pulseCases]]
     set cpu [expr {[children_cpu] - $cpu}]
     set least [narrowest $pulseCases $pulseRuns $vdd]
+    lassign [counted $pulseCases $pulseRuns $least] pulseCases pulseRuns
 
     lassign [figures [concat $cases $pulseCases] [concat $runs $pulseRuns] $limits $vdd] counts lines
     foreach line $lines { puts $line }
@@ -396,7 +414,8 @@ proc silent::main {cell} {
         puts [format "narrowest captured pulse %s: %.0f ps from %.1f ps" $key [expr {$width * 1e12}] \
             [expr {[dict get $latest $key] * 1e12}]]
     }
-    puts [format "runs: %d steps and %d pulses in %.1f CPU seconds" [llength $cases] [llength $pulseCases] $cpu]
+    puts [format "runs: %d steps and %d pulses in %.1f CPU seconds, %d pulses counted" [llength $cases] \
+        [expr {4 * [llength $widths]}] $cpu [llength $pulseCases]]
     dict for {name value} $counts { puts "$name = $value" }
 }
 

@@ -101,6 +101,8 @@ foreach {name order} {first {0 1} second {1 0}} {
 lassign [silent::figures [list $closing [dict replace $closing arrival 600e-12] $step] {{0 0 0 -1000} {0 0 0 -1000} {0 1.8 0 200e-12}} $limits $vdd] counts lines
 check silent_count [dict get $counts silent] 2
 check silent_group [lindex $lines 0] {silent step rise hold: 2 arrivals from 600.0 to 640.0 ps}
+lassign [silent::figures [list $pulse [dict replace $pulse width 250e-12]] {{1.8 0 0 -1000} {1.8 0 0 -1000}} $limits $vdd] counts lines
+check pulse_group [lindex $lines 0] {silent pulse fall hold: 2 pulses of widths from 60.0 to 250.0 ps}
 
 # latest capture and narrowest pulse, least and greatest in both orders
 set steps {}
@@ -128,6 +130,11 @@ foreach edge {rise fall} old {0 1.8} new {1.8 0} {
 }
 check narrowest [expr {[dict get [silent::narrowest $cases $runs $vdd] "fall turn"] == 60e-12}] 1
 check narrowest_reversed [expr {[dict get [silent::narrowest [lreverse $cases] [lreverse $runs] $vdd] "fall turn"] == 60e-12}] 1
+set wider [dict replace $pulse width 250e-12]
+set widest [dict replace $pulse width 300e-12]
+set least {"rise hold" 60e-12 "rise turn" 60e-12 "fall hold" 250e-12 "fall turn" 100e-12}
+set kept [silent::counted [list $pulse $wider $widest [dict replace $wider history turn]] {a b c d} $least]
+check counted_to_narrowest [lindex $kept 1] {a b}
 fails narrowest_none { silent::narrowest [lrange $cases 0 5] [lrange $runs 0 5] $vdd } {no fall pulse after turn was captured}
 
 # OUTPUT
