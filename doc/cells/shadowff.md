@@ -175,6 +175,38 @@ window_shadowff_1 (benches/window.tcl) reads t_open and t_close of each D edge f
 
 err_open misses because D just after the 10% push-out point is still captured, late, and the shadow latch agrees (case S3). err_close misses because t_close depends on the previous cycle. The characteriser's search log (10 ps slews) gives, after a switching cycle and after a holding cycle, 392 and 306 ps for a falling D at tt, 664 and 521 ps at ss and 264 and 197 ps at ff (for a rising D the two differ by 13 to 25 ps). Liberty states the later of the two so that hold padding stays safe, and the margin m is too small to cover the difference. err_minhigh and glitch_minlow are not analysed yet. Each miss has its row in signoff/pending.
 
+## Silent sweep
+
+silent_shadowff_1 (benches/silent.tcl) looks for the one failure an error flop must never have, a wrong Q with ERR low. It reads t_open and t_close of each D edge and CLK to Q of each Q edge from the committed Liberty, at the first constraint slew (10 ps) and at the bench's 10 fF on Q. D and CLK are ramps of that slew. D arrives from t_open - 200 ps to t_close + 100 ps in 25 ps steps, with 2 ps steps within 20 ps of t_open and of t_close, after each of two histories:
+
+- hold: Q and the shadow latch hold the old level at the test edge.
+- turn: the two edges before store the new level and D returns to the old one in the low phase before the test edge, so Q and the shadow latch turn over at the test edge before the late D comes.
+
+Every arrival is a short transient of three CLK edges. The half period is the latest t_close plus 100 ps and two CLK to Q delays, rounded up to 0.5 ns and never below either CLK minimum, which gives periods of 3, 5 and 2 ns at tt, ss and ff. Q and ERR are read 150 ps before the next edge.
+
+| Figure | Counts the arrivals that |
+|---|---|
+| silent | end with a wrong Q and ERR low. Q is right at the new level for arrivals up to t_close and at the old level after it |
+| late | move Q to the new level, after the hold history, later than 1.1 times the Liberty CLK to Q, with ERR low |
+
+D pulses of both polarities start 25 ps before the latest arrival that the main flop captured for the same D edge and history, and are 20 to 200 ps wide in 20 ps steps. A pulse must leave Q at the level D returns to, or raise ERR. The main flop takes no pulse under 200 ps at ss, because a pulse has to reach from its setup point to past the edge, so widths of 250 to 400 ps are run as well. Those wider than both 200 ps and the narrowest captured pulse are not counted, because their trailing edge falls where the steps are judged already. A Q or ERR between 10% and 90% of the supply, a missing level or CLK to Q, a Q at the wrong level before the edge, an unparsed line or an ngspice error fails the bench.
+
+Each corner runs two ngspice processes (steps, then pulses), each with a .control loop. The time step is at most 50 ps, as in the characteriser. At tt, a falling D after the hold history was also swept with 5 and 20 ps steps, which moved the silent boundary by less than 4 ps and CLK to Q by at most 6 ps.
+
+| Corner | silent (hold / turn) | late | worst late arrival | narrowest captured pulse | CPU |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 22 / 0 | 12 | falling D at -77 ps, CLK to Q 588 ps, 1.62 times Liberty | 120 to 160 ps | 54 s |
+| ss_100C_1v60 | 28 / 14 | 21 | falling D at -143 ps, CLK to Q 1135 ps, 1.90 times Liberty | 200 to 300 ps | 91 s |
+| ff_n40C_1v95 | 15 / 0 | 5 | falling D at -50 ps, CLK to Q 307 ps, 1.20 times Liberty | 80 to 100 ps | 59 s |
+
+| Corner | falling D lost after hold | rising D lost after hold | lost after turn |
+|---|---|---|---|
+| tt_025C_1v80 | 313 to 391 ps | 443 to 457 ps | none |
+| ss_100C_1v60 | 507 to 661 ps | 723 to 754 ps | falling 651 to 661 ps, rising 740 to 754 ps |
+| ff_n40C_1v95 | 223 to 262 ps | 294 to 300 ps | none |
+
+The silent steps are the history dependence of t_close. After the hold history a falling D from about that history's own close edge up to Liberty's t_close is taken by neither latch, and a rising D is lost in the last 8 to 30 ps before t_close. After the turn history silent arrivals remain only at ss. No counted pulse is silent. Every late arrival is a D just after the push-out setup, captured late while the shadow latch agrees (case S3). The figures come from `signoff run signoff/almon.toml -j 2` at commit 14422e3, which ended SIGNOFF OPEN. The CPU is that of the two ngspice processes of each corner, 296, 354 and 264 steps and 56 pulses.
+
 ## Against dfxtp_1
 
 compare_shadowff_1 (benches/compare_shadowff_1.spice) runs under `signoff run` on the extracted netlists of both cells, with a 50 ps slew and 10 fF on Q.
@@ -218,4 +250,4 @@ The figures come from `make sim BENCH=shadowff_late_q VIEW=Lay CELL=almon__shado
 
 At every corner the worst excess is at the latest captured arrival, no later arrival is captured, and ERR is high for each of those. On the 55-site layout the same bench counted 11, 11 and 8 arrivals (commit 1779431).
 
-This is the second review's case S3. It stays open until the silent bench counts such arrivals and the cell has a late-transition detector.
+This is the second review's case S3. silent_shadowff_1 now counts such arrivals under the sign-off as `late`, for both D edges. The case stays open until the cell has a late-transition detector.
