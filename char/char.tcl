@@ -168,7 +168,7 @@ set report [format "%-10s %-14s %-12s %4d runs %6.1f s CPU (ngspice %.1f s, Tcl 
     $cellName $cornerName total $runs $total $ngspiceSeconds $tclSeconds $budget \
     [expr {$total > $budget ? [format ", %.1f s OVER" [expr {$total - $budget}]] : ""}]]
 puts $report
-foreach {step seconds count} [set ${flow}::steps] { lappend steps [format "%s %.1f %d" $step $seconds $count] }
+foreach {step seconds count} $spice::steps { lappend steps [format "%s %.1f %d" $step $seconds $count] }
 set handle [open [file join $runFolder cpu.txt] w]
 puts $handle "models [format %.1f $loaded] 0"
 puts $handle [join $steps \n]

@@ -1,5 +1,4 @@
 namespace eval comb {
-    variable steps {}
     # The tables take trtol 1, as the error flop's do.
     variable accuracy "trtol=1"
     # The kit's spinit sets ngbehavior=hsa and the sign-off simulates so.
@@ -273,27 +272,12 @@ proc comb::leakage {} {
 }
 
 # FLOW
-proc comb::begin_step {name} {
-    variable mark
-    set mark [list $name [spice::cpu_seconds] $spice::runs]
-}
-
-proc comb::end_step {} {
-    variable steps
-    variable mark
-    lassign $mark name seconds runs
-    set used [expr {[spice::cpu_seconds] - $seconds}]
-    set count [expr {$spice::runs - $runs}]
-    lappend steps $name $used $count
-    puts [format "%-10s %-14s %-12s %4d runs %6.1f s CPU" $::cellName $::cornerName $name $count $used]
-}
-
 proc comb::characterise {} {
     set function [dict get $::cell function]
     set inputs [dict get $::cell inputs]
     set result [dict create]
 
-    begin_step delay
+    spice::begin_step delay
     foreach pin $inputs {
         set sides [sides $function $inputs $pin]
         dict set result sense $pin [sense $sides]
@@ -306,17 +290,17 @@ proc comb::characterise {} {
             }
         }
     }
-    end_step
+    spice::end_step
 
-    begin_step capacitance
+    spice::begin_step capacitance
     foreach pin $inputs {
         dict set result capacitance $pin [capacitance $pin [sides $function $inputs $pin]]
     }
-    end_step
+    spice::end_step
 
-    begin_step leakage
+    spice::begin_step leakage
     dict set result leakage [leakage]
-    end_step
+    spice::end_step
     return $result
 }
 

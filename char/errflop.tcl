@@ -2,7 +2,6 @@ namespace eval errflop {
     # The kit's spinit sets ngbehavior=hsa and the sign-off simulates so.
     variable init {"set ngbehavior=hsa"}
     variable state ""
-    variable steps {}
     variable references {}
     variable slopes {}
     # Time step control. The tables take trtol 1, which keeps delays within
@@ -157,22 +156,6 @@ proc errflop::note {text} {
 
 proc errflop::at {waves key time} {
     return [measure::value_at [dict get $waves time] [dict get $waves $key] $time]
-}
-
-proc errflop::begin_step {name} {
-    variable steps
-    variable mark
-    set mark [list $name [spice::cpu_seconds] $spice::runs]
-}
-
-proc errflop::end_step {} {
-    variable steps
-    variable mark
-    lassign $mark name seconds runs
-    set used [expr {[spice::cpu_seconds] - $seconds}]
-    set count [expr {$spice::runs - $runs}]
-    lappend steps $name $used $count
-    puts [format "%-10s %-14s %-12s %4d runs %6.1f s CPU" $::cellName $::cornerName $name $count $used]
 }
 
 # HOLD
@@ -578,7 +561,7 @@ proc errflop::characterise {} {
     set dataSlews [dict get $::cell data_slews]
     set result [dict create]
 
-    begin_step hold
+    spice::begin_step hold
     set model {}
     foreach edge {rise fall} {
         set model [grid_search hold $edge switch [dict get $::corner window] 50e-12 $model]
@@ -586,15 +569,15 @@ proc errflop::characterise {} {
         set closes($edge,hold) [hold_history $edge $model]
         dict set result hold $edge [greatest_table $closes($edge,hold) $closes($edge,switch)]
     }
-    end_step
+    spice::end_step
 
-    begin_step setup
+    spice::begin_step setup
     set model {}
     foreach edge {rise fall} {
         set model [grid_search setup $edge {} 0.1e-9 20e-12 $model]
         dict set result setup $edge $model
     }
-    end_step
+    spice::end_step
 
     # Late arrival for the ERR arcs and the pulse runs: t_close - m at the
     # first D slew, where m is the larger of 10 ps and 5% of the window. Each
@@ -613,7 +596,7 @@ proc errflop::characterise {} {
     }
     dict set result late $lates
 
-    begin_step delay
+    spice::begin_step delay
     variable mode table
     set slews [dict get $::cell slews]
     set loadsQ [dict get $::cell loads [dict get $::cell output]]
@@ -630,9 +613,9 @@ proc errflop::characterise {} {
             dict set points $i [incr j] [grid_point $slew $loadQ $loadErr $late]
         }
     }
-    end_step
+    spice::end_step
 
-    begin_step flagged
+    spice::begin_step flagged
     set i -1
     foreach slew $slews {
         incr i
@@ -648,9 +631,9 @@ proc errflop::characterise {} {
         }
     }
     dict set result points $points
-    end_step
+    spice::end_step
 
-    begin_step pulse
+    spice::begin_step pulse
     variable mode search
     set high {}
     set low {}
@@ -680,16 +663,16 @@ proc errflop::characterise {} {
     }
     dict set result pulse high $high
     dict set result pulse low $low
-    end_step
+    spice::end_step
 
-    begin_step capacitance
+    spice::begin_step capacitance
     variable mode table
     dict set result capacitance [capacitance]
-    end_step
+    spice::end_step
 
-    begin_step leakage
+    spice::begin_step leakage
     dict set result leakage [leakage]
-    end_step
+    spice::end_step
     return $result
 }
 

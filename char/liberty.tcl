@@ -154,16 +154,11 @@ proc liberty::when {state} {
     return [join $terms &]
 }
 
-proc liberty::cell {name area cell result vdd errForm} {
-    set clock [dict get $cell clock]
-    set data [dict get $cell data]
-    set output [dict get $cell output]
-    set error [dict get $cell error]
-    set slews [dict get $cell slews]
-    set clockSlews [dict get $cell clock_slews]
-    set dataSlews [dict get $cell data_slews]
-
-    set text "    cell (\"$name\") {\n"
+# CELL PARTS
+# The opening of a cell group, up to its driver waveforms; the caller
+# closes the group.
+proc liberty::head {name area result} {
+    set text "    cell (\"$name\") \{\n"
     set watts {}
     foreach {state power} [dict get $result leakage] {
         append text "        leakage_power () {\n            value : [number [expr {$power * 1e9}]];\n"
@@ -173,6 +168,47 @@ proc liberty::cell {name area cell result vdd errForm} {
     append text "        area : [number $area];\n"
     append text "        cell_leakage_power : [number [expr {[measure::mean $watts] * 1e9}]];\n"
     append text "        driver_waveform_fall : \"ramp\";\n        driver_waveform_rise : \"ramp\";\n"
+    return $text
+}
+
+proc liberty::pg_pins {} {
+    set text ""
+    foreach {pin type} {VGND primary_ground VNB pwell VPB nwell VPWR primary_power} {
+        append text "        pg_pin (\"$pin\") {\n            pg_type : \"$type\";\n"
+        switch $pin {
+            VGND { append text "            related_bias_pin : \"VNB\";\n" }
+            VPWR { append text "            related_bias_pin : \"VPB\";\n" }
+            default { append text "            physical_connection : \"device_layer\";\n" }
+        }
+        append text "            voltage_name : \"$pin\";\n        }\n"
+    }
+    return $text
+}
+
+# An input pin group up to its timing groups, which the caller closes;
+# capacitances in F.
+proc liberty::input_head {pin rise fall clock maxTransition} {
+    set text "        pin (\"$pin\") \{\n"
+    append text "            capacitance : [number [expr {0.5 * ($rise + $fall) * 1e12}]];\n"
+    append text "            clock : \"[expr {$clock ? "true" : "false"}]\";\n"
+    append text "            direction : \"input\";\n"
+    append text "            fall_capacitance : [number [expr {$fall * 1e12}]];\n"
+    append text "            max_transition : [number $maxTransition];\n"
+    append text "            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n"
+    append text "            rise_capacitance : [number [expr {$rise * 1e12}]];\n"
+    return $text
+}
+
+proc liberty::cell {name area cell result vdd errForm} {
+    set clock [dict get $cell clock]
+    set data [dict get $cell data]
+    set output [dict get $cell output]
+    set error [dict get $cell error]
+    set slews [dict get $cell slews]
+    set clockSlews [dict get $cell clock_slews]
+    set dataSlews [dict get $cell data_slews]
+
+    set text [head $name $area $result]
     append text "        ff (\"IQ\",\"IQ_N\") {\n            clocked_on : \"$clock\";\n            next_state : \"$data\";\n        }\n"
     switch -- $errForm {
         ff {
@@ -192,29 +228,14 @@ proc liberty::cell {name area cell result vdd errForm} {
         }
         default { error "liberty: ERR form is ff, ff_zero or statetable, not '$errForm'" }
     }
-    foreach {pin type} {VGND primary_ground VNB pwell VPB nwell VPWR primary_power} {
-        append text "        pg_pin (\"$pin\") {\n            pg_type : \"$type\";\n"
-        switch $pin {
-            VGND { append text "            related_bias_pin : \"VNB\";\n" }
-            VPWR { append text "            related_bias_pin : \"VPB\";\n" }
-            default { append text "            physical_connection : \"device_layer\";\n" }
-        }
-        append text "            voltage_name : \"$pin\";\n        }\n"
-    }
+    append text [pg_pins]
 
     # Inputs
     set capacitance [dict get $result capacitance]
     foreach pin [list $clock $data] {
         set rise [dict get $capacitance $pin rise]
         set fall [dict get $capacitance $pin fall]
-        append text "        pin (\"$pin\") {\n"
-        append text "            capacitance : [number [expr {0.5 * ($rise + $fall) * 1e12}]];\n"
-        append text "            clock : \"[expr {$pin eq $clock ? "true" : "false"}]\";\n"
-        append text "            direction : \"input\";\n"
-        append text "            fall_capacitance : [number [expr {$fall * 1e12}]];\n"
-        append text "            max_transition : [number [dict get $cell max_transition]];\n"
-        append text "            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n"
-        append text "            rise_capacitance : [number [expr {$rise * 1e12}]];\n"
+        append text [input_head $pin $rise $fall [expr {$pin eq $clock}] [dict get $cell max_transition]]
         if {$pin eq $clock} {
             append text "            timing () {\n"
             append text [table fall_constraint pulse_template $clockSlews {} [dict get $result pulse low] 1e9 16]
@@ -230,7 +251,7 @@ proc liberty::cell {name area cell result vdd errForm} {
                 append text "                timing_type : \"${kind}_rising\";\n            }\n"
             }
         }
-        append text "        }\n"
+        append text "        \}\n"
     }
 
     # Outputs
@@ -272,7 +293,7 @@ proc liberty::cell {name area cell result vdd errForm} {
         append text "                timing_sense : \"non_unate\";\n                timing_type : \"rising_edge\";\n            }\n"
         append text "        }\n"
     }
-    append text "    }\n"
+    append text "    \}\n"
     return $text
 }
 
@@ -284,39 +305,15 @@ proc liberty::comb_cell {name area cell result} {
     set slews [dict get $cell slews]
     set loads [dict get $cell loads]
 
-    set text "    cell (\"$name\") {\n"
-    set watts {}
-    foreach {state power} [dict get $result leakage] {
-        append text "        leakage_power () {\n            value : [number [expr {$power * 1e9}]];\n"
-        append text "            when : \"[when $state]\";\n        }\n"
-        lappend watts $power
-    }
-    append text "        area : [number $area];\n"
-    append text "        cell_leakage_power : [number [expr {[measure::mean $watts] * 1e9}]];\n"
-    append text "        driver_waveform_fall : \"ramp\";\n        driver_waveform_rise : \"ramp\";\n"
-    foreach {pin type} {VGND primary_ground VNB pwell VPB nwell VPWR primary_power} {
-        append text "        pg_pin (\"$pin\") {\n            pg_type : \"$type\";\n"
-        switch $pin {
-            VGND { append text "            related_bias_pin : \"VNB\";\n" }
-            VPWR { append text "            related_bias_pin : \"VPB\";\n" }
-            default { append text "            physical_connection : \"device_layer\";\n" }
-        }
-        append text "            voltage_name : \"$pin\";\n        }\n"
-    }
+    set text [head $name $area $result]
+    append text [pg_pins]
 
     # Inputs
     foreach pin [dict get $cell inputs] {
         set rise [dict get $result capacitance $pin rise]
         set fall [dict get $result capacitance $pin fall]
-        append text "        pin (\"$pin\") {\n"
-        append text "            capacitance : [number [expr {0.5 * ($rise + $fall) * 1e12}]];\n"
-        append text "            clock : \"false\";\n"
-        append text "            direction : \"input\";\n"
-        append text "            fall_capacitance : [number [expr {$fall * 1e12}]];\n"
-        append text "            max_transition : [number [dict get $cell max_transition]];\n"
-        append text "            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n"
-        append text "            rise_capacitance : [number [expr {$rise * 1e12}]];\n"
-        append text "        }\n"
+        append text [input_head $pin $rise $fall 0 [dict get $cell max_transition]]
+        append text "        \}\n"
     }
 
     # Output
@@ -355,6 +352,6 @@ proc liberty::comb_cell {name area cell result} {
     append text "            power_down_function : \"(!VPWR + VGND)\";\n"
     append text "            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n"
     append text $arcs
-    append text "        }\n    }\n"
+    append text "        }\n    \}\n"
     return $text
 }

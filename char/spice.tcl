@@ -4,6 +4,8 @@ namespace eval spice {
     variable log ""
     variable runs 0
     variable deck ""
+    variable steps {}
+    variable mark {}
     # Lines that void a run. ngspice goes on after most of them in pipe mode.
     variable fatal {^Error|[Ff]atal|aborted|timestep too small|could not find a valid modelname|failed!|singular matrix|[Nn]o convergence|[Uu]nknown (subckt|model|node)|not found|Warning: .*gmin stepping failed|Warning: .*source stepping failed|^Netlist line no\.|Run Spice anyway|[Ss]imulation interrupted|No circuit loaded|Unusual leading characters}
 }
@@ -183,6 +185,25 @@ proc spice::cpu_seconds {} {
     close $handle
     set ticks [exec getconf CLK_TCK]
     return [expr {([lindex $fields 13] + [lindex $fields 14]) / double($ticks)}]
+}
+
+# STEPS
+# CPU seconds and runs of each step of a characterisation, for its report.
+proc spice::begin_step {name} {
+    variable mark
+    variable runs
+    set mark [list $name [cpu_seconds] $runs]
+}
+
+proc spice::end_step {} {
+    variable steps
+    variable mark
+    variable runs
+    lassign $mark name seconds first
+    set used [expr {[cpu_seconds] - $seconds}]
+    set count [expr {$runs - $first}]
+    lappend steps $name $used $count
+    puts [format "%-10s %-14s %-12s %4d runs %6.1f s CPU" $::cellName $::cornerName $name $count $used]
 }
 
 proc spice::stop {} {
