@@ -40,9 +40,7 @@ if {![file exists $cellFile]} { fail "no cell data $cellFile" }
 source $cellFile
 source [file join $here [dict get $cell flow].tcl]
 
-if {![info exists env(PDK_ROOT)]} { fail "PDK_ROOT is not set" }
-set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-if {![file readable $models]} { fail "no sky130A models at $models" }
+if {[catch {spice::models} models]} { fail $models }
 
 proc subcircuit_ports {path name} {
     if {![file readable $path]} { fail "no netlist $path" }

@@ -10,6 +10,16 @@ namespace eval spice {
     variable fatal {^Error|[Ff]atal|aborted|timestep too small|could not find a valid modelname|failed!|singular matrix|[Nn]o convergence|[Uu]nknown (subckt|model|node)|not found|Warning: .*gmin stepping failed|Warning: .*source stepping failed|^Netlist line no\.|Run Spice anyway|[Ss]imulation interrupted|No circuit loaded|Unusual leading characters}
 }
 
+# MODELS
+# The kit's combined model library under PDK_ROOT.
+proc spice::models {} {
+    global env
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} { error "PDK_ROOT is not set" }
+    set path [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $path]} { error "no sky130A models at $path" }
+    return $path
+}
+
 # SESSION
 # The sky130 models take seconds to load, so one ngspice process serves every
 # run of a cell and corner. stdbuf keeps ngspice's output line by line, because

@@ -8,14 +8,6 @@ tclsh /dev/stdin "$work" <<'TCL'
 source tests/char/measure.tcl
 source benches/silent.tcl
 set work [file normalize [lindex $argv 0]]
-proc check {name got want} {
-    if {$got ne $want} {
-        puts "FAIL $name: got $got, want $want"
-        incr ::failures
-    } else {
-        puts "ok   $name"
-    }
-}
 
 # LIBERTY
 foreach {case corner} {silent_sample tt_025C_1v80 silent_short_table ss_100C_1v60 silent_cut ff_n40C_1v95 window_sample nokit_q} {

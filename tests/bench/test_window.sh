@@ -7,14 +7,6 @@ tclsh /dev/stdin "$work" <<'TCL'
 source tests/char/measure.tcl
 source benches/window.tcl
 set work [file normalize [lindex $argv 0]]
-proc check {name got want} {
-    if {$got ne $want} {
-        puts "FAIL $name: got $got, want $want"
-        incr ::failures
-    } else {
-        puts "ok   $name"
-    }
-}
 
 # LEVELS
 set base {}

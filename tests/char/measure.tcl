@@ -15,6 +15,15 @@ proc near {name got want {tolerance 1e-9}} {
     }
 }
 
+proc check {name got want} {
+    if {$got ne $want} {
+        puts "FAIL $name: got $got, want $want"
+        incr ::failures
+    } else {
+        puts "ok   $name"
+    }
+}
+
 proc fails {name script pattern} {
     if {![catch {uplevel 1 $script} message]} {
         puts "FAIL $name: no error, gave '$message'"

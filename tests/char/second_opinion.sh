@@ -18,7 +18,8 @@ liberty=lib/almon__tt_025C_1v80.lib
 grep -qs "cell (\"$cell\")" "$liberty" || liberty=build/lib/almon__tt_025C_1v80.lib
 run=${1:-build/lib/run/$cell/tt_025C_1v80}
 figures=${2:-build/tests/char/$folder/figures.txt}
-models=${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+models=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 
 # Figures that cannot be made again from the present inputs are removed.
 fail() {

@@ -33,10 +33,8 @@ foreach group [libread::children $cell leakage_power] {
 }
 
 # DECK
-set kit [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-set models [file join $kit sky130A libs.tech combined sky130.lib.spice]
-if {![file readable $models]} {
-    puts stderr "second opinion: no sky130A models at $models"
+if {[catch {spice::models} models]} {
+    puts stderr "second opinion: $models"
     exit 1
 }
 if {![file readable $netlist]} {
