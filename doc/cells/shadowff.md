@@ -195,17 +195,17 @@ Each corner runs two ngspice processes (steps, then pulses), each with a .contro
 
 | Corner | silent (hold / turn) | late | worst late arrival | narrowest captured pulse | CPU |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 22 / 0 | 12 | falling D at -77 ps, CLK to Q 588 ps, 1.62 times Liberty | 120 to 160 ps | 54 s |
-| ss_100C_1v60 | 28 / 14 | 21 | falling D at -143 ps, CLK to Q 1135 ps, 1.90 times Liberty | 200 to 300 ps | 91 s |
-| ff_n40C_1v95 | 15 / 0 | 5 | falling D at -50 ps, CLK to Q 307 ps, 1.20 times Liberty | 80 to 100 ps | 59 s |
+| tt_025C_1v80 | 22 / 0 | 12 | falling D at -77 ps, CLK to Q 588 ps, 1.62 times Liberty | 120 to 160 ps | 55 s |
+| ss_100C_1v60 | 26 / 2 | 21 | falling D at -143 ps, CLK to Q 1161 ps, 1.94 times Liberty | 200 to 300 ps | 82 s |
+| ff_n40C_1v95 | 18 / 0 | 5 | falling D at -50 ps, CLK to Q 306 ps, 1.20 times Liberty | 80 to 100 ps | 47 s |
 
 | Corner | falling D lost after hold | rising D lost after hold | lost after turn |
 |---|---|---|---|
 | tt_025C_1v80 | 313 to 391 ps | 443 to 457 ps | none |
-| ss_100C_1v60 | 507 to 661 ps | 723 to 754 ps | falling 651 to 661 ps, rising 740 to 754 ps |
-| ff_n40C_1v95 | 223 to 262 ps | 294 to 300 ps | none |
+| ss_100C_1v60 | 508 to 652 ps | 717 to 735 ps | falling 650 to 652 ps |
+| ff_n40C_1v95 | 223 to 262 ps | 293 to 303 ps | none |
 
-The silent steps are the history dependence of t_close. After the hold history a falling D from about that history's own close edge up to Liberty's t_close is taken by neither latch, and a rising D is lost in the last 8 to 30 ps before t_close. After the turn history silent arrivals remain only at ss. No counted pulse is silent. Every late arrival is a D just after the push-out setup, captured late while the shadow latch agrees (case S3). The figures come from `signoff run signoff/almon.toml -j 2` at commit 14422e3, which ended SIGNOFF OPEN. The CPU is that of the two ngspice processes of each corner, 296, 354 and 264 steps and 56 pulses.
+The silent steps are the history dependence of t_close. After the hold history a falling D from about that history's own close edge up to Liberty's t_close is taken by neither latch, and a rising D is lost in the last 20 ps before t_close. After the turn history silent arrivals remain only at ss. No counted pulse is silent. Every late arrival is a D just after the push-out setup, captured late while the shadow latch agrees (case S3). The figures come from the sign-off in the run of .ci/run at commit 3758841, which ended SIGNOFF OPEN. The CPU is that of the two ngspice processes of each corner, 296, 350 and 264 steps and 56 pulses.
 
 ## Against dfxtp_1
 
