@@ -161,19 +161,19 @@ ERR is described by a second ff group whose state is set at every rising edge an
 
 ## Window
 
-window_shadowff_1 (benches/window.tcl) reads t_open and t_close of each D edge from the committed Liberty and launches D at each edge plus and minus the margin m, the larger of 10 ps and 5% of the window. Under `signoff run` on the extracted netlist it gives:
+window_shadowff_1 (benches/window.tcl) reads t_open and t_close of each D edge from the committed Liberty and launches D at each edge plus and minus the margin m, the larger of 10 ps and 5% of the window. In the sign-off of the run of .ci/run at commit 3758841, on the extracted netlist, it gives:
 
 | Figure | Result at every corner | Specification |
 |---|---|---|
 | err_before, err_after | 0 | at most 0 |
-| window_ps | 317 ps (ff) to 1005 ps (ss) | 300 to 1500 ps |
+| window_ps | 314 ps (ff) to 988 ps (ss) | 300 to 1500 ps |
 | err_shorthigh | 0 | at most 0 |
 | err_open | 0 | at least 1 |
 | err_close | 0 | at least 1 |
 | err_minhigh | 0 | at least 1 |
 | glitch_minlow | 1 | at most 0 |
 
-err_open misses because D just after the 10% push-out point is still captured, late, and the shadow latch agrees (case S3). err_close misses because t_close depends on the previous cycle. The characteriser's search log (10 ps slews) gives, after a switching cycle and after a holding cycle, 392 and 306 ps for a falling D at tt, 664 and 521 ps at ss and 264 and 197 ps at ff (for a rising D the two differ by 13 to 25 ps). Liberty states the later of the two so that hold padding stays safe, and the margin m is too small to cover the difference. err_minhigh and glitch_minlow are not analysed yet. Each miss has its row in signoff/pending.
+err_open misses because D just after the 10% push-out point is still captured, late, and the shadow latch agrees (case S3). err_close misses because t_close depends on the previous cycle. The characteriser's search log (10 ps slews) gives, after a switching cycle and after a holding cycle, 391 and 305 ps for a falling D at tt, 652 and 498 ps at ss and 262 and 200 ps at ff (for a rising D the two differ by 12 to 29 ps; `make lib` at commit 3758841). Liberty states the later of the two so that hold padding stays safe, and the margin m is too small to cover the difference. err_minhigh and glitch_minlow are not analysed yet. Each miss has its row in signoff/pending.
 
 ## Silent sweep
 
