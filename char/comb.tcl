@@ -90,10 +90,10 @@ proc comb::run {pin side slew load half probes} {
     variable accuracy
     set path [file join $::runFolder wave.[pid].txt]
     if {[catch {spice::transient $sources $capacitors $stop $probes $path $accuracy} columns]} {
-        check_owner
+        spice::check_owner
         error $columns
     }
-    check_owner
+    spice::check_owner
     return $columns
 }
 
@@ -103,14 +103,6 @@ proc comb::edge_time {slew} {
 
 proc comb::half {} {
     return [expr {0.5 * [dict get $::corner period]}]
-}
-
-proc comb::check_owner {} {
-    set path [file join $::runFolder owner]
-    if {[catch {open $path} handle]} { error "the run folder lost its owner file; another run may have cleared it" }
-    set owner [string trim [read $handle]]
-    close $handle
-    if {$owner ne [pid]} { error "process $owner took over the run folder" }
 }
 
 # ARCS

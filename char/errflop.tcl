@@ -108,10 +108,10 @@ proc errflop::run {name clock data loads stop {extra {}}} {
     variable mode
     set path [file join $::runFolder wave.[pid].txt]
     if {[catch {spice::transient $sources $capacitors [expr {$stop + $shift}] $probes $path [dict get $accuracy $mode]} columns]} {
-        check_owner
+        spice::check_owner
         error $columns
     }
-    check_owner
+    spice::check_owner
     set times {}
     foreach time [lindex $columns 0] { lappend times [expr {$time - $shift}] }
     set waves [dict create time $times]
@@ -136,16 +136,6 @@ proc errflop::run {name clock data loads stop {extra {}}} {
         error "run from state $name starts with Q at $q V and ERR at $err V"
     }
     return $waves
-}
-
-# Two characterisations in one run folder spoil each other's waves, so the
-# run stops as soon as the folder's owner file names another process.
-proc errflop::check_owner {} {
-    set path [file join $::runFolder owner]
-    if {[catch {open $path} handle]} { error "the run folder lost its owner file; another run may have cleared it" }
-    set owner [string trim [read $handle]]
-    close $handle
-    if {$owner ne [pid]} { error "process $owner took over the run folder" }
 }
 
 proc errflop::note {text} {

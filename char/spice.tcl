@@ -197,6 +197,16 @@ proc spice::cpu_seconds {} {
     return [expr {([lindex $fields 13] + [lindex $fields 14]) / double($ticks)}]
 }
 
+# Two characterisations in one run folder spoil each other's waves, so the
+# run stops as soon as the folder's owner file names another process.
+proc spice::check_owner {} {
+    set path [file join $::runFolder owner]
+    if {[catch {open $path} handle]} { error "the run folder lost its owner file; another run may have cleared it" }
+    set owner [string trim [read $handle]]
+    close $handle
+    if {$owner ne [pid]} { error "process $owner took over the run folder" }
+}
+
 # STEPS
 # CPU seconds and runs of each step of a characterisation, for its report.
 proc spice::begin_step {name} {
