@@ -111,19 +111,19 @@ Findings during the design of shadowff
    * - N7
      - On the extracted netlists CLK to Q is 1.30 to 1.42 times dfxtp_1's, where the specification allows 1.25. The schematic is at 1.04 to 1.09. The generator leaves 47 fF of wiring in the cell, about 4 fF on each of clkn and clkp.
      - serious
-     - Still open. Denser placement of the main flop and stronger clock inverters are the levers.
-     - compare_shadowff_1 tcq row (pending almon:spec:shadowff_1_tcq).
+     - Fixed by the li1 and met1 router of row B1, which cut the cell's wiring from 46.3 to 38.3 fF. The ratio is 1.13 to 1.21.
+     - compare_shadowff_1 tcq row, which passes.
    * - N8
      - On the extracted cell the window opens 162 to 415 ps after CLK, because wb crosses the cell on met2 (5.9 fF). A falling D early in that gap reaches the shadow latch late.
      - minor
-     - Still open. The window generator belongs next to the shadow latch. The late opening shortens nothing that the benches flag today.
+     - Partly fixed. The cell has no met2 since row B1, and wb crosses the main flop on met1 (4.3 fF), so the window opens 133 to 336 ps after CLK. The window generator still belongs next to the shadow latch.
      - The window and silent benches (pending almon:spec:shadowff_1_*).
 
    * - N9
      - t_close depends on the previous cycle. After a cycle in which Q and the shadow latch held, a falling D must arrive 112 to 263 ps earlier to be flagged than after a switching cycle (the characteriser's search log), more than the window bench's margin, so err_close fails at every corner.
      - serious
      - Still open. Liberty states the later history, which keeps hold padding safe. The shadow latch must capture a falling D as fast as a rising one.
-     - window_shadowff_1 err_close (pending almon:spec:shadowff_1_err_close).
+     - window_shadowff_1 err_close and silent_shadowff_1 silent, which counts 22, 28 and 18 lost arrivals at tt, ss and ff (pending almon:spec:shadowff_1_err_close and _silent).
    * - N10
      - CLK to Q rise is 6 to 21% slower in the cycle right after a flagged error than from the error-free state that the characteriser used, so `signoff`'s arcs check failed that table at every corner.
      - serious
@@ -142,8 +142,8 @@ Findings during the design of shadowff
    * - N13
      - The router checked the via pads on the neighbouring met2 tracks for long nets but not for nets joined at every pin, so such a net could land beside a long one with pads 0.125 um apart (met2 spacing 0.14 um). shadowff_1 routes its one such net first, onto empty met2, so its layout never had the fault.
      - minor
-     - One check of the track and both neighbours serves both kinds of net.
-     - tests/gen/test_met2_tracks.sh, which fails on the router before the fix.
+     - One check of the track and both neighbours served both kinds of net. The met2 router has since gone with row B1.
+     - tests/gen/test_route_clearance.sh for the router that replaced it.
 
 Second review of the plan
 -------------------------
@@ -170,8 +170,8 @@ Second review of the plan
    * - S3
      - shadowff does not flag a correct but late Q just after its setup time. On the extracted cell a rising D swept in 5 ps steps gives several arrivals whose CLK to Q exceeds 1.1 times nominal with ERR low (see the design note).
      - serious
-     - Still open. The silent bench must count a Q later than its Liberty delay plus 10% with ERR low, and the cell needs a late-transition detector.
-     - pending plan:case:shadowff_late_q
+     - Still open. silent_shadowff_1 counts such arrivals as late (12, 21 and 5 at tt, ss and ff). The cell needs a late-transition detector.
+     - silent_shadowff_1 late (pending almon:spec:shadowff_1_silent_late and plan:case:shadowff_late_q)
    * - S4
      - tdetff's reach is only checked with fast edges, while Liberty allows slow D and CLK slews.
      - serious
@@ -220,3 +220,42 @@ Findings during the design of errmerge4
      - minor
      - Accepted. ERR has drive 1 and a short net to the merge gate, and the merge gate's leakage ratio against or4_1 is 0.19 at tt.
      - Liberty pin capacitances; compare_errmerge4_1.
+
+Findings from trials of the library and the test block
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - B1
+     - almon__shadowff_1 in an OpenROAD-flow-scripts block did not route. With the LEF of ``lef write -hide -pinonly`` global routing stopped on DRT-0073 (no access point for CLK). With a full LEF, detailed routing kept 104 violations against the cell's inner met2 and met1, and the block failed DRC and LVS.
+     - serious
+     - Fixed. Cells route on li1 bars and six met1 tracks with no met2, every signal pin is a whole li1 strip with at least two access points clear of the cell's met1, and the LEF obstructs only drawn metal. The cell grew from 55 to 56 sites.
+     - tests/gen/test_build_views.sh (no met2, no blanket obstruction, two access points per pin); the routed block (``signoff run`` routed, tests/block/test_block_route.sh).
+   * - B2
+     - A garbled device line in the netlist made ngspice ask "Run Spice anyway? y/n" in the characteriser's pipe and take its commands as answers, so ``make lib`` waited until its time-out. A line that ngspice turns into a comment went through and gave a Liberty.
+     - serious
+     - Fixed. The session sends only its end marker until the deck has loaded, answers the question with n and fails naming the refused line; unusual leading characters fail as well.
+     - tests/char/test_char_fail.sh (garbled width for both flows, noise line, odd leading characters), test_problems.sh.
+   * - B3
+     - A test listed in tests/known_misses counted as a known miss whatever made it fail, a crash or a missing tool included.
+     - serious
+     - Fixed. A listed test counts as a miss only when it exits 1 with a line matching its listed pattern and no crash sign.
+     - tests/runner/test_known_misses.sh.
+   * - B4
+     - The late-Q bench stopped at 489.975 ns at every corner with "Timestep too small", because past about 477 ns one rounding step of the time exceeds ngspice's least step when two breakpoints share an edge, and at ff 13 arrivals were counted from stale measures.
+     - minor
+     - Fixed. One short transient per arrival, every measure preset, and an arrival that cannot be judged fails the run.
+     - tests/bench/test_late_q.sh (behavioural stand-in).
+   * - B5
+     - After the layout change the characteriser failed at tt and ss ("run from state q1 starts with Q at 0 V"). For one device order of the extracted netlist in six, the KLU operating point fell back on gmin stepping and dropped the nodesets.
+     - serious
+     - Fixed. Every start state also sets the clock inverters' outputs, which are known with CLK low.
+     - ``make lib`` in every CI run.
+
