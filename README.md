@@ -2,7 +2,7 @@
 
 almon is a library of timing-error-detecting flip-flops for the sky130_fd_sc_hd row, together with the Tcl generator that draws them. A designer places the cells where the kit's dfxtp flops would go and merges their ERR outputs with the errmerge4 gate. Every view of every cell is rebuilt from source and judged by `signoff`.
 
-The cells built so far are almon__shadowff_1 and almon__errmerge4_1, each with a design note in doc/cells/ (shadowff.md, errmerge4.md).
+The cells built so far are almon__shadowff_1 and almon__errmerge4_1, each with a design note in doc/cells/ (shadowff.md, errmerge4.md). block/ holds a small adder that OpenROAD-flow-scripts places and routes with both cells, described in doc/block.md.
 
 ## Building and testing
 
