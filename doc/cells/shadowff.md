@@ -207,6 +207,20 @@ Each corner runs two ngspice processes (steps, then pulses), each with a .contro
 
 The silent steps are the history dependence of t_close. After the hold history a falling D from about that history's own close edge up to Liberty's t_close is taken by neither latch, and a rising D is lost in the last 20 ps before t_close. After the turn history silent arrivals remain only at ss. No counted pulse is silent. Every late arrival is a D just after the push-out setup, captured late while the shadow latch agrees (case S3). The figures come from the sign-off in the run of .ci/run at commit 3758841, which ended SIGNOFF OPEN. The CPU is that of the two ngspice processes of each corner, 296, 350 and 264 steps and 56 pulses.
 
+## Second opinions
+
+Each kind of Liberty figure that the sign-off does not simulate again, and the two main arcs, are compared at one point with a deck written apart from the characteriser (tests/char/second_opinion.tcl, tt_025C_1v80, first slews and loads). The figures below are from the tests of the run of .ci/run at commit 4fab1f0.
+
+| Figure | Comparison | Test | Result |
+|---|---|---|---|
+| CLK to Q rise, slower start | same arc in the deck, from the cycle after an error | test_second_err_arc | 387.5 ps against 387.7 ps |
+| CLK to ERR rise | D at the latest flagged arrival | test_second_err_arc | 1024 ps against 1018 ps |
+| Q rise internal energy | supply charge less leakage and the load's CV2 | test_second_energy | 0.1510 pJ against 0.1511 pJ |
+| leakage, state !CLK&D&!Q | operating point with gmin at 1e-15 | test_second_leakage | 18.76 pW against 18.76 pW |
+| setup, D rise | D 2 ps before and 3 ps after the table value, against 1.1 times the reference CLK to Q | test_second_setup | 3 ps after exceeds the limit; 2 ps before gives 388.0 ps against 384.6 ps, so the table is about 5 ps short (listed miss) |
+| hold (t_close), D fall | D 3 ps after and before the table value | test_second_hold | ERR 0.012 V after, 1.8 V before |
+| CLK high minimum | late D with CLK high for the table value and for 0.7 of it | test_second_pulse | ERR rises in both, so the minimum is padded (listed miss) |
+
 ## Against dfxtp_1
 
 compare_shadowff_1 (benches/compare_shadowff_1.spice) runs under `signoff run` on the extracted netlists of both cells, with a 50 ps slew and 10 fF on Q.
