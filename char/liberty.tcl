@@ -199,6 +199,25 @@ proc liberty::input_head {pin rise fall clock maxTransition} {
     return $text
 }
 
+# Table rows of delay, transition and energy for each edge, as rows(KIND,EDGE),
+# from LOOKUP called with the slew and load indices and the edge.
+proc liberty::grid {slewCount loadCount lookup} {
+    foreach kind {delay transition energy} { foreach edge {rise fall} { set rows($kind,$edge) {} } }
+    for {set i 0} {$i < $slewCount} {incr i} {
+        foreach kind {delay transition energy} { foreach edge {rise fall} { set line($kind,$edge) {} } }
+        for {set j 0} {$j < $loadCount} {incr j} {
+            foreach edge {rise fall} {
+                lassign [{*}$lookup $i $j $edge] delay transition energy
+                lappend line(delay,$edge) $delay
+                lappend line(transition,$edge) $transition
+                lappend line(energy,$edge) $energy
+            }
+        }
+        foreach kind {delay transition energy} { foreach edge {rise fall} { lappend rows($kind,$edge) $line($kind,$edge) } }
+    }
+    return [array get rows]
+}
+
 proc liberty::cell {name area cell result vdd errForm} {
     set clock [dict get $cell clock]
     set data [dict get $cell data]
@@ -257,19 +276,9 @@ proc liberty::cell {name area cell result vdd errForm} {
     # Outputs
     foreach pin [list $output $error] key {output error} function [list IQ $errFunction] {
         set loads [dict get $cell loads $pin]
-        foreach kind {delay transition energy} { foreach edge {rise fall} { set rows($kind,$edge) {} } }
-        for {set i 0} {$i < [llength $slews]} {incr i} {
-            foreach kind {delay transition energy} { foreach edge {rise fall} { set line($kind,$edge) {} } }
-            for {set j 0} {$j < [llength $loads]} {incr j} {
-                foreach edge {rise fall} {
-                    lassign [dict get $result points $i $j $key $edge] delay transition
-                    lappend line(delay,$edge) $delay
-                    lappend line(transition,$edge) $transition
-                    lappend line(energy,$edge) [dict get $result energy $i $j $key $edge]
-                }
-            }
-            foreach kind {delay transition energy} { foreach edge {rise fall} { lappend rows($kind,$edge) $line($kind,$edge) } }
-        }
+        array set rows [grid [llength $slews] [llength $loads] [list apply {{result key i j edge} {
+            list {*}[lrange [dict get $result points $i $j $key $edge] 0 1] [dict get $result energy $i $j $key $edge]
+        }} $result $key]]
         append text "        pin (\"$pin\") {\n            direction : \"output\";\n"
         if {$key eq "error" && $errForm eq "statetable"} {
             append text "            internal_node : \"$function\";\n            state_function : \"$function\";\n"
@@ -321,19 +330,9 @@ proc liberty::comb_cell {name area cell result} {
     append text "            function : \"[dict get $cell function]\";\n"
     set arcs ""
     foreach pin [dict get $cell inputs] {
-        foreach kind {delay transition energy} { foreach edge {rise fall} { set rows($kind,$edge) {} } }
-        for {set i 0} {$i < [llength $slews]} {incr i} {
-            foreach kind {delay transition energy} { foreach edge {rise fall} { set line($kind,$edge) {} } }
-            for {set j 0} {$j < [llength $loads]} {incr j} {
-                foreach edge {rise fall} {
-                    lassign [dict get $result points $pin $i $j $edge] delay transition
-                    lappend line(delay,$edge) $delay
-                    lappend line(transition,$edge) $transition
-                    lappend line(energy,$edge) [dict get $result energy $pin $i $j $edge]
-                }
-            }
-            foreach kind {delay transition energy} { foreach edge {rise fall} { lappend rows($kind,$edge) $line($kind,$edge) } }
-        }
+        array set rows [grid [llength $slews] [llength $loads] [list apply {{result pin i j edge} {
+            list {*}[lrange [dict get $result points $pin $i $j $edge] 0 1] [dict get $result energy $pin $i $j $edge]
+        }} $result $pin]]
         append text "            internal_power () {\n"
         append text [table fall_power power_template $slews $loads $rows(energy,fall) 1e12 16]
         append text "                related_pin : \"$pin\";\n"
