@@ -105,6 +105,8 @@ build/ant/%.txt: build/lef/%.lef build/lpe/%_lpe.spi flow/antenna.tcl
 # A testbench holds `.include dut.inc` and `.include corner.inc` and runs in
 # build/sim/CELL/BENCH/VIEW_CORNER, where both files are written.
 # BENCH=NAME runs benches/tb_NAME.spice instead of the cell's own testbench.
+# ngspice reads the models with ngbehavior=hsa, as the kit's spinit and the
+# sign-off do.
 BENCH ?=
 bench = $(if $(BENCH),$(wildcard benches/tb_$(BENCH).spice),$(firstword $(wildcard benches/tb_$(1).spice \
           benches/tb_$(1:almon__%=%).spice benches/tb_$(firstword $(subst _, ,$(1:almon__%=%))).spice)))
@@ -137,7 +139,7 @@ build/sim/$(1)/$(call bench_name,$(1))/$(2)_$(3)/done: $(call bench,$(1)) $(call
 	@for kit in $(KIT_CELLS); do echo ".include $(CURDIR)/build/extracted/$$$$kit.spice"; done > $$(@D)/kit.inc
 	@read -r process temp volts < <(tclsh char/corners.tcl $(3)) && [[ -n $$$$volts ]] || exit 1; \
 	printf '.lib %s %s\n.param vdd=%s\n.temp %s\n' "$(MODELS)" $$$$process $$$$volts $$$$temp > $$(@D)/corner.inc
-	@echo 'set num_threads=1' > $$(@D)/.spiceinit
+	@printf 'set ngbehavior=hsa\nset num_threads=1\n' > $$(@D)/.spiceinit
 	@cd $$(@D) && timeout $(SIM_TIMEOUT) ngspice -b $(CURDIR)/$(call bench,$(1)) > ngspice.log 2>&1 </dev/null; status=$$$$?; \
 	problems=$$$$(grep -E '^Error|[Ff]atal|aborted|[Tt]imestep too small|could not find a valid modelname|Unusual leading characters' ngspice.log); \
 	if (( status != 0 )) || [[ -n $$$$problems ]]; then \

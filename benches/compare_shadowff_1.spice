@@ -10,9 +10,11 @@ Ce ERR 0 2f
 
 * STIMULUS
 * 50 ps is the 20-80% slew, so the full ramp is slew/0.6. D toggles every cycle,
-* 1 ns after each edge. Cycles 3 and 4 are measured.
+* 1.5 ns after each edge: after almon__shadowff_1's t_close at every corner
+* (1.17 ns at ss_100C_1v60), so that no cycle is flagged, and 2.5 ns before
+* the next edge. Cycles 3 and 4 are measured.
 Vclk CLK 0 PULSE(0 {vdd} {period/2} {slew/0.6} {slew/0.6} {period/2-slew/0.6} {period})
-Vd D 0 PULSE(0 {vdd} {period/2+1n} {slew/0.6} {slew/0.6} {period-slew/0.6} {2*period})
+Vd D 0 PULSE(0 {vdd} {period/2+1.5n} {slew/0.6} {slew/0.6} {period-slew/0.6} {2*period})
 
 * SLEEP STATES
 * One copy of each cell per state of D and the stored bit, with CLK low and
@@ -54,7 +56,7 @@ let supply = v(VPWR)[0]
 let half = supply/2
 
 * CLK TO Q
-* Edge 3 (at 12 ns) moves Q up, edge 4 (at 16 ns) moves it down.
+* The edge at 14 ns moves Q up, the one at 18 ns moves it down.
 meas tran cell_rise trig v(CLK) val=$&half td=11.5n rise=1 targ v(Q) val=$&half td=11.5n rise=1
 meas tran kit_rise trig v(CLK) val=$&half td=11.5n rise=1 targ v(QK) val=$&half td=11.5n rise=1
 meas tran cell_fall trig v(CLK) val=$&half td=15.5n rise=1 targ v(Q) val=$&half td=15.5n fall=1
@@ -71,6 +73,15 @@ let energy_ratio = cell_charge/kit_charge
 let cell_energy_fj = -cell_charge*supply/2*1e15
 let kit_energy_fj = -kit_charge*supply/2*1e15
 
-print cell_rise kit_rise cell_fall kit_fall tcq_ratio cell_energy_fj kit_energy_fj energy_ratio
+* A flagged cycle would slow Q and add the error's energy, so ERR must stay
+* under 10% of the supply over the measured cycles, or the ratios are voided.
+meas tran err_peak max v(ERR) from=10n to=20n
+let err_share = err_peak/supply
+if err_share gt 0.1
+  let tcq_ratio = 1000
+  let energy_ratio = 1000
+end
+
+print cell_rise kit_rise cell_fall kit_fall tcq_ratio cell_energy_fj kit_energy_fj energy_ratio err_share
 .endc
 .end

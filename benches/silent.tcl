@@ -6,6 +6,7 @@ source [file join [file dirname [info script]] window.tcl]
 namespace eval silent {
     variable load 10e-15                ;# on Q
     variable longest 50e-12             ;# largest time step, as in the characteriser
+    variable closest 10e-12             ;# largest time step of the fine arrivals
     variable lead 25e-12                ;# pulses start this long before the latest captured arrival
     variable missing -1000              ;# a measure that did not run
     variable coarse 25e-12
@@ -101,6 +102,21 @@ proc silent::timing {limits} {
     return $half
 }
 
+# Largest time step of each run. Near t_close the shadow latch decides within
+# a few ps, and at 50 ps steps the ff close edge came 10 ps early against
+# 2 ps steps, so the fine arrivals of the steps take 10 ps.
+proc silent::steps {kind times open close} {
+    variable longest
+    variable closest
+    variable near
+    set result {}
+    foreach time $times {
+        set fine [expr {$kind eq "step" && (abs($time - $open) <= $near + 1e-15 || abs($time - $close) <= $near + 1e-15)}]
+        lappend result [expr {$fine ? $closest : $longest}]
+    }
+    return $result
+}
+
 # DECKS
 # compose reads "-1e-10 -2e-10" as one difference, so every value is bracketed.
 proc silent::values {list} {
@@ -116,7 +132,6 @@ proc silent::values {list} {
 # new level at e0 and e1 and moves D to the old one in the low phase before
 # e2, so Q and the shadow latch turn over at e2 before the late D comes.
 proc silent::deck {cell limits vdd header netlist blocks} {
-    variable longest
     variable load
     variable missing
     set half [timing $limits]
@@ -148,6 +163,7 @@ proc silent::deck {cell limits vdd header netlist blocks} {
         set start [expr {$history eq "hold" ? $old : $new}]
         append text "\n* $kind $edge $history\n"
         append text "compose arrivals values [values $times]\n"
+        append text "compose steps values [values [steps $kind $times [dict get $limits open_$edge] [dict get $limits close_$edge]]]\n"
         if {$kind eq "pulse"} { append text "compose widths values [values $widths]\n" }
         append text "let k = 0\nwhile k lt length(arrivals)\n"
         append text "  let d0 = test + arrivals\[k\] - ramp/2\n  let d1 = d0 + ramp\n"
@@ -158,7 +174,8 @@ proc silent::deck {cell limits vdd header netlist blocks} {
         } else {
             append text "  alter @vd\[pwl\] = \[ $points \$&d0 $old \$&d1 $new \]\n"
         }
-        append text [format "  tran 1p %.6e 0 %.4e\n" $stop $longest]
+        append text "  let hmax = steps\[k\]\n"
+        append text [format "  tran 1p %.6e 0 \$&hmax\n" $stop]
         append text "  let q_before = missing\n  let q_end = missing\n  let err_end = missing\n  let tcq = missing\n"
         append text [format "  meas tran q_before find v(Q) at=%.6e\n" [expr {$test - 50e-12}]]
         append text [format "  meas tran q_end find v(Q) at=%.6e\n" $sample]
@@ -199,14 +216,6 @@ proc silent::runs {output count} {
     return $runs
 }
 
-# CPU seconds of the finished child processes of this Tcl, which exec waits for.
-proc silent::children_cpu {} {
-    set handle [open /proc/[pid]/stat]
-    set text [read $handle]
-    close $handle
-    set fields [split [string range $text [expr {[string last ")" $text] + 2}] end]]
-    return [expr {([lindex $fields 13] + [lindex $fields 14]) / double([exec getconf CLK_TCK])}]
-}
 
 # A level as 0 or 1; a level in between or a missing one is no answer.
 proc silent::level {name volts vdd} {
@@ -381,7 +390,7 @@ proc silent::main {cell} {
             foreach time $times { lappend cases [dict create kind step edge $edge history $history arrival $time] }
         }
     }
-    set cpu [children_cpu]
+    set cpu [window::children_cpu]
     set output [run $cell $limits $vdd $dir steps $blocks]
     set runs [runs $output [llength $cases]]
 
@@ -404,7 +413,7 @@ proc silent::main {cell} {
     }
     set output [run $cell $limits $vdd $dir pulses $blocks]
     set pulseRuns [runs $output [llength $pulseCases]]
-    set cpu [expr {[children_cpu] - $cpu}]
+    set cpu [expr {[window::children_cpu] - $cpu}]
     set least [narrowest $pulseCases $pulseRuns $vdd]
     lassign [counted $pulseCases $pulseRuns $least] pulseCases pulseRuns
 

@@ -10,6 +10,15 @@ namespace eval window {
     variable sampleBefore 0.15e-9       ;# ERR is read this long before the next edge
 }
 
+# CPU seconds of the finished child processes of this Tcl, which exec waits for.
+proc window::children_cpu {} {
+    set handle [open /proc/[pid]/stat]
+    set text [read $handle]
+    close $handle
+    set fields [split [string range $text [expr {[string last ")" $text] + 2}] end]]
+    return [expr {([lindex $fields 13] + [lindex $fields 14]) / double([exec getconf CLK_TCK])}]
+}
+
 # ERR as a share of the supply, decided to 0 or 1; a level in between is no answer.
 proc window::decide {name level} {
     if {$level <= 0.1} { return 0 }
@@ -85,12 +94,14 @@ proc window::limits {cellName corner} {
 
 proc window::pwl {name node points} {
     set text "$name $node 0 PWL("
-    foreach {time level} $points { append text [format "%.4gn %.4g " [expr {$time * 1e9}] $level] }
+    foreach {time level} $points { append text [format "%.6fn %.4g " [expr {$time * 1e9}] $level] }
     return "[string trimright $text])\n"
 }
 
 # Each case takes a reset edge that stores the old level and a test edge one
-# period later, at which D moves to the new level at the case's arrival.
+# period later, at which D moves to the new level at the case's arrival. With
+# the low phase at its minimum, D comes at t_open - m, the latest on-time
+# arrival, which lies in the high phase before when the low phase is shorter.
 proc window::deck {cell limits vdd header netlist} {
     variable period
     variable sampleBefore
@@ -115,7 +126,7 @@ proc window::deck {cell limits vdd header netlist} {
             after_close [expr {[dict get $limits close_$edge] + $margin}] {} {} \
             min_high [expr {[dict get $limits close_$edge] - $margin}] [dict get $limits high] {} \
             short_high [expr {[dict get $limits close_$edge] - $margin}] [expr {0.7 * [dict get $limits high]}] {} \
-            min_low [expr {-[dict get $limits low] / 2}] {} [dict get $limits low]]
+            min_low [expr {[dict get $limits open_$edge] - $margin}] {} [dict get $limits low]]
         foreach {name arrival high low} $cases {
             set test [expr {$reset + $period}]
             set resetHigh [expr {$low eq "" ? $period / 2 : $period - $low}]
@@ -170,7 +181,9 @@ proc window::main {cell} {
     puts -nonewline $handle $text
     close $handle
 
+    set cpu [children_cpu]
     if {[catch {spice::batch $path} output]} { error "window: $output" }
+    puts [format "run: one transient in %.1f CPU seconds" [expr {[children_cpu] - $cpu}]]
     set levels {}
     foreach line [split $output \n] {
         if {[regexp {^(\w+_(rise|fall))\s+=\s+(\S+)} $line -> name edge value]} {

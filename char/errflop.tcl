@@ -149,10 +149,13 @@ proc errflop::at {waves key time} {
 }
 
 # HOLD
-# t_close: the least delay after the CLK edge at which a change of D no
-# longer raises ERR. It depends on the history: when Q and the shadow latch
-# turn over at the same edge ("switch"), the window closes later than when
-# they hold ("hold"), so both are searched.
+# t_close: the latest delay after the CLK edge at which a change of D still
+# raises ERR, after either history: Q and the shadow latch holding at the
+# edge ("hold") or turning over at it ("switch"). Each search ends on the
+# first arrival with no ERR, so Liberty states the earlier of the two less the
+# 1 ps resolution. A D up to t_close is then flagged after both histories;
+# after the one that closes later, a D up to that history's close is flagged
+# too, which is a false ERR, never a missed one.
 proc errflop::hold_probe {edge history clockSlew dataSlew hold} {
     set rampClock [ramp $clockSlew]
     set rampData [ramp $dataSlew]
@@ -189,25 +192,26 @@ proc errflop::kept {waves edgeTime old} {
     return [list [expr {$old ? -$lean : $lean}]]
 }
 
-# The hold history closes its window earlier, so at most points one run at
-# the switch history's t_close shows that it adds nothing. The first column
-# is searched in full, because the ERR arcs and the pulse runs need it.
-proc errflop::hold_history {edge switch} {
+# The hold history closes its window earlier, so at most points one run of
+# the switch history 1 ps before the hold history's t_close shows that it
+# closes no earlier. The first column is searched in full, because the ERR
+# arcs and the pulse runs need it.
+proc errflop::switch_history {edge hold} {
     set clockSlews [dict get $::cell clock_slews]
     set dataSlews [dict get $::cell data_slews]
-    set table $switch
+    set table $hold
     set row -1
     foreach clockSlew $clockSlews {
         incr row
         set column -1
         foreach dataSlew $dataSlews {
             incr column
-            set probe [list errflop::hold_probe $edge hold $clockSlew $dataSlew]
-            set later [lindex $switch $row $column]
-            if {$column > 0 && [lindex [{*}$probe $later] 0]} continue
-            set guess [expr {$column == 0 && $row > 0 ? [lindex $table [expr {$row - 1}] 0] + $later - [lindex $switch [expr {$row - 1}] 0] : $later}]
+            set probe [list errflop::hold_probe $edge switch $clockSlew $dataSlew]
+            set earlier [lindex $hold $row $column]
+            if {$column > 0 && ![lindex [{*}$probe [expr {$earlier - 1e-12}]] 0]} continue
+            set guess [expr {$column == 0 && $row > 0 ? [lindex $table [expr {$row - 1}] 0] + $earlier - [lindex $hold [expr {$row - 1}] 0] : $earlier}]
             lassign [search hold $probe $guess 4e-12 [span]] found used
-            note "hold $edge hold clock $clockSlew data $dataSlew: guess $guess, found $found, $used runs"
+            note "hold $edge switch clock $clockSlew data $dataSlew: guess $guess, found $found, $used runs"
             lset table $row $column $found
         }
     }
@@ -431,8 +435,10 @@ proc errflop::slower {clean flagged} {
 
 # PULSE WIDTHS
 # High phase: a late D at t_close - m must still raise ERR when CLK is high
-# for only this long. Low phase: on-time D must give no ERR glitch over 10% of
-# VDD, because W rises late while the delayed clock is still high.
+# for only this long, after either history. Low phase: on-time D must be stored with no ERR glitch
+# over 10% of VDD. A short low phase leaves the master latch little time to
+# open before D comes and the delayed clock still high at the next edge, so
+# W rises late.
 proc errflop::high_probe {edge history clockSlew late width} {
     if {$width <= 0} { return 0 }
     set rampClock [ramp $clockSlew]
@@ -461,24 +467,28 @@ proc errflop::high_probe {edge history clockSlew late width} {
     return [list [expr {$margin >= 0}] $margin]
 }
 
-proc errflop::low_probe {edge clockSlew width} {
-    # A DC start with CLK high leaves the master latch to chance, so the run
-    # starts with CLK low, and D moves while CLK is high and the window shut.
+# D reaches the new level at ARRIVAL from the rising edge that ends the low
+# phase, the latest on-time D (t_open - m). The first edge keeps the stored
+# bit (hold) or turns it over to the old level (switch), so that Q and the
+# shadow latch either hold or turn at the edge before. A DC start with CLK
+# high leaves the master latch to chance, so the run starts with CLK low,
+# and the first high phase outlasts its window.
+proc errflop::low_probe {edge history clockSlew arrival width} {
     if {$width <= 0} { return 0 }
     set rampClock [ramp $clockSlew]
     set window [dict get $::corner window]
     set first [expr {20e-12 + 0.5 * $rampClock}]
-    set change [expr {$first + 2 * $window}]
-    set fall [expr {$change + $rampClock + 0.2e-9}]
+    set fall [expr {$first + 2 * $window + $rampClock + 0.2e-9 - min(0.0, $width + $arrival)}]
     set rise [expr {$fall + $width}]
     set stop [expr {$rise + $rampClock + $window + [dict get $::corner tail]}]
     set old [expr {$edge eq "rise" ? 0 : 1}]
-    set waves [run q$old [list 0 [list $first $clockSlew $fall $clockSlew $rise $clockSlew]] \
-        [list $old [list $change [dict get $::cell quick]]] [first_loads] $stop]
+    set stored [expr {$history eq "hold" ? $old : 1 - $old}]
+    set waves [run q$stored [list 0 [list $first $clockSlew $fall $clockSlew $rise $clockSlew]] \
+        [list $old [list [expr {$rise + $arrival}] [dict get $::cell quick]]] [first_loads] $stop]
     set glitch [measure::peak [dict get $waves time] [dict get $waves error] $first $stop]
     set q [at $waves output [expr {$stop - 1e-12}]]
-    set stored [expr {$old ? $q < 0.1 * $::vdd : $q > 0.9 * $::vdd}]
-    return [expr {$stored && $glitch < 0.1 * $::vdd}]
+    set taken [expr {$old ? $q < 0.1 * $::vdd : $q > 0.9 * $::vdd}]
+    return [expr {$taken && $glitch < 0.1 * $::vdd}]
 }
 
 # PIN CAPACITANCE
@@ -554,10 +564,10 @@ proc errflop::characterise {} {
     spice::begin_step hold
     set model {}
     foreach edge {rise fall} {
-        set model [grid_search hold $edge switch [dict get $::corner window] 50e-12 $model]
-        set closes($edge,switch) $model
-        set closes($edge,hold) [hold_history $edge $model]
-        dict set result hold $edge [greatest_table $closes($edge,hold) $closes($edge,switch)]
+        set model [grid_search hold $edge hold [dict get $::corner window] 50e-12 $model]
+        set closes($edge,hold) $model
+        set closes($edge,switch) [switch_history $edge $model]
+        dict set result hold $edge [flagged_table $closes($edge,hold) $closes($edge,switch) 1e-12]
     }
     spice::end_step
 
@@ -569,18 +579,22 @@ proc errflop::characterise {} {
     }
     spice::end_step
 
-    # Late arrival for the ERR arcs and the pulse runs: t_close - m at the
-    # first D slew, where m is the larger of 10 ps and 5% of the window. Each
-    # history keeps its own t_close, because D at the later one minus m can
-    # lie outside the earlier window.
+    # Late arrival for the ERR arcs and the pulse runs: the stated t_close
+    # less m at the first D slew, as in the window bench, after either
+    # history. m is the bench's margin, the larger of 10 ps and 5% of the
+    # lesser of the two D edges' windows. The low phase takes on-time D at
+    # t_open - m.
     set lates {}
     for {set row 0} {$row < [llength $clockSlews]} {incr row} {
+        set windows {}
         foreach edge {rise fall} {
-            set open [expr {-[lindex [dict get $result setup $edge] $row 0]}]
-            set close [lindex [dict get $result hold $edge] $row 0]
-            set margin [expr {max(10e-12, 0.05 * ($close - $open))}]
+            lappend windows [expr {[lindex [dict get $result hold $edge] $row 0] + [lindex [dict get $result setup $edge] $row 0]}]
+        }
+        set margin [expr {max(10e-12, 0.05 * [measure::least $windows])}]
+        dict set lates $row margin $margin
+        foreach edge {rise fall} {
             foreach history {hold switch} {
-                dict set lates $row $edge $history [expr {[lindex $closes($edge,$history) $row 0] - $margin}]
+                dict set lates $row $edge $history [expr {[lindex [dict get $result hold $edge] $row 0] - $margin}]
             }
         }
     }
@@ -632,22 +646,27 @@ proc errflop::characterise {} {
         incr row
         set widths {}
         foreach edge {rise fall} {
-            set history [expr {[dict get $lates $row $edge switch] >= [dict get $lates $row $edge hold] ? "switch" : "hold"}]
-            set late [dict get $lates $row $edge $history]
-            lassign [pulse_guess high $edge $late 0] guess step
-            lassign [search high [list errflop::high_probe $edge $history $clockSlew $late] $guess $step [span 0]] width used
-            note "high $edge $history clock $clockSlew late $late: guess $guess, found $width, $used runs"
-            lappend widths $width
-            set found(high,$edge) [list $width 0]
+            foreach history {hold switch} {
+                set late [dict get $lates $row $edge $history]
+                lassign [pulse_guess high $edge $late 0] guess step
+                lassign [search high [list errflop::high_probe $edge $history $clockSlew $late] $guess $step [span 0]] width used
+                note "high $edge $history clock $clockSlew late $late: guess $guess, found $width, $used runs"
+                lappend widths $width
+                set found(high,$edge) [list $width 0]
+            }
         }
         lappend high [measure::greatest $widths]
         set widths {}
+        set margin [dict get $lates $row margin]
         foreach edge {rise fall} {
-            lassign [pulse_guess low $edge [dict get $::corner window] [ramp $clockSlew]] guess step
-            lassign [search low [list errflop::low_probe $edge $clockSlew] $guess $step [span 0]] width used
-            note "low $edge clock $clockSlew: guess $guess, found $width, $used runs"
-            lappend widths $width
-            set found(low,$edge) [list $width [ramp $clockSlew]]
+            set arrival [expr {-[lindex [dict get $result setup $edge] $row 0] - $margin}]
+            foreach history {hold switch} {
+                lassign [pulse_guess low $edge [dict get $::corner window] [ramp $clockSlew]] guess step
+                lassign [search low [list errflop::low_probe $edge $history $clockSlew $arrival] $guess $step [span 0]] width used
+                note "low $edge $history clock $clockSlew arrival $arrival: guess $guess, found $width, $used runs"
+                lappend widths $width
+                set found(low,$edge) [list $width [ramp $clockSlew]]
+            }
         }
         lappend low [measure::greatest $widths]
     }
@@ -680,11 +699,12 @@ proc errflop::pulse_guess {phase edge start ramp} {
     return [list [expr {max(1e-12, $width + ($phase eq "low" ? 0.5 * ($ramp - $lastRamp) : 0.0))}] 16e-12]
 }
 
-proc errflop::greatest_table {first second} {
+# The lesser of two tables' entries, less the search's resolution.
+proc errflop::flagged_table {first second resolution} {
     set table {}
     foreach rowFirst $first rowSecond $second {
         set row {}
-        foreach a $rowFirst b $rowSecond { lappend row [measure::greatest [list $a $b]] }
+        foreach a $rowFirst b $rowSecond { lappend row [expr {[measure::least [list $a $b]] - $resolution}] }
         lappend table $row
     }
     return $table

@@ -33,7 +33,7 @@ Review of the plan
    * - R4
      - pfet_01v8_hvt at W 0.42 to 0.45 um with L 0.45 to 0.6 um stops ngspice at ss ("Dsub is negative").
      - serious
-     - The generator refuses that bin. The delay element uses L 0.9 um.
+     - The generator refuses that bin. The delay element uses W 0.5 um at L 0.92 um.
      - tests/models/test_device_sizes.sh (every generated size at three corners) and the generator's refused-size test.
    * - R5
      - The CLK pulse-width constraints cannot be disturbed 30% short, and a low phase shorter than the delay element glitches ERR.
@@ -257,5 +257,30 @@ Findings from trials of the library and the test block
      - After the layout change the characteriser failed at tt and ss ("run from state q1 starts with Q at 0 V"). For one device order of the extracted netlist in six, the KLU operating point fell back on gmin stepping and dropped the nodesets.
      - serious
      - Fixed. Every start state also sets the clock inverters' outputs, which are known with CLK low.
+     - ``make lib`` in every CI run.
+   * - B6
+     - almon__shadowff_1 missed a late D silently inside its stated window. A falling D that arrived after a cycle in which Q and the shadow latch held, between that history's close (303 ps at tt, 520 ps at ss, 197 ps at ff) and the close after a turning cycle, which Liberty stated (391, 652 and 262 ps), left Q at the old level and ERR low; a rising D lost the last 14 to 28 ps. The shadow latch starts each window from the previous cycle's value, and after a turning cycle shb was still rising from the catch-up when the late D came, so the keeper pulled sh less hard at the close.
+     - serious
+     - Fixed. The delay element's slow pull-up went from L 0.55 to 0.92 um, so the catch-up ends long before the close, and the shadow inverter and D inverter pull-ups went to L 0.2 um. The close edges after the two histories now lie within 0 to 15 ps of each other, against a margin of 21 to 54 ps. Liberty states the earlier close less the search's 1 ps, so a D up to t_close is flagged after both histories. The cell grew to 57 sites.
+     - silent_shadowff_1 (silent 0 at every corner); window_shadowff_1 err_close and err_minhigh; the short_delay_element fault; tests/char/test_second_close.sh; ``make sim BENCH=shadowff_close``.
+   * - B7
+     - The window bench's min_low case put D half the low phase before the edge, 103 ps at tt, after the rising D's 149 ps setup, so it flagged a late D and counted it as a glitch. Its PWL times kept four digits, which rounded edges past 10 ns to 10 ps.
+     - serious
+     - Fixed. With the low phase at its minimum, D comes at t_open - m, the latest on-time arrival, and PWL times keep 1 fs. The characteriser searches the low phase with the same arrival after both histories, and the high phase after both histories.
+     - tests/bench/test_window.sh (arrival of the min_low cases, PWL resolution); window_shadowff_1 glitch_minlow; tests/char/test_shift.sh (low-phase stimulus).
+   * - B8
+     - compare_shadowff_1 toggled D 1 ns after each edge, inside the lengthened window at ss (t_close 1.17 ns), so every measured cycle was flagged and the ss CLK to Q ratio read 1.34.
+     - serious
+     - Fixed. D toggles 1.5 ns after each edge, and a measured cycle with ERR over 10% of the supply voids the ratios.
+     - compare_shadowff_1 (err_share printed with the ratios).
+   * - B9
+     - At 50 ps largest time steps the silent sweep put the ff close of a rising D 10 ps earlier than 2 ps steps do, so it counted arrivals that the cell flags as silent.
+     - minor
+     - Fixed. Step arrivals within 20 ps of t_open or t_close run with 10 ps steps, which agree with 2 ps steps at ff.
+     - tests/bench/test_silent.sh (steps at and past the 20 ps band).
+   * - B10
+     - With the resized shadow latch the characteriser's operating point at ff_n40C_1v95 fell back on gmin stepping and lost sh, so the capacitance run started flagged.
+     - serious
+     - Fixed. Every start state also sets the delay element, clkd, wb and w, which are known with CLK low.
      - ``make lib`` in every CI run.
 

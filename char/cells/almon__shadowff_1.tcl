@@ -4,9 +4,10 @@
 # latch's other node, is set with it. e0 is the state after a late rising D
 # was flagged, with sh equal to Q and ERR high. w is high while the shadow
 # latch is open. Every run starts with CLK low, so every state also sets the
-# clock inverters' outputs. Without them the KLU operating point of some
-# device orders in the extracted netlist falls back on gmin stepping, which
-# drops the nodesets and loses s.
+# clock inverters' outputs, the delay element and the window. Without them
+# the KLU operating point of some device orders in the extracted netlist
+# falls back on gmin stepping, which drops the nodesets and loses s or sh
+# (sh at ff_n40C_1v95 after the shadow latch was resized).
 
 set cell {
     flow errflop
@@ -17,9 +18,9 @@ set cell {
     supplies {VPWR VPB}
     grounds {VGND VNB}
     states {
-        q0 {s 0 sh 1 shb 0 xmain_clkn 1 xmain_clkp 0}
-        q1 {s 1 sh 0 shb 1 xmain_clkn 1 xmain_clkp 0}
-        e0 {s 0 sh 0 shb 1 xmain_clkn 1 xmain_clkp 0}
+        q0 {s 0 sh 1 shb 0 xmain_clkn 1 xmain_clkp 0 xdelay_n1 1 xdelay_n2 0 clkd 1 wb 1 w 0}
+        q1 {s 1 sh 0 shb 1 xmain_clkn 1 xmain_clkp 0 xdelay_n1 1 xdelay_n2 0 clkd 1 wb 1 w 0}
+        e0 {s 0 sh 0 shb 1 xmain_clkn 1 xmain_clkp 0 xdelay_n1 1 xdelay_n2 0 clkd 1 wb 1 w 0}
     }
     setup pushout
     pushout 0.10

@@ -66,7 +66,7 @@ N 360 -310 380 -310 {lab=VPB}
 C {lab_pin.sym} 380 -310 0 1 {name=l12 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 340 -180 0 0 {name=Mna
 W=0.42
-L=0.18
+L=0.15
 nf=1
 mult=1
 model=nfet_01v8
@@ -98,7 +98,7 @@ N 600 -310 620 -310 {lab=VPB}
 C {lab_pin.sym} 620 -310 0 1 {name=l20 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 580 -180 0 0 {name=Mnb
 W=0.42
-L=0.18
+L=0.15
 nf=1
 mult=1
 model=nfet_01v8

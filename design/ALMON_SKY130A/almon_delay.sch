@@ -47,7 +47,7 @@ C {lab_pin.sym} 140 -180 0 1 {name=l8 sig_type=std_logic lab=VNB}
 T {stage 2} 280 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 340 -310 0 0 {name=Mp2
 W=0.5
-L=0.55
+L=0.92
 nf=1
 mult=1
 model=pfet_01v8_hvt

@@ -82,7 +82,7 @@ C {lab_pin.sym} 300 -180 0 1 {name=l16 sig_type=std_logic lab=VNB}
 T {input inverter} 440 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 -310 0 0 {name=Mdp
 W=1.0
-L=0.25
+L=0.2
 nf=1
 mult=2
 model=pfet_01v8_hvt

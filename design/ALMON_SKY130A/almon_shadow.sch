@@ -33,7 +33,7 @@ N 120 -310 140 -310 {lab=VPB}
 C {lab_pin.sym} 140 -310 0 1 {name=l4 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -180 0 0 {name=Mtn
 W=0.42
-L=0.18
+L=0.15
 nf=1
 mult=1
 model=nfet_01v8
@@ -50,7 +50,7 @@ C {lab_pin.sym} 140 -180 0 1 {name=l8 sig_type=std_logic lab=VNB}
 T {latch} 280 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 340 -310 0 0 {name=Mhp
 W=1.0
-L=0.25
+L=0.2
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -81,8 +81,8 @@ C {lab_pin.sym} 300 -180 0 0 {name=l15 sig_type=std_logic lab=SH}
 N 360 -180 380 -180 {lab=VNB}
 C {lab_pin.sym} 380 -180 0 1 {name=l16 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 -440 0 0 {name=Mk1p
-W=1.0
-L=0.25
+W=0.42
+L=0.15
 nf=1
 mult=1
 model=pfet_01v8_hvt

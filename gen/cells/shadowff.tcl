@@ -34,7 +34,7 @@ proc cell_shadowff {drive} {
         {c d3 d3} \
         {s} \
         {c d2 d2} \
-        [list g [list Xd2n0 d1 {*}$n18] [list Xd2p d1 0.5 0.55]] \
+        [list g [list Xd2n0 d1 {*}$n18] [list Xd2p d1 0.5 0.92]] \
         {c VGND VPWR} \
         [list g [list Xd1n0 CLK {*}$n18] [list Xd1p CLK 1.0 0.25]] \
         {c d1 d1} \
@@ -51,9 +51,9 @@ proc cell_shadowff {drive} {
     # off the Q pin.
     set main [list \
         {c - VPWR} \
-        [list g - [list Xdp1 D 1.0 0.25] pin D] \
+        [list g - [list Xdp1 D 1.0 0.2] pin D] \
         {c dn dn} \
-        [list g [list Xdn D {*}$n15] [list Xdp0 D 1.0 0.25] poly left] \
+        [list g [list Xdn D {*}$n15] [list Xdp0 D 1.0 0.2] poly left] \
         {c VGND VPWR} \
         [list g | [list Xk1p1 mb 0.42 0.15]] \
         {c dn ~k1p} \
@@ -94,11 +94,11 @@ proc cell_shadowff {drive} {
         {c ~k3n dn} \
         [list g [list Xk3n2 wb {*}$n18] [list Xt3p wb 1.0 0.15]] \
         {c sh sh} \
-        [list g [list Xt3n w {*}$n18] [list Xk3p2 w 0.42 0.15]] \
+        [list g [list Xt3n w {*}$n15] [list Xk3p2 w 0.42 0.15]] \
         {c dn ~k3p} \
-        [list g | [list Xk3p1 shb 1.0 0.25]] \
+        [list g | [list Xk3p1 shb 0.42 0.15]] \
         {c VGND VPWR} \
-        [list g [list Xhn sh {*}$n15] [list Xhp sh 1.0 0.25]] \
+        [list g [list Xhn sh {*}$n15] [list Xhp sh 1.0 0.2]] \
         {c shb shb} \
         {s}]
 
@@ -107,9 +107,9 @@ proc cell_shadowff {drive} {
     # on a mismatch. The NOR holds ERR low while the window is open.
     set compare [list \
         {c Q Q} \
-        [list g [list Xna shb {*}$n18] -] \
+        [list g [list Xna shb {*}$n15] -] \
         {c mux ~Q} \
-        [list g [list Xnb sh {*}$n18] [list Xpa sh 1.0 0.25]] \
+        [list g [list Xnb sh {*}$n15] [list Xpa sh 1.0 0.25]] \
         {c qb mux} \
         [list g - [list Xpb shb 1.0 0.25]] \
         {c ~qb qb} \

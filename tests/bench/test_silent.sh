@@ -163,9 +163,9 @@ foreach edge {rise fall} from {-125e-12 -122.5e-12} {
 set handle [open stand_in.sp w]
 puts $handle [silent::deck almon__shadowff_1 $limits $vdd [file join $root tests cases bench silent_header.spice] $netlist $blocks]
 close $handle
-set cpu [silent::children_cpu]
+set cpu [window::children_cpu]
 set output [spice::batch stand_in.sp stand_in.log]
-check cpu_counted [expr {[silent::children_cpu] > $cpu}] 1
+check cpu_counted [expr {[window::children_cpu] > $cpu}] 1
 set runs [silent::runs $output [llength $cases]]
 lassign [silent::figures $cases $runs $limits $vdd] counts lines
 check stand_in_counts $counts $want
@@ -186,6 +186,16 @@ puts $handle [silent::deck almon__shadowff_1 $limits $vdd [file join $root tests
 close $handle
 set runs [silent::runs [spice::batch stand_in_turn.sp] 2]
 fails stand_in_turn { silent::figures [list [dict replace $turn arrival -100e-12] [dict replace $turn arrival -50e-12]] $runs $limits $vdd } {step fall turn -100.0 ps found Q at 1 before the edge}
+
+# time steps: 10 ps for step arrivals within 20 ps of t_open or t_close,
+# on the limit and just past it, 50 ps for pulses
+set open -100e-12
+set close 500e-12
+check step_at_close [silent::steps step [list [expr {$close + 20e-12}] [expr {$close - 20e-12}]] $open $close] {1e-11 1e-11}
+check step_past_close [silent::steps step [list [expr {$close + 20.1e-12}] [expr {$close - 20.1e-12}]] $open $close] {5e-11 5e-11}
+check step_at_open [silent::steps step [list [expr {$open - 20e-12}] [expr {$open + 20.1e-12}]] $open $close] {1e-11 5e-11}
+check pulse_at_close [silent::steps pulse [list $close] $open $close] {5e-11}
+check deck_steps [regexp -all {compose steps values} [silent::deck almon__shadowff_1 $limits $vdd header.spice $netlist $blocks]] [llength $blocks]
 
 # a deck that ngspice refuses
 set handle [open garbled.sp w]

@@ -78,5 +78,25 @@ set times {}
 foreach {time level} $points { lappend times [string trimright $time n] }
 check data_in_order [expr {$times eq [lsort -real $times]}] 1
 
+# PWL times keep 1 fs at 100 ns, so a 2 ps step is not rounded away
+check pwl_resolution [window::pwl Vd D {0 0 113.8970004e-9 1.8}] "Vd D 0 PWL(0.000000n 0 113.897000n 1.8)\n"
+
+# With the low phase at its minimum, D comes at t_open - m (m = 28 ps, 5% of
+# the fall window), not half the low phase (375 ps) before the edge.
+proc edge_before {points test} {
+    set found {}
+    foreach {t0 v0} [lrange $points 0 end-2] {t1 v1} [lrange $points 2 end] {
+        set t0 [string trimright $t0 n]
+        set t1 [string trimright $t1 n]
+        set middle [expr {0.5 * ($t0 + $t1)}]
+        if {$v0 != $v1 && $middle < $test && $middle > $test - 1.0} { set found [expr {($middle - $test) * 1e3}] }
+    }
+    return $found
+}
+foreach {edge arrival} {rise -88 fall -188} {
+    regexp "min_low_$edge max v\\(ERR\\) from=(\\S+)n" $deck -> test
+    check min_low_arrival_$edge [format %.0f [edge_before $points $test]] $arrival
+}
+
 finish
 TCL

@@ -25,6 +25,7 @@ set stated(q_rise) [libread::entry [libread::only $qArc cell_rise] 0 0]
 set stated(energy_q_rise) [libread::entry [libread::only [libread::only $q internal_power] rise_power] 0 0]
 set stated(setup_rise) [libread::entry [libread::only [libread::timing $d setup_rising] rise_constraint] 0 0]
 set stated(hold_fall) [libread::entry [libread::only [libread::timing $d hold_rising] fall_constraint] 0 0]
+set stated(hold_rise) [libread::entry [libread::only [libread::timing $d hold_rising] rise_constraint] 0 0]
 set stated(pulse_high) [libread::entry [libread::only [libread::timing $clk min_pulse_width] rise_constraint] 0 0]
 set qLoad [libread::index [libread::only $qArc cell_rise] index_2 0]
 set errLoad [libread::index [libread::only $errArc cell_rise] index_2 0]
@@ -100,15 +101,17 @@ foreach {name offset} {setup_reference -300e-12 setup_early -2e-12 setup_late 3e
         "meas tran $name trig v(clk) val=[expr {$vdd / 2}] rise=1 targ v(q) val=[expr {$vdd / 2}] rise=1"
 }
 
-# Hold for falling D, Q switching at the edge: 3 ps past the table no ERR, 3 ps
-# short of it ERR.
+# Hold for rising D with Q holding 0 at the edge (the second flop), the
+# history that closes earlier and sets the table: 3 ps past the table no ERR,
+# 3 ps short of it ERR.
 foreach {name offset} {hold_after 3e-12 hold_before -3e-12} {
-    set change [expr {$edge + $hold * 1e-9 + $offset}]
-    lappend lines "alter @vd\[pwl\] = \[ 0 $vdd [expr {$change - 0.0083e-9}] $vdd [expr {$change + 0.0083e-9}] 0 \]" \
-        "alter @vclk\[pwl\] = \[ 0 0 0.1n 0 0.1167n $vdd 3n $vdd 3.0167n 0 \]" \
+    set change [expr {$edge + $stated(hold_rise) * 1e-9 + $offset}]
+    lappend lines "alter @vdb\[pwl\] = \[ 0 0 [expr {$change - 0.0083e-9}] 0 [expr {$change + 0.0083e-9}] $vdd \]" \
+        "alter @vclkb\[pwl\] = \[ 0 0 0.1n 0 0.1167n $vdd 3n $vdd 3.0167n 0 \]" \
         "tran 1p 2.5n" \
-        "meas tran $name max v(err) from=0.1n to=2.5n"
+        "meas tran $name max v(errb) from=0.1n to=2.5n"
 }
+lappend lines "alter @vclkb\[pwl\] = \[ 0 0 1 0 \]" "alter @vdb\[pwl\] = \[ 0 0 1 0 \]"
 
 # Pulse high: late D with CLK high for the table's width and for 0.7 of it.
 # The first run sets Q and the shadow latch to 1 and 0, as the switch history.

@@ -23,11 +23,13 @@ near "garbled" [measure::finite 0.4e-9x] 0
 near "empty" [measure::finite {}] 0
 fails "after an error past the bound" {errflop::slower {418e-12 67e-12 174e-15 1.5e-9} {1e31 72e-12}} {not a delay}
 
-# t_close over the two histories, entry by entry
-set table [errflop::greatest_table {{1 5} {3 2}} {{4 2} {3 7}}]
-near "table (0,0) from the second" [lindex $table 0 0] 4
-near "table (0,1) from the first" [lindex $table 0 1] 5
-near "table (1,1) from the second" [lindex $table 1 1] 7
+# t_close over the two histories, entry by entry, less the resolution
+set table [errflop::flagged_table {{1 5} {3 2}} {{4 2} {3 7}} 0.5]
+near "table (0,0) from the first" [lindex $table 0 0] 0.5
+near "table (0,1) from the second" [lindex $table 0 1] 1.5
+near "table (1,0) equal" [lindex $table 1 0] 2.5
+near "table (1,1) from the first" [lindex $table 1 1] 1.5
+fails "table entry garbled" {errflop::flagged_table {{1 x}} {{4 2}} 0.5} {}
 
 # Q arc over the error-free state and the cycle after an error
 set clean {418e-12 67e-12 174e-15 1.5e-9}

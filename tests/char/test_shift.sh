@@ -49,6 +49,39 @@ fails "owner file gone" {errflop::run q0 {0 {100e-12 0.01e-9}} {1 {200e-12 0.01e
 
 # PULSE PROBES
 near "no CLK pulse, no pass" [errflop::high_probe rise hold 0.01e-9 1e-10 -5e-11] 0
-near "no CLK low phase, no pass" [errflop::low_probe rise 0.01e-9 0.0] 0
+near "no CLK low phase, no pass" [errflop::low_probe rise hold 0.01e-9 -175e-12 0.0] 0
+
+# LOW PHASE STIMULUS
+# Edge centres of a source's points: one edge gives two break points.
+proc centres {points} {
+    set times {}
+    foreach {time level} [lrange $points 2 end-2] { lappend times $time }
+    set result {}
+    foreach {start end} $times { lappend result [expr {0.5 * ($start + $end)}] }
+    return $result
+}
+proc errflop::use_state {name} { set ::started $name }
+set handle [open $runFolder/owner w]
+puts $handle [pid]
+close $handle
+set corner {window 0.5e-9 tail 0.3e-9}
+set ramp [expr {0.01e-9 / 0.6}]
+set base [expr {20e-12 + 0.5 * $ramp + 2 * 0.5e-9 + $ramp + 0.2e-9}]
+errflop::low_probe rise hold 0.01e-9 -175e-12 300e-12
+lassign [centres [dict get $sources vclk]] first fall rise
+lassign [centres [dict get $sources vd]] data
+near "low phase of 300 ps" [expr {$rise - $fall}] 300e-12 1e-6
+near "D 175 ps before the edge" [expr {$data - $rise}] -175e-12 1e-6
+near "CLK falls at the base time" $fall $base 1e-6
+check "hold history of a rising D starts from q0" $started q0
+errflop::low_probe rise hold 0.01e-9 -175e-12 100e-12
+lassign [centres [dict get $sources vclk]] first fall rise
+lassign [centres [dict get $sources vd]] data
+near "low phase of 100 ps" [expr {$rise - $fall}] 100e-12 1e-6
+near "D still 175 ps before the edge" [expr {$data - $rise}] -175e-12 1e-6
+near "D in the high phase at the base time" $data $base 1e-6
+errflop::low_probe fall switch 0.01e-9 -175e-12 300e-12
+check "switch history of a falling D starts from q0" $started q0
+check "falling D starts high" [lindex [dict get $sources vd] 1] 1.8
 finish
 TCL

@@ -2,7 +2,7 @@
 
 The test block shows that the almon cells drop into an ordinary OpenROAD flow. It is a two-stage 8-bit adder (block/almon_block.v). The first stage registers a, b and valid in kit flops. The second stage registers the 9-bit sum and the valid bit in almon__shadowff_1, and their ten ERR outputs are merged by three almon__errmerge4_1 into one kit register, so that a timing error in any result bit shows on err one cycle later.
 
-OpenROAD-flow-scripts places and routes it on the sky130hd platform (`make block`, configuration in block/config.mk) with the almon LEF, Liberty (tt_025C_1v80) and GDS from build/ added through ADDITIONAL_LEFS, ADDITIONAL_LIBS and ADDITIONAL_GDS. The seed is fixed (OR_SEED = 1), the core utilisation is 35% and the taps are the kit's sky130_fd_sc_hd__tapvpwrvgnd_1, placed every 14 um as the platform does. The almon flops are 25.76 um wide and fit between two taps of a row.
+OpenROAD-flow-scripts places and routes it on the sky130hd platform (`make block`, configuration in block/config.mk) with the almon LEF, Liberty (tt_025C_1v80) and GDS from build/ added through ADDITIONAL_LEFS, ADDITIONAL_LIBS and ADDITIONAL_GDS. The seed is fixed (OR_SEED = 1), the core utilisation is 35% and the taps are the kit's sky130_fd_sc_hd__tapvpwrvgnd_1, placed every 14 um as the platform does. The almon flops are 26.22 um wide and fit between two taps of a row.
 
 valid_q drives its almon flop with no logic in between. That path, and the sum's least significant bit through one half adder, are the shortest paths into the window, so hold repair has to pad them to t_close.
 

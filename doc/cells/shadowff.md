@@ -2,7 +2,7 @@
 
 The shadow-latch flop is a static master-slave D flop with a second, slower look at D. A shadow latch stays transparent for a short window after every rising CLK edge and holds D as it was when the window closed. When the window closes, a comparator checks the shadow latch against Q. If they differ, D changed after the main flop's setup time but before the window closed, and ERR is asserted until the next rising edge clears it.
 
-At drive 1 the cell has 56 transistors in 56 sites (25.76 um by 2.72 um, 70.067 um2, 3.50 times sky130_fd_sc_hd__dfxtp_1). Every pull-up is a pfet_01v8_hvt and every pull-down an nfet_01v8.
+At drive 1 the cell has 56 transistors in 57 sites (26.22 um by 2.72 um, 71.318 um2, 3.56 times sky130_fd_sc_hd__dfxtp_1). Every pull-up is a pfet_01v8_hvt and every pull-down an nfet_01v8.
 
 ## Ports
 
@@ -24,7 +24,7 @@ The schematic (design/ALMON_SKY130A/almon__shadowff_1.sch) has one subcircuit pe
 | Block | Subcircuit | Devices | Function |
 |---|---|---|---|
 | main flop | almon_mainff | 26 | clock inverters (clkn, clkp), D inverter (dn), master TG, inverter and keeper, slave TG, inverter and keeper, Q inverter |
-| delay element | almon_delay | 6 | three inverters from CLK giving the delayed, inverted clock clkd; only the second has a long pull-up |
+| delay element | almon_delay | 6 | three inverters from CLK giving the delayed, inverted clock clkd; only the second has a long pull-up (L 0.92 um) |
 | window generator | almon_wgen | 6 | wb = NAND(CLK, clkd), w = not wb; w is high for the delay element's delay after each rising edge |
 | shadow latch | almon_shadow | 8 | TG from dn while w is high, inverter, keeper while w is low; outputs sh and shb |
 | comparator | almon_cmp | 10 | qb = not Q, a mux that passes Q when shb is high and qb otherwise, ERR = NOR(mux, w) |
@@ -38,48 +38,48 @@ W and L are in um. Devices on the CLK to Q path keep L 0.15.
 | Devices | nfet W/L | pfet W/L |
 |---|---|---|
 | clock inverters | 0.42/0.15 | 0.64/0.15 |
-| D inverter | 0.42/0.15 | 2 x 1.0/0.25 |
+| D inverter | 0.42/0.15 | 2 x 1.0/0.2 |
 | master TG, keepers | 0.42/0.15 | 0.42/0.15 |
 | master inverter | 0.42/0.15 | 0.75/0.15 |
 | slave TG | 0.42/0.15 | 0.42/0.15 |
 | slave inverter | 0.42/0.15 | 1.0/0.15 |
 | Q inverter (drive 1) | 2 x 0.42/0.15 | 1.0/0.15 |
 | delay element, stages 1 and 3 | 0.42/0.18 | 1.0/0.25 |
-| delay element, stage 2 | 0.42/0.18 | 0.5/0.55 |
+| delay element, stage 2 | 0.42/0.18 | 0.5/0.92 |
 | window NAND | 0.42/0.15 | 1.0/0.25 |
 | w inverter | 0.42/0.18 | 1.0/0.18 |
-| shadow TG | 0.42/0.18 | 1.0/0.15 |
-| shadow inverter | 0.42/0.15 | 1.0/0.25 |
-| shadow keeper | 0.42/0.18 | 1.0/0.25 (shb), 0.42/0.15 (w) |
+| shadow TG | 0.42/0.15 | 1.0/0.15 |
+| shadow inverter | 0.42/0.15 | 1.0/0.2 |
+| shadow keeper | 0.42/0.18 | 0.42/0.15 (shb and w) |
 | qb inverter | 0.42/0.18 | 0.42/0.15 |
-| comparator mux | 0.42/0.18 | 1.0/0.25 |
+| comparator mux | 0.42/0.15 | 1.0/0.25 |
 | comparator NOR | 0.42/0.18 | 0.42/0.15 (w), 1.0/0.25 (mux) |
 
 The sizes follow the leakage bins of the kit's models rather than the textbook levers (design review rows N1 and N2).
 
-- An off pfet_01v8_hvt whose drain is low leaks mostly by GIDL, and that current depends on the size bin. W 0.42 at L 0.15 leaks 2.26 pA at tt, W 1.0 at L 0.25 leaks 0.033 pA. Pull-ups whose drain is low in sleep are therefore W 1.0 at L 0.25.
-- nfet_01v8 of W 0.55 um or more leaks 1.4 to 4.9 pA at ss, against 0.11 pA at W 0.42. Every nfet is 0.42 wide, and wider pull-downs are fingers.
-- The delay element's only long pull-up is in stage 2, because only its rising edge sets the window close. Stages 1 and 3 have low outputs only while CLK is high, so their pull-ups need no long L. L 0.45 to 0.6 at W 0.42 to 0.45 is refused because ngspice stops on it at ss (review row R4), so stage 2 is W 0.5.
-- The D inverter pull-up and the shadow TG and inverter are sized so that the shadow latch flips within the window for a late falling D. With the first sizes the extracted cell missed a falling D 100 ps after the edge at every corner, because dn and sh are long nets.
+- An off pfet_01v8_hvt whose drain is low leaks mostly by GIDL, and that current depends on the size bin more than on the width. With the drain at 0 V and no junction areas, W 1.0 at L 0.25 leaks 1.83 / 1.64 / 2.01 pA (tt / ss / ff), W 1.0 at L 0.2 1.94 / 1.70 / 2.54 pA, W 1.0 at L 0.15 3.31 / 2.29 / 6.80 pA and W 0.42 at L 0.15 4.06 / 2.27 / 6.72 pA (`make sim BENCH=device_leakage`, benches/tb_device_leakage.spice). Pull-ups whose drain is low in sleep are therefore W 1.0 at L 0.25 where speed allows, and L 0.2 where the shadow latch needs it.
+- nfet_01v8 of W 0.55 um or more leaks 1.4 to 4.9 pA at ss, against 0.11 pA at W 0.42. Every nfet is 0.42 wide, and wider pull-downs are fingers. At W 0.42 an nfet leaks 1.7 to 2.0 pA at every corner from L 0.15 to 0.2, and 5.8 pA at ss from L 0.25 (the same bench).
+- The delay element's only long pull-up is in stage 2, because only its rising edge sets the window close. Stages 1 and 3 have low outputs only while CLK is high, so their pull-ups need no long L. L 0.45 to 0.6 at W 0.42 to 0.45 is refused because ngspice stops on it at ss (review row R4), so stage 2 is W 0.5. Its L of 0.92 um sets the window long enough for the shadow latch to finish catching up with on-time D before a late D can reach it (Close edge and history, below).
+- The D inverter pull-up and the shadow TG and inverter are sized so that the shadow latch flips within the window for a late falling D. With the first sizes the extracted cell missed a falling D 100 ps after the edge at every corner, because dn and sh are long nets. The D inverter and shadow inverter pull-ups are L 0.2, which costs 0.3 pW at tt and 1.5 pW at ff against L 0.25 and shortens the catch-up of shb.
 
 ## Layout and pins
 
 The generator (gen/) draws the devices as one row of columns, from left to right: the clock buffers and the delay element, the main flop, the w inverter with the shadow latch, and the comparator with the ERR NOR. The slave inverter comes before the Q inverter, so that s and sb stay off the Q pin, and the NOR shares its supply column with the qb inverter, which puts ERR at the right edge. Poly joins the two gates of the D inverter and the two n fingers of the Q inverter, so each has one contact.
 
-Nets are routed on li1 where it reaches and on met1 otherwise. Li1 bars cross the channel at y = 1.53 and 1.87 um over gate strips that stop 0.17 um below them. Met1 takes the six tracks of the sky130hd grid between the rails (y = 0.51, 0.85, 1.19, 1.53, 1.87 and 2.21 um) with 0.14 um wires and 0.29 by 0.23 um pads round each mcon, as in the kit's cells. Of the 39 segments, 10 are li1 bars and 29 are met1 on all six tracks. The cell has no met2, and a net that fits neither layer stops the build with its name and span.
+Nets are routed on li1 where it reaches and on met1 otherwise. Li1 bars cross the channel at y = 1.53 and 1.87 um over gate strips that stop 0.17 um below them. Met1 takes the six tracks of the sky130hd grid between the rails (y = 0.51, 0.85, 1.19, 1.53, 1.87 and 2.21 um) with 0.14 um wires and 0.29 by 0.23 um pads round each mcon, as in the kit's cells. The cell has no met2, and a net that fits neither layer stops the build with its name and span. The longer gate of the delay element's stage 2 takes a 57th site: at L 0.75 to 0.8 um in 56 sites no route left CLK two free tracks.
 
 Every signal pin is the whole li1 strip of its column, on the li1 track grid (x = 0.23 + 0.46 k um). The router keeps two met1 tracks on each pin clear of the cell's met1, with room for an mcon and for the 0.32 by 0.26 um via1 met1 of a router above, and a met1 pad beside a pin stays at least 0.43 um from it. After routing the generator prints every track on which such a via still fits:
 
 | Pin | li1 x1, y1, x2, y2 (um) | Access points, x; y (um) |
 |---|---|---|
-| CLK | 5.665, 0.265, 5.835, 2.455 | 5.75; 1.87, 2.21 |
-| D | 7.045, 0.265, 7.215, 2.455 | 7.13; 0.85, 1.87, 2.21 |
-| Q | 15.785, 0.265, 15.955, 2.455 | 15.87; 0.51, 0.85, 1.19 |
-| ERR | 24.985, 0.765, 25.155, 2.455 | 25.07; 0.85, 2.21 |
+| CLK | 6.125, 0.265, 6.295, 2.455 | 6.21; 1.87, 2.21 |
+| D | 7.505, 0.265, 7.675, 2.455 | 7.59; 0.85, 1.87, 2.21 |
+| Q | 16.245, 0.265, 16.415, 2.455 | 16.33; 0.51, 0.85, 1.19 |
+| ERR | 25.445, 0.765, 25.615, 2.455 | 25.53; 0.85, 2.21 |
 
 The tracks and the pin grid are symmetric about the row, so the points hold in every flip. The LEF comes from Magic's `lef write` without -hide, so each pin shows its li1 and the met1 of its own net, and OBS holds only the li1 and met1 that are drawn.
 
-block/quick/run.sh places and routes eight cells, each wired to kit buffers, inverters and OR gates, with OpenROAD-flow-scripts on sky130hd and the views added through ADDITIONAL_LEFS, ADDITIONAL_LIBS and ADDITIONAL_GDS. It is a design-time check outside CI. In a run on the committed views, with seven cells placed flipped (FS) and one upright (N), detailed routing found access points on all 101 pins of the block's cells and ended with 0 violations, and `signoff run --only routed` on the finished block passed Magic's and KLayout's DRC and matched 640 devices in LVS.
+The test block (doc/block.md) places and routes ten of these cells with OpenROAD-flow-scripts on sky130hd in every CI run, and `signoff run` checks the routed result.
 
 ### Against the 55-site layout
 
@@ -97,17 +97,17 @@ The previous generator routed wb and dn on met2 above five met1 tracks off the r
 | leakage ratio, tt / ss / ff | 1.31 / 2.37 / 1.41 | 1.31 / 2.40 / 1.41 |
 | shortest window_ps (ff) | 370 ps | 317 ps |
 
-Every net but Q lost capacitance, clkn from 4.4 to 3.5 fF and clkp from 4.0 to 3.1 fF, and s and part of sb now run on li1 bars beside the slave inverter, so CLK to Q gains 15 to 18% and the ratio meets 1.25. Q itself grew from 2.5 to 2.9 fF because it crosses the shadow latch to the comparator. The p diffusion of the extracted netlist grew 3% (12.18 to 12.54 um2), and the ss leakage 1%. The shorter t_close narrows the window at ff, still inside its 300 ps bound.
+Every net but Q lost capacitance, clkn from 4.4 to 3.5 fF and clkp from 4.0 to 3.1 fF, and s and part of sb now run on li1 bars beside the slave inverter, so CLK to Q gains 15 to 18% and the ratio meets 1.25. Q itself grew from 2.5 to 2.9 fF because it crosses the shadow latch to the comparator. The p diffusion of the extracted netlist grew 3% (12.18 to 12.54 um2), and the ss leakage 1%. The shorter t_close narrows the window at ff, still inside its 300 ps bound. The 57-site layout that followed is set against the 56-site one under Close edge and history.
 
 ## Window timing
 
-The window opens when w rises and closes when it falls. The figures come from `make sim BENCH=shadowff_w` (benches/tb_shadowff_w.spice, 50 ps CLK ramp, D held low).
+The window opens when w rises and closes when it falls. The figures come from `make sim BENCH=shadowff_w` (benches/tb_shadowff_w.spice, 50 ps CLK ramp, D held low) on the 57-site layout.
 
 | Corner | w rises after CLK, schematic / extracted | w falls after CLK, schematic / extracted |
 |---|---|---|
-| tt_025C_1v80 | 130 / 198 ps | 478 / 684 ps |
-| ss_100C_1v60 | 214 / 336 ps | 787 / 1153 ps |
-| ff_n40C_1v95 | 90 / 133 ps | 318 / 445 ps |
+| tt_025C_1v80 | 130 / 198 ps | 658 / 936 ps |
+| ss_100C_1v60 | 214 / 339 ps | 1060 / 1544 ps |
+| ff_n40C_1v95 | 88 / 130 ps | 437 / 607 ps |
 
 The extracted window is both later and longer. wb crosses the main flop on met1 to the w inverter (4.3 fF), and the delay element's output nets carry their wiring too, so the sizes were chosen on the extracted netlist. A window NAND next to the shadow latch would shorten the late opening.
 
@@ -117,14 +117,14 @@ At the rising edge the slave node s moves before the mask (w) rises, at every co
 
 | View, corner | s moves before w rises | Q moves after w rises | highest ERR for on-time D |
 |---|---|---|---|
-| schematic, tt_025C_1v80 | 72 ps | 84 ps | 1.2% of VDD |
-| schematic, ss_100C_1v60 | 112 ps | 128 ps | 1.3% of VDD |
-| schematic, ff_n40C_1v95 | 51 ps | 65 ps | 1.2% of VDD |
-| extracted, tt_025C_1v80 | 112 ps | 130 ps | 0.8% of VDD |
-| extracted, ss_100C_1v60 | 184 ps | 203 ps | 0.9% of VDD |
-| extracted, ff_n40C_1v95 | 77 ps | 95 ps | 0.8% of VDD |
+| schematic, tt_025C_1v80 | 72 ps | 84 ps | 1.3% of VDD |
+| schematic, ss_100C_1v60 | 113 ps | 128 ps | 1.2% of VDD |
+| schematic, ff_n40C_1v95 | 49 ps | 66 ps | 1.3% of VDD |
+| extracted, tt_025C_1v80 | 113 ps | 129 ps | 0.8% of VDD |
+| extracted, ss_100C_1v60 | 187 ps | 199 ps | 0.8% of VDD |
+| extracted, ff_n40C_1v95 | 74 ps | 95 ps | 0.8% of VDD |
 
-Both margins are the lesser of the rising and falling Q cases, measured from the 50% point of w to 10% of the swing of s or Q. They come from `make sim VIEW=Sch` and `make sim VIEW=Lay` (benches/tb_shadowff.spice, 10 fF on Q, 50 ps CLK slew).
+Both margins are the lesser of the rising and falling Q cases, measured from the 50% point of w to 10% of the swing of s or Q. They come from `make sim VIEW=Sch` and `make sim VIEW=Lay` (benches/tb_shadowff.spice, 10 fF on Q, 50 ps CLK slew) on the 57-site layout, with ngspice in ngbehavior=hsa as `make sim` now runs it.
 
 ## Function
 
@@ -132,14 +132,14 @@ benches/tb_shadowff.spice drives CLK with a 4 ns period and checks, from the sec
 
 | View, corner | CLK to ERR for D 100 ps late |
 |---|---|
-| schematic, tt_025C_1v80 | 654 ps |
-| schematic, ss_100C_1v60 | 1070 ps |
-| schematic, ff_n40C_1v95 | 439 ps |
-| extracted, tt_025C_1v80 | 887 ps |
-| extracted, ss_100C_1v60 | 1489 ps |
-| extracted, ff_n40C_1v95 | 584 ps |
+| schematic, tt_025C_1v80 | 840 ps |
+| schematic, ss_100C_1v60 | 1351 ps |
+| schematic, ff_n40C_1v95 | 564 ps |
+| extracted, tt_025C_1v80 | 1143 ps |
+| extracted, ss_100C_1v60 | 1886 ps |
+| extracted, ff_n40C_1v95 | 749 ps |
 
-CLK to ERR is taken for D 100 ps after the edge, so it is not the Liberty arc, which uses the latest flagged arrival.
+CLK to ERR is taken for D 100 ps after the edge, so it is not the Liberty arc, which uses the latest flagged arrival. ERR rises only when the window closes, so it moved out with the longer window.
 
 ## Liberty
 
