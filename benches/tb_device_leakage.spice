@@ -23,6 +23,10 @@ Vn2 VDD dn2 0
 Xn2 dn2 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
 Vn3 VDD dn3 0
 Xn3 dn3 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+Vn4 VDD dn4 0
+Xn4 dn4 0 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+Vn5 VDD dn5 0
+Xn5 dn5 0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 
 .control
 set num_threads=1
@@ -36,6 +40,9 @@ let p_0p5_0p92 = i(Vp6)*1e12
 let n_0p42_0p15 = i(Vn1)*1e12
 let n_0p42_0p18 = i(Vn2)*1e12
 let n_0p42_0p25 = i(Vn3)*1e12
-print p_1p0_0p15 p_1p0_0p2 p_1p0_0p25 p_0p42_0p15 p_0p64_0p15 p_0p5_0p92 n_0p42_0p15 n_0p42_0p18 n_0p42_0p25
+let n_0p55_0p15 = i(Vn4)*1e12
+let n_0p84_0p15 = i(Vn5)*1e12
+print p_1p0_0p15 p_1p0_0p2 p_1p0_0p25 p_0p42_0p15 p_0p64_0p15 p_0p5_0p92
+print n_0p42_0p15 n_0p42_0p18 n_0p42_0p25 n_0p55_0p15 n_0p84_0p15
 .endc
 .end

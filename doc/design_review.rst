@@ -261,7 +261,7 @@ Findings from trials of the library and the test block
    * - B6
      - almon__shadowff_1 missed a late D silently inside its stated window. A falling D that arrived after a cycle in which Q and the shadow latch held, between that history's close (303 ps at tt, 520 ps at ss, 197 ps at ff) and the close after a turning cycle, which Liberty stated (391, 652 and 262 ps), left Q at the old level and ERR low; a rising D lost the last 14 to 28 ps. The shadow latch starts each window from the previous cycle's value, and after a turning cycle shb was still rising from the catch-up when the late D came, so the keeper pulled sh less hard at the close.
      - serious
-     - Fixed. The delay element's slow pull-up went from L 0.55 to 0.92 um, so the catch-up ends long before the close, and the shadow inverter and D inverter pull-ups went to L 0.2 um. The close edges after the two histories now lie within 0 to 15 ps of each other, against a margin of 21 to 54 ps. Liberty states the earlier close less the search's 1 ps, so a D up to t_close is flagged after both histories. The cell grew to 57 sites.
+     - Fixed. The delay element's slow pull-up went from L 0.55 to 0.92 um, so the catch-up ends long before the close, and the shadow inverter and D inverter pull-ups went to L 0.2 um. The close edges after the two histories now lie 4 to 14 ps apart (tb_shadowff_close), against the window bench margin of 21 to 54 ps. Liberty states the earlier close less the search's 1 ps, so a D up to t_close is flagged after both histories. The cell grew to 57 sites.
      - silent_shadowff_1 (silent 0 at every corner); window_shadowff_1 err_close and err_minhigh; the short_delay_element fault; tests/char/test_second_close.sh; ``make sim BENCH=shadowff_close``.
    * - B7
      - The window bench's min_low case put D half the low phase before the edge, 103 ps at tt, after the rising D's 149 ps setup, so it flagged a late D and counted it as a glitch. Its PWL times kept four digits, which rounded edges past 10 ns to 10 ps.

@@ -43,11 +43,11 @@ CELL selects cells (every cell of the build by default), VIEW is Sch or Lay, and
 
 `signoff extract` refuses `-D parasitics=rc` because signoff/almon.toml has no such [vars] entry. `make lper` therefore writes build/lper/almon_rc.toml, which includes signoff/almon.toml and sets the library's parasitics to "rc".
 
-A testbench holds the two lines `.include corner.inc` and `.include dut.inc` and nothing else that depends on the view or the corner. `make sim` runs it in build/sim/CELL/BENCH/VIEW_CORNER/ (BENCH=NAME picks benches/tb_NAME.spice instead of the cell's own testbench, and make stops when that file does not exist), where corner.inc selects the model section, sets `.param vdd` and `.temp`, and dut.inc includes build/xsch/CELL.spice (VIEW=Sch) or build/lpe/CELL_lpe.spi (VIEW=Lay). ngspice runs there with one thread. A run fails on a non-zero exit or on an error, fatal, "timestep too small" or "Unusual leading characters" line in its log (ngspice turns a line with such a start into a comment).
+A testbench holds the two lines `.include corner.inc` and `.include dut.inc` and nothing else that depends on the view or the corner. `make sim` runs it in build/sim/CELL/BENCH/VIEW_CORNER/ (BENCH=NAME picks benches/tb_NAME.spice instead of the cell's own testbench, and make stops when that file does not exist), where corner.inc selects the model section, sets `.param vdd` and `.temp`, and dut.inc includes build/xsch/CELL.spice (VIEW=Sch) or build/lpe/CELL_lpe.spi (VIEW=Lay). ngspice runs there with one thread and with ngbehavior=hsa, as the kit's spinit and the sign-off read the models. A run fails on a non-zero exit or on an error, fatal, "timestep too small" or "Unusual leading characters" line in its log (ngspice turns a line with such a start into a comment).
 
 ## Tests
 
-A test is a bash script tests/GROUP/test_NAME.sh that passes by exiting 0. `tests/run` runs each one from the project's root with a time-out of 300 s (TEST_TIMEOUT), prints a line per test and ends with `N passed, N failed`. A time-out, a crash or a missing tool is a failure. Test inputs that we write are kept in tests/cases/ and files taken from elsewhere in tests/fixtures/, and neither is searched for tests.
+A test is a bash script tests/GROUP/test_NAME.sh that passes by exiting 0. `tests/run` runs each one from the project's root with a time-out of 300 s (TEST_TIMEOUT), prints a line per test and ends with `N passed, N failed`. A time-out, a crash or a missing tool is a failure. Test inputs that we write are kept in tests/cases/ and files taken from elsewhere in tests/fixtures/, and neither is searched for tests. Deliberate test bugs are patches in tests/faults/, which the sign-off plants in a copy of the project through the [[fault]] entries of signoff/almon.toml.
 
 A test that fails for a known reason is listed in tests/known_misses, one per line, as its name (GROUP/test_NAME), a pattern between slashes and the reason. It is reported as a miss, and does not fail the run, only when it exits 1 with a log line that matches the pattern and no sign of a crash (a Tcl traceback, a command not found, a missing file). A listed test that fails in any other way, times out or crashes is a failure like any other. A listed test that passes is reported so that its line can be removed, and a line that is not in this form fails the run.
 
@@ -60,12 +60,12 @@ A test that fails for a known reason is listed in tests/known_misses, one per li
 | flow/test_antenna | flow/antenna.tcl on a made-up cell: areas summed by hand, just inside and just past the 1% bound, areas on the wrong pin, a missing area, a garbled, cut or missing netlist |
 | flow/test_corners | char/corners.tcl against the limits' corners, and make's refusal of an unknown corner or bench |
 | gen/test_* | the generator's refusals (unknown type or drive, other spellings of a drive, no PDK_ROOT or no sky130A, a view Magic leaves missing or empty, the pfet_01v8_hvt bin and its edges, a type without ports or with an unknown direction or supply), that a refusal leaves no file or directory behind, the cell router's met1 and li1 clearances and its refusals, the dense style's li1 lanes, sliding contacts, pin strips and notch fills and the refusals of its options and of an unknown style, and a full build of both cell types with their own ports, without met2 or a blanket obstruction, whose li1 pins keep two access points or more |
-| bench/test_judge, bench/test_window | the testbench judge and the window bench's figures and Liberty reading |
+| bench/test_judge, bench/test_window | the testbench judge and the window bench's figures, Liberty reading, PWL resolution and the on-time arrival of its low-phase cases |
 | bench/test_late_q | the late-Q bench on a behavioural stand-in for the cell: its counts, a case on each side of every limit, and arrivals that cannot be judged |
 | bench/test_silent | the silent sweep's judging on each side of the window edges and the 1.1 ratio, its worst, latest and narrowest picks in both orders, levels and output lines it cannot judge, its Liberty reading on a cut, a short and a missing table, and its deck on a stand-in for the cell in ngspice |
 | bench/test_shadowff_function | the logs of `make sim` in both views at three corners, each from a finished run newer than its testbench, netlist, kit cell and models |
 | bench/test_shadowff_function_stale | a stale, missing or unfinished log and ngspice off PATH fail that judgement |
-| char/test_* | the characteriser's measurements for the flop and the gate (test_gate_*), its failure cases, an OpenSTA path through ERR, the Liberty and Verilog of both cells, and second opinions on the Liberty (test_second_gate_* for the gate's A to X delay and leakage) |
+| char/test_* | the characteriser's measurements for the flop and the gate (test_gate_*), its failure cases, an OpenSTA path through ERR, the Liberty and Verilog of both cells, and second opinions on the Liberty (test_second_gate_* for the gate's A to X delay and leakage, test_second_close for t_close at every corner after both histories) |
 | block/test_err_path_routed | OpenSTA on the routed block with its SPEF finds a setup and a hold path from CLK through ERR and errmerge4 to the kit register at each corner (review finding R1) |
 | block/test_block_route | no detailed-route or antenna violation in the routed block, and both almon cells in its hierarchical extraction |
 | block/test_window_cost | the hold-buffer count and areas of block/window_cost.tcl on a sample graph, and its refusals |

@@ -58,7 +58,7 @@ W and L are in um. Devices on the CLK to Q path keep L 0.15.
 The sizes follow the leakage bins of the kit's models rather than the textbook levers (design review rows N1 and N2).
 
 - An off pfet_01v8_hvt whose drain is low leaks mostly by GIDL, and that current depends on the size bin more than on the width. With the drain at 0 V and no junction areas, W 1.0 at L 0.25 leaks 1.83 / 1.64 / 2.01 pA (tt / ss / ff), W 1.0 at L 0.2 1.94 / 1.70 / 2.54 pA, W 1.0 at L 0.15 3.31 / 2.29 / 6.80 pA and W 0.42 at L 0.15 4.06 / 2.27 / 6.72 pA (`make sim BENCH=device_leakage`, benches/tb_device_leakage.spice). Pull-ups whose drain is low in sleep are therefore W 1.0 at L 0.25 where speed allows, and L 0.2 where the shadow latch needs it.
-- nfet_01v8 of W 0.55 um or more leaks 1.4 to 4.9 pA at ss, against 0.11 pA at W 0.42. Every nfet is 0.42 wide, and wider pull-downs are fingers. At W 0.42 an nfet leaks 1.7 to 2.0 pA at every corner from L 0.15 to 0.2, and 5.8 pA at ss from L 0.25 (the same bench).
+- An off nfet_01v8 at W 0.42 leaks 1.7 to 2.0 pA at every corner from L 0.15 to 0.2, and 5.8 pA at ss from L 0.25; at W 0.55 and 0.84 (L 0.15) it leaks 4.5 and 4.2 pA at ss against 1.7 pA at W 0.42, and about the same as W 0.42 at tt and ff (the same bench, drain at VDD). Every nfet is 0.42 wide, and wider pull-downs are fingers.
 - The delay element's only long pull-up is in stage 2, because only its rising edge sets the window close. Stages 1 and 3 have low outputs only while CLK is high, so their pull-ups need no long L. L 0.45 to 0.6 at W 0.42 to 0.45 is refused because ngspice stops on it at ss (review row R4), so stage 2 is W 0.5. Its L of 0.92 um sets the window long enough for the shadow latch to finish catching up with on-time D before a late D can reach it (Close edge and history, below).
 - The D inverter pull-up and the shadow TG and inverter are sized so that the shadow latch flips within the window for a late falling D. With the first sizes the extracted cell missed a falling D 100 ps after the edge at every corner, because dn and sh are long nets. The D inverter and shadow inverter pull-ups are L 0.2, which costs 0.3 pW at tt and 1.5 pW at ff against L 0.25 and shortens the catch-up of shb.
 
@@ -143,37 +143,42 @@ CLK to ERR is taken for D 100 ps after the edge, so it is not the Liberty arc, w
 
 ## Liberty
 
-The characteriser (char/) runs on the netlist that `signoff extract` writes and produces lib/almon__CORNER.lib with `make lib` and `make views`. ngspice reads the models with ngbehavior=hsa, as the kit's spinit and the sign-off do. The figures below are the first table entries (10 ps slews, smallest load), from `make views` on the code of commit cde0433.
+The characteriser (char/) runs on the netlist that `signoff extract` writes and produces lib/almon__CORNER.lib with `make lib` and `make views`. ngspice reads the models with ngbehavior=hsa, as the kit's spinit and the sign-off do. The figures below are the first table entries (10 ps slews, smallest load) of the Liberty committed with the 57-site layout (commit ef9b030).
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| CLK to Q rise / fall | 388 / 331 ps | 644 / 548 ps | 277 / 233 ps |
-| CLK to ERR rise / fall | 1018 / 246 ps | 1687 / 426 ps | 669 / 159 ps |
-| setup, D rise / fall | 149 / 87 ps | 252 / 168 ps | 104 / 52 ps |
-| hold (t_close), D rise / fall | 459 / 391 ps | 736 / 652 ps | 305 / 262 ps |
-| CLK high / low minimum | 560 / 206 ps | 914 / 338 ps | 359 / 144 ps |
-| leakage, mean of four states | 20.0 pW | 67.4 pW | 55.7 pW |
-| CLK / D capacitance | 7.8 / 4.6 fF | 7.6 / 4.5 fF | 7.9 / 4.7 fF |
+| CLK to Q rise / fall | 388 / 331 ps | 644 / 547 ps | 276 / 233 ps |
+| CLK to ERR rise / fall | 1201 / 246 ps | 1994 / 428 ps | 781 / 159 ps |
+| setup, D rise / fall | 148 / 61 ps | 249 / 119 ps | 104 / 37 ps |
+| hold (t_close), D rise / fall | 722 / 588 ps | 1172 / 970 ps | 466 / 378 ps |
+| CLK high / low minimum | 807 / 213 ps | 1332 / 334 ps | 516 / 163 ps |
+| leakage, mean of four states | 20.7 pW | 67.9 pW | 58.2 pW |
+| CLK / D capacitance | 7.8 / 4.3 fF | 7.7 / 4.1 fF | 8.0 / 4.4 fF |
 
-The input capacitances are several times dfxtp_1's, because CLK also drives the delay element and the window NAND, and the D inverter pull-up is two W 1.0 um fingers. The constraint searches step towards the point where the margin of each run (Q's time inside its push-out limit, the shadow latch's lean after the window closes, ERR's level) crosses zero and then close a 1 ps bracket, at trtol 4 with device bypass, while the tables keep trtol 1. In the run of .ci/run pinned to two cores at commit f4972f0, with other simulations on the machine, the flop took 416, 423 and 427 runs and 84.2, 96.7 and 103.4 CPU seconds at tt, ss and ff, and the merge gate 8.8 to 13.5 s, against the budget of 120 s. Before the margin searches the same runs had taken 506 to 529 runs and 109 to 131 s (commits 8c08ad2 and f7a4253). The CLK to Q rise is the slower of the error-free state and the cycle right after a flagged error, in which Q rose 6 to 21% more slowly on the 55-site layout because ERR clears at the same edge.
+The input capacitances are several times dfxtp_1's, because CLK also drives the delay element and the window NAND, and the D inverter pull-up is two W 1.0 um fingers.
+
+t_close is the latest arrival that still raises ERR after either history, Q and the shadow latch holding at the edge or turning over at it: each search ends on the first arrival without ERR, and Liberty states the earlier of the two histories less the search's 1 ps. The minimum low phase is the shortest one after which D at t_open - m (the latest on-time arrival, m as in the window bench) is stored with ERR under 10% of VDD after both histories; when the low phase is shorter than t_open - m, D comes in the high phase before. The minimum high phase is the shortest one after which D at t_close - m still raises ERR after both histories.
+
+The low minimum is set by the main flop, not by the delay element's recovery. With D settled 600 ps before the edge (benches/tb_shadowff_low.spice, `make sim BENCH=shadowff_low VIEW=Lay`, low phases of 120 to 400 ps), the window opens again for low phases from 150 ps at tt (260 ps at ss, 120 ps at ff), and ERR then flags that Q kept the old level; Q takes the new level from 190 ps for a rising D and 210 ps for a falling D at tt (300 and 330 ps at ss, 150 ps for both at ff). Below the window's own limit Q and the shadow latch both keep the old level and ERR stays low, which only a low phase far under its minimum can cause. A faster delay element would therefore not shorten the low minimum; a faster clock inverter pull-up, which opens the master sooner, would. The tt minimum, 213 ps, is 1.1 times half the tt CLK to Q and lies within 5 ps of dfxtp_1's 208 ps. The constraint searches step towards the point where the margin of each run (Q's time inside its push-out limit, the shadow latch's lean after the window closes, ERR's level) crosses zero and then close a 1 ps bracket, at trtol 4 with device bypass, while the tables keep trtol 1. In the run of .ci/run pinned to two cores at commit f4972f0, with other simulations on the machine, the flop took 416, 423 and 427 runs and 84.2, 96.7 and 103.4 CPU seconds at tt, ss and ff, and the merge gate 8.8 to 13.5 s, against the budget of 120 s. Before the margin searches the same runs had taken 506 to 529 runs and 109 to 131 s (commits 8c08ad2 and f7a4253). On the 57-site layout, whose longer window lengthens every run and whose pulse searches run after both histories, the run of .ci/run at commit ef9b030 took 499, 517 and 501 runs and 87.9, 86.1 and 94.9 CPU seconds for the flop, and 8.3 to 8.9 s for the gate. The CLK to Q rise is the slower of the error-free state and the cycle right after a flagged error, in which Q rose 6 to 21% more slowly on the 55-site layout because ERR clears at the same edge.
 
 ERR is described by a second ff group whose state is set at every rising edge and whose inverted output is ERR, so ERR is high at power-up as in the cell. `signoff run` passes liberty, logic and arcs at all three corners.
 
 ## Window
 
-window_shadowff_1 (benches/window.tcl) reads t_open and t_close of each D edge from the committed Liberty and launches D at each edge plus and minus the margin m, the larger of 10 ps and 5% of the window. In the sign-off of the run of .ci/run at commit 3758841, on the extracted netlist, it gives:
+window_shadowff_1 (benches/window.tcl) reads t_open and t_close of each D edge from the committed Liberty and launches D at each edge plus and minus the margin m, the larger of 10 ps and 5% of the lesser window. With CLK high for its minimum, D comes at t_close - m (err_minhigh) and at 0.7 of that minimum as well (err_shorthigh); with CLK low for its minimum, D comes at t_open - m, the latest on-time arrival (glitch_minlow). In the sign-off of the run of .ci/run at commit ef9b030 (two cores), on the extracted netlist, it gives:
 
-| Figure | Result at every corner | Specification |
-|---|---|---|
-| err_before, err_after | 0 | at most 0 |
-| window_ps | 314 ps (ff) to 988 ps (ss) | 300 to 1500 ps |
-| err_shorthigh | 0 | at most 0 |
-| err_open | 0 | at least 1 |
-| err_close | 0 | at least 1 |
-| err_minhigh | 0 | at least 1 |
-| glitch_minlow | 1 | at most 0 |
+| Figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | Specification |
+|---|---|---|---|---|
+| err_before, err_after | 0 | 0 | 0 | at most 0 |
+| window_ps (fall / rise) | 649.5 / 869.9 | 1089.1 / 1420.2 | 415.7 / 570.4 | 300 to 1500 ps |
+| err_open | 0 | 0 | 0 | at least 1 |
+| err_close | 1 | 1 | 1 | at least 1 |
+| err_minhigh | 1 | 1 | 1 | at least 1 |
+| err_shorthigh | 0 | 0 | 0 | at most 0 |
+| glitch_minlow | 0 | 0 | 0 | at most 0 |
+| CPU of the one transient | 47.9 s | 56.7 s | 49.6 s | |
 
-err_open misses because D just after the 10% push-out point is still captured, late, and the shadow latch agrees (case S3). err_close misses because t_close depends on the previous cycle. The characteriser's search log (10 ps slews) gives, after a switching cycle and after a holding cycle, 391 and 305 ps for a falling D at tt, 652 and 498 ps at ss and 262 and 200 ps at ff (for a rising D the two differ by 12 to 29 ps; `make lib` at commit 3758841). Liberty states the later of the two so that hold padding stays safe, and the margin m is too small to cover the difference. err_minhigh and glitch_minlow are not analysed yet. Each miss has its row in signoff/pending.
+err_open misses because D just after the 10% push-out point is still captured, late, and the shadow latch agrees (case S3, signoff/pending). Before the close-edge fix, err_close, err_minhigh and glitch_minlow missed at every corner (the run of .ci/run at commit 3758841): err_close and err_minhigh because t_close depended on the history (Close edge and history, below); glitch_minlow because the bench put D half the low phase before the edge, 103 ps at tt, after the rising D's setup of 149 ps, so that it flagged a late D (review row B7).
 
 ## Silent sweep
 
@@ -182,7 +187,7 @@ silent_shadowff_1 (benches/silent.tcl) looks for the one failure an error flop m
 - hold: Q and the shadow latch hold the old level at the test edge.
 - turn: the two edges before store the new level and D returns to the old one in the low phase before the test edge, so Q and the shadow latch turn over at the test edge before the late D comes.
 
-Every arrival is a short transient of three CLK edges. The half period is the latest t_close plus 100 ps and two CLK to Q delays, rounded up to 0.5 ns and never below either CLK minimum, which gives periods of 3, 5 and 2 ns at tt, ss and ff. Q and ERR are read 150 ps before the next edge.
+Every arrival is a short transient of three CLK edges. The half period is the latest t_close plus 100 ps and two CLK to Q delays, rounded up to 0.5 ns and never below either CLK minimum, which gives periods of 4, 6 and 3 ns at tt, ss and ff on the 57-site layout. Q and ERR are read 150 ps before the next edge.
 
 | Figure | Counts the arrivals that |
 |---|---|
@@ -191,64 +196,93 @@ Every arrival is a short transient of three CLK edges. The half period is the la
 
 D pulses of both polarities start 25 ps before the latest arrival that the main flop captured for the same D edge and history, and are 20 to 200 ps wide in 20 ps steps. A pulse must leave Q at the level D returns to, or raise ERR. The main flop takes no pulse under 200 ps at ss, because a pulse has to reach from its setup point to past the edge, so widths of 250 to 400 ps are run as well. Those wider than both 200 ps and the narrowest captured pulse are not counted, because their trailing edge falls where the steps are judged already. A Q or ERR between 10% and 90% of the supply, a missing level or CLK to Q, a Q at the wrong level before the edge, an unparsed line or an ngspice error fails the bench.
 
-Each corner runs two ngspice processes (steps, then pulses), each with a .control loop. The time step is at most 50 ps, as in the characteriser. At tt, a falling D after the hold history was also swept with 5 and 20 ps steps, which moved the silent boundary by less than 4 ps and CLK to Q by at most 6 ps.
+Each corner runs two ngspice processes (steps, then pulses), each with a .control loop. The time step is at most 10 ps for the step arrivals within 20 ps of t_open or t_close and at most 50 ps otherwise. At 50 ps everywhere the ff close edge of a rising D came 10 ps earlier than with 2 ps steps and trtol 1, and arrivals that the cell flags were counted silent; 10 ps steps put it within 2 ps of the 2 ps steps (review row B9).
 
-| Corner | silent (hold / turn) | late | worst late arrival | narrowest captured pulse | CPU |
+In the sign-off of the run of .ci/run at commit ef9b030 (two cores):
+
+| Corner | silent | late | worst late arrival | CPU |
+|---|---|---|---|---|
+| tt_025C_1v80 | 0 | 8 | falling D at -53 ps, CLK to Q 500 ps, 1.38 times Liberty | 152 s |
+| ss_100C_1v60 | 0 | 19 | falling D at -94 ps, CLK to Q 1303 ps, 2.18 times Liberty | 223 s |
+| ff_n40C_1v95 | 0 | 3 | falling D at -33 ps, CLK to Q 317 ps, 1.24 times Liberty | 123 s |
+
+No step and no counted pulse is silent. Every late arrival is a D just after the push-out setup, captured late while the shadow latch agrees (case S3, the next issue's; signoff/pending). The CPU is that of the two ngspice processes of each corner, 328, 406 and 284 steps and 56 pulses.
+
+Before the close-edge fix (the run of .ci/run at commit 3758841, 50 ps steps) the sweep found 22, 28 and 18 silent arrivals: after the hold history a falling D from 313 to 391 ps at tt, 508 to 652 ps at ss and 223 to 262 ps at ff, and a rising D in the last 10 to 20 ps before t_close; after the turn history a falling D at 650 to 652 ps at ss.
+
+## Close edge and history
+
+The shadow latch takes D through its TG from dn while w is high and holds it with a keeper gated by w and wb. When the window opens it still holds the value of the previous window, so for on-time D that differs from it, sh and then shb must first turn over (the catch-up). benches/tb_shadowff_close.spice bisects the latest arrival that still leaves ERR high before the next edge, after the hold history (Q and the shadow latch hold at the edge) and after the turn history (the two edges before store the new level and D returns to the old one 1.5 ns before the edge), with 10 ps slews, 10 fF on Q and 20 ps time steps (`make sim BENCH=shadowff_close VIEW=Lay CELL=almon__shadowff_1`). The 56-site figures come from the same bench on the extracted netlist of commit ab9877b.
+
+| Corner, D edge | 56 sites: hold / turn | gap | 57 sites: hold / turn | gap | bench margin m, 57 sites |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 22 / 0 | 12 | falling D at -77 ps, CLK to Q 588 ps, 1.62 times Liberty | 120 to 160 ps | 55 s |
-| ss_100C_1v60 | 26 / 2 | 21 | falling D at -143 ps, CLK to Q 1161 ps, 1.94 times Liberty | 200 to 300 ps | 82 s |
-| ff_n40C_1v95 | 18 / 0 | 5 | falling D at -50 ps, CLK to Q 306 ps, 1.20 times Liberty | 80 to 100 ps | 47 s |
+| tt_025C_1v80, fall | 303.2 / 389.9 ps | 86.7 ps | 589.6 / 596.9 ps | 7.3 ps | 32.5 ps |
+| tt_025C_1v80, rise | 442.0 / 459.8 ps | 17.8 ps | 723.8 / 730.7 ps | 6.9 ps | 32.5 ps |
+| ss_100C_1v60, fall | 497.7 / 649.3 ps | 151.6 ps | 972.6 / 982.2 ps | 9.6 ps | 54.5 ps |
+| ss_100C_1v60, rise | 707.0 / 740.3 ps | 33.3 ps | 1175.0 / 1188.8 ps | 13.8 ps | 54.5 ps |
+| ff_n40C_1v95, fall | 199.4 / 260.7 ps | 61.3 ps | 375.7 / 383.6 ps | 7.9 ps | 20.8 ps |
+| ff_n40C_1v95, rise | 292.7 / 306.2 ps | 13.5 ps | 462.7 / 466.7 ps | 4.0 ps | 20.8 ps |
 
-| Corner | falling D lost after hold | rising D lost after hold | lost after turn |
-|---|---|---|---|
-| tt_025C_1v80 | 313 to 391 ps | 443 to 457 ps | none |
-| ss_100C_1v60 | 508 to 652 ps | 717 to 735 ps | falling 650 to 652 ps |
-| ff_n40C_1v95 | 223 to 262 ps | 293 to 303 ps | none |
+The cause, on the 56-site extracted netlist at tt with a falling D at 320 ps: after the turn history sh had fallen to 0.24 V when the late D came, but shb had only begun to rise (0.05 V), because the shadow inverter's hvt pull-up at L 0.25 drives shb's 2.9 fF of wiring and four gates; sh, pulled back up through the TG, reached 1.0 V with shb still at 0.4 V, and the keeper's pfet leg took sh high when w fell. After the hold history shb stayed above 1.1 V, so as wb rose about 70 ps before w fell, the TG's pfet turned off and the keeper's nfet leg turned on against the weak TG nfet, and sh, which had reached 1.04 V, was pulled back. The turn history thus kept part of the new level from the previous cycle, and its close came 87 ps later.
 
-The silent steps are the history dependence of t_close. After the hold history a falling D from about that history's own close edge up to Liberty's t_close is taken by neither latch, and a rising D is lost in the last 20 ps before t_close. After the turn history silent arrivals remain only at ss. No counted pulse is silent. Every late arrival is a D just after the push-out setup, captured late while the shadow latch agrees (case S3). The figures come from the sign-off in the run of .ci/run at commit 3758841, which ended SIGNOFF OPEN. The CPU is that of the two ngspice processes of each corner, 296, 350 and 264 steps and 56 pulses.
+The fix gives the catch-up time rather than drive. Sizing the latch for speed did close the gap (pull-ups at L 0.15 in the D inverter, the shadow inverter and the mux), but raised sleep leakage to 28.3 / 69.8 / 79.5 pW, 1.85 and 2.00 times dfxtp_1 at tt and ff, because each off hvt pull-up at L 0.15 adds 3 to 7 pA of GIDL. A weaker keeper (its w and wb legs at L 0.7 and 1.5 um) moved both closes later without narrowing the gap. The delay element's slow pull-up at L 0.92 um (from 0.55) moves the close by 116 to 435 ps, so the catch-up ends well before a late D can reach the latch. The D inverter and shadow inverter pull-ups at L 0.2 (1.94 against 1.83 pA of GIDL at tt), the keeper's shb pull-up at W 0.42 and the TG and mux nfets at L 0.15 shorten the catch-up further. With those pull-ups still at L 0.25 the ff gap of a falling D was 16 ps, against a margin of about 20 ps (the extracted netlist with its sizes edited, not a generated layout). The rise window at ss, 1420 ps, stays under the specification's 1500 ps. The cost is a 57th site, a t_close 116 to 435 ps later, which a block pays in hold padding, and a later CLK to ERR.
+
+Liberty states the earlier of the two closes less the search's 1 ps, so that a D up to t_close raises ERR after both histories. After the turn history a D up to 14 ps later still raises ERR, which is a false error, never a missed one; err_after at t_close + m shows that the bench margin covers it.
+
+| Figure (compare_shadowff_1 and the design's own figures) | 56 sites (commit ab9877b) | 57 sites |
+|---|---|---|
+| area, ratio to dfxtp_1 | 70.067 um2, 3.50 | 71.318 um2, 3.56 |
+| CLK to Q ratio, tt / ss / ff | 1.17 / 1.21 / 1.13 | 1.16 / 1.20 / 1.12 |
+| leakage, tt / ss / ff | 20.0 / 67.4 / 55.7 pW | 20.7 / 67.9 / 58.2 pW |
+| leakage ratio, tt / ss / ff | 1.31 / 2.40 / 1.41 | 1.35 / 2.42 / 1.47 |
+| energy ratio, tt / ss / ff | 2.7 / 2.7 / 2.6 | 2.71 / 2.73 / 2.67 |
+| window_ps, least (ff) and greatest (ss) | 314 / 988 ps | 416 / 1420 ps |
 
 ## Second opinions
 
-Each kind of Liberty figure that the sign-off does not simulate again, and the two main arcs, are compared at one point with a deck written apart from the characteriser (tests/char/second_opinion.tcl, tt_025C_1v80, first slews and loads). The figures below are from the tests of the run of .ci/run at commit 4fab1f0.
+Each kind of Liberty figure that the sign-off does not simulate again, and the two main arcs, are compared at one point with a deck written apart from the characteriser (tests/char/second_opinion.tcl, tt_025C_1v80, first slews and loads). t_close is compared at every corner, after both histories and for both D edges, with a deck of its own (tests/char/second_close.tcl). The figures below are from the tests of the run of .ci/run at commit ef9b030.
 
 | Figure | Comparison | Test | Result |
 |---|---|---|---|
-| CLK to Q rise, slower start | same arc in the deck, from the cycle after an error | test_second_err_arc | 387.5 ps against 387.7 ps |
-| CLK to ERR rise | D at the latest flagged arrival | test_second_err_arc | 1024 ps against 1018 ps |
-| Q rise internal energy | supply charge less leakage and the load's CV2 | test_second_energy | 0.1510 pJ against 0.1511 pJ |
-| leakage, state !CLK&D&!Q | operating point with gmin at 1e-15 | test_second_leakage | 18.76 pW against 18.76 pW |
-| setup, D rise | D 2 ps before and 3 ps after the table value, against 1.1 times the reference CLK to Q | test_second_setup | 3 ps after exceeds the limit; 2 ps before gives 388.0 ps against 384.6 ps, so the table is about 5 ps short (listed miss) |
-| hold (t_close), D fall | D 3 ps after and before the table value | test_second_hold | ERR 0.012 V after, 1.8 V before |
-| CLK high minimum | late D with CLK high for the table value and for 0.7 of it | test_second_pulse | ERR rises in both, so the minimum is padded (listed miss) |
+| CLK to Q rise, slower start | same arc in the deck, from the cycle after an error | test_second_err_arc | 387.4 ps against 387.6 ps |
+| CLK to ERR rise | D at the latest flagged arrival | test_second_err_arc | 1203 ps against 1201 ps |
+| Q rise internal energy | supply charge less leakage and the load's CV2 | test_second_energy | 0.1515 pJ against 0.1516 pJ |
+| leakage, state !CLK&D&!Q | operating point with gmin at 1e-15 | test_second_leakage | 19.71 pW against 19.71 pW |
+| setup, D rise | D 2 ps before and 3 ps after the table value, against 1.1 times the reference CLK to Q | test_second_setup | 3 ps after exceeds the limit; 2 ps before gives 385.2 ps against 381.4 ps, so the table is about 5 ps short (listed miss) |
+| hold (t_close), D rise, Q holding | D 3 ps after and before the table value | test_second_hold | ERR 0.013 V after, 1.8 V before |
+| t_close, both D edges, both histories, every corner | D half the window bench's margin before and after the table value (10.4 to 27.2 ps) | test_second_close | ERR over 0.9 of VDD before and under 0.1 after in all 24 runs |
+| CLK high minimum | late D with CLK high for the table value and for 0.7 of it | test_second_pulse | ERR 1.8 V at the full width, 0 V at 0.7 of it |
+
+test_second_close fails on the 56-site Liberty and netlist at every corner: D half a margin before t_close after the hold history raises no ERR for either D edge. test_second_pulse was a listed miss (the high minimum was padded) until the pulse searches took D at the stated t_close - m; it now passes and is no longer listed.
 
 ## Against dfxtp_1
 
-compare_shadowff_1 (benches/compare_shadowff_1.spice) runs under `signoff run` on the extracted netlists of both cells, with a 50 ps slew and 10 fF on Q.
+compare_shadowff_1 (benches/compare_shadowff_1.spice) runs under `signoff run` on the extracted netlists of both cells, with a 50 ps slew and 10 fF on Q. D toggles 1.5 ns after each edge, after t_close at every corner, and a measured cycle with ERR over 10% of VDD voids the ratios. In the sign-off of the run of .ci/run at commit ef9b030:
 
-| Corner | CLK to Q ratio | leakage, pW (cell / dfxtp_1) | leakage ratio | energy ratio |
-|---|---|---|---|---|
-| tt_025C_1v80 | 1.17 | 20.0 / 15.3 | 1.31 | 2.7 |
-| ss_100C_1v60 | 1.21 | 67.4 / 28.1 | 2.40 | 2.7 |
-| ff_n40C_1v95 | 1.13 | 55.7 / 39.6 | 1.41 | 2.6 |
+| Corner | CLK to Q ratio | leakage, pW (cell / dfxtp_1) | leakage ratio | energy ratio | ERR peak |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 1.16 | 20.7 / 15.3 | 1.35 | 2.71 | 0.8% of VDD |
+| ss_100C_1v60 | 1.20 | 67.9 / 28.1 | 2.42 | 2.73 | 0.8% of VDD |
+| ff_n40C_1v95 | 1.12 | 58.2 / 39.6 | 1.47 | 2.67 | 0.8% of VDD |
 
-CLK to Q is the worse of the rising and falling ratios. On the schematic the ratio is 1.04 to 1.09. Energy is per clock cycle with D toggling every cycle; the window pulse, the delay element and the comparator toggle every cycle as well. The generator leaves 38 fF of wiring in the cell, and the clock nets clkn and clkp carry 3.5 and 3.1 fF against about 1 fF in the kit cell. The ratio meets the specification's 1.25 at every corner, and the ss leakage ratio misses 1.5 (signoff/pending).
+CLK to Q is the worse of the rising and falling ratios. On the schematic the ratio is 1.04 to 1.09. Energy is per clock cycle with D toggling every cycle; the window pulse, the delay element and the comparator toggle every cycle as well. The clock nets clkn and clkp carry 3.5 and 3.1 fF of wiring against about 1 fF in the kit cell. The ratio meets the specification's 1.25 at every corner, and the ss leakage ratio misses 1.5 (signoff/pending). Before the fix the bench toggled D 1 ns after each edge, inside the longer window at ss, which read a CLK to Q ratio of 1.34 there from flagged cycles (review row B8).
 
 ## Sleep leakage by block
 
-Leakage is the mean over the four states of D and the stored bit with CLK low. Each block runs on its own supply with its inputs held at their sleep values, and dfxtp_1 is the netlist that `signoff extract` writes, so that both sides carry their diffusion areas. The whole cell in the same states agrees with the sum of its blocks within 5%. Figures are in pW, from `make sim BENCH=shadowff_leakage VIEW=Sch`.
+Leakage is the mean over the four states of D and the stored bit with CLK low. Each block runs on its own supply with its inputs held at their sleep values, and dfxtp_1 is the netlist that `signoff extract` writes, so that both sides carry their diffusion areas. The whole cell in the same states agrees with the sum of its blocks within 5%. Figures are in pW, from `make sim BENCH=shadowff_leakage VIEW=Sch` on the sizes of the 57-site layout.
 
 | Block | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| main flop | 13.1 | 33.6 | 35.4 |
-| delay element | 1.3 | 5.5 | 3.5 |
-| window generator | 0.7 | 5.0 | 3.1 |
-| shadow latch | 2.8 | 12.2 | 9.9 |
-| comparator | 2.1 | 10.4 | 4.7 |
-| whole cell | 19.9 | 70.2 | 56.6 |
-| dfxtp_1, extracted | 15.3 | 28.1 | 40.1 |
-| added blocks against dfxtp_1 | 0.45 | 1.18 | 0.53 |
+| main flop | 13.3 | 33.7 | 36.1 |
+| delay element | 1.6 | 5.7 | 4.3 |
+| window generator | 0.7 | 4.9 | 2.7 |
+| shadow latch | 3.0 | 11.8 | 10.2 |
+| comparator | 2.2 | 10.5 | 4.9 |
+| whole cell | 20.6 | 70.2 | 58.2 |
+| dfxtp_1, extracted | 15.3 | 28.1 | 39.6 |
+| added blocks against dfxtp_1 | 0.48 | 1.17 | 0.56 |
 
-At tt the added blocks stay within half of dfxtp_1's leakage, and at ff they are just over it. At ss_100C_1v60 junction leakage of the drain sidewalls dominates (about 1 pA per um of p+ sidewall and 0.6 pA per um of n+), so every internal net adds to it, and the cell leaks 2.4 times dfxtp_1. The shadow TG pull-up at L 0.15 costs about 2 pW at ff, the price of the faster capture.
+At tt the added blocks stay within half of dfxtp_1's leakage, and at ff they are just over it. Against the 56-site sizes the schematic leaks 0.7 pW more at tt and 1.6 pW more at ff (the extracted cell 0.7 and 2.5 pW): the delay element's pull-up at W 0.5 L 0.92 leaks 2.66 pA at tt and 4.17 pA at ff with its drain low (`make sim BENCH=device_leakage`), and the L 0.2 pull-ups of the D inverter and the shadow inverter add the rest. At ss_100C_1v60 junction leakage of the drain sidewalls dominates (about 1 pA per um of p+ sidewall and 0.6 pA per um of n+), so every internal net adds to it, and the cell leaks 2.4 times dfxtp_1. The shadow TG pull-up at L 0.15 costs about 2 pW at ff, the price of the faster capture.
 
 ## Late Q near setup
 
