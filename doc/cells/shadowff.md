@@ -299,3 +299,37 @@ The figures come from `make sim BENCH=shadowff_late_q VIEW=Lay CELL=almon__shado
 At every corner the worst excess is at the latest captured arrival, no later arrival is captured, and ERR is high for each of those. On the 55-site layout the same bench counted 11, 11 and 8 arrivals (commit 1779431).
 
 This is the second review's case S3. silent_shadowff_1 now counts such arrivals under the sign-off as `late`, for both D edges. The case stays open until the cell has a late-transition detector.
+
+## Study: closing the late-Q band
+
+### The band
+
+benches/tb_shadowff_pushout.spice moves D to the new level from 320 ps before to 20 ps after the edge in 2 ps steps, after the hold history, with 10 ps slews and 10 fF on Q, and times Q and the slave node s from CLK (`make sim BENCH=shadowff_pushout VIEW=Lay CELL=almon__shadowff_1`, 57-site layout). The band runs from the 10% push-out arrival (t_open in this bench) to the latest arrival that the main flop still captures. Every arrival in it gives the right Q, later than 1.1 times the nominal CLK to Q, and ERR low, because the shadow latch takes the same D.
+
+| Corner, D edge | nominal CLK to Q (s) | 10% push-out arrival | latest captured arrival | band | arrivals in the band (2 ps) | CLK to Q (s) at the latest captured arrival |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80, rise | 405 ps (176 ps) | -142 ps | -100 ps | 42 ps | 22 | 560 ps (324 ps) |
+| tt_025C_1v80, fall | 362 ps (192 ps) | -66 ps | -52 ps | 14 ps | 8 | 562 ps (326 ps) |
+| ss_100C_1v60, rise | 697 ps (314 ps) | -216 ps | -180 ps | 36 ps | 19 | 1278 ps (811 ps) |
+| ss_100C_1v60, fall | 594 ps (318 ps) | -134 ps | -92 ps | 42 ps | 22 | 1191 ps (751 ps) |
+| ff_n40C_1v95, rise | 287 ps (123 ps) | -100 ps | -64 ps | 36 ps | 19 | 385 ps (212 ps) |
+| ff_n40C_1v95, fall | 256 ps (132 ps) | -38 ps | -32 ps | 6 ps | 4 | 365 ps (208 ps) |
+
+The band is set by the master latch's regeneration. When D changes just before the master closes, mb is left near its switching point, and the master's inverter and keeper pull it apart with a time constant tau; CLK to Q then grows as tau times the logarithm of the arrival's distance from the latest captured one. Fitted between 4 and 32 ps from that arrival, tau is 22 and 35 ps at tt (rising and falling D), 69 and 118 ps at ss and 12 and 16 ps at ff. The push-out therefore reaches 10% only some 2 to 4 tau before the capture boundary, and the slave node, which follows mb, moves up to 497 ps late at ss.
+
+### Options
+
+| | A: late-transition detector on the slave node | B: steeper master | C: comparator on Q at a reference time |
+|---|---|---|---|
+| How | a reference latch R takes s during a short aperture that ends at T_ref and holds it until the next aperture; the comparator reads R instead of Q, so a slave that moves after T_ref leaves R at the old level against the shadow latch's new one | a stronger master inverter and keeper, or less capacitance on m and mb, to shorten tau | Q sampled at a fixed time after the edge, compared with Q at the window close |
+| Closes the band | yes, if T_ref lies after the slave's latest on-time move and before its move at 10% push-out | no: the band shrinks with tau but an arrival between the 10% point and the boundary always remains, so the silent sweep's late count stays above 0 | no: Q's delay grows with its load (Liberty's CLK to Q rise at tt runs from 388 ps at 0.5 fF to 854 ps at 61.8 fF), so a fixed time either flags on-time Q under a large load or misses late Q under a small one |
+| Devices (estimate) | R as a differential nfet-pass latch on s and sb: 4 pass nfets and 4 in the cross-coupled pair; an inverter for the aperture's end; the qb inverter goes: about +8 transistors, 5 to 6 sites | master inverter nfet as two fingers and a wider pull-up: +1 to 2 transistors | as A, with Q as the sampled node |
+| CLK to Q | Q loses the mux diffusion and the qb inverter's gates, so it gets faster by an amount not yet simulated | faster master, slightly | unchanged |
+| Leakage | the qb inverter's pull-up at W 0.42 L 0.15 (6.7 pA of GIDL at ff with its drain low) goes; R adds one off nfet and one off pull-up per state, and the stacked pass nfets; about neutral | one more off nfet finger, +2 pA | as A |
+| Window | t_open becomes the detector's reach, which must lie between the latest on-time arrival (t_open - m is still not flagged) and the 10% point | t_open unchanged | t_open load-dependent |
+
+T_ref is the crux of A. It must come after the slave's move for on-time D and before its move at 10% push-out of Q at the smallest Liberty load, which is 0.1 times the CLK to Q at 0.5 fF later than nominal: 39 and 33 ps at tt (rising and falling D), 64 and 55 ps at ss and 28 and 23 ps at ff. w rises 22 and 6 ps after the nominal slave move at tt, 25 and 21 ps at ss and 7 and -2 ps at ff (tb_shadowff_w against the band bench's s). An aperture from w rising to one inverter after it therefore ends inside the allowed span at every corner in this estimate, by margins of about 10 to 30 ps, and R changes only while w is high, so the NOR's mask still covers it and ERR keeps its present arcs. Mismatch of the inverter and of R's sampling point eats into those margins.
+
+### Choice
+
+A, the late-transition detector on the slave node with its reference from the window generator, because it is the only one of the three that can bring the late count to 0 at every load, and it also takes the comparator off Q, which the next issue asks for. Before it is drawn, a fresh review attacks its headroom (the nfet pass against the cross-coupled pull-ups at ss), its start-up, the timing of T_ref against the slave at the worst corner with real loads and with mismatch, and the race against the mask (design review, Review of the late-Q detector). The figures of the cost rows above are estimates from device counts and the measured timing, not from a drawn or simulated detector.
