@@ -2,9 +2,9 @@
 * Edges at 0.5, 4.5 and 8.5 ns (10 ps slews, 10 fF on Q); the first two store
 * the old level and D moves to the new one at ARRIVAL from the test edge at
 * 8.5 ns, from -320 ps to +20 ps in 2 ps steps. Each run prints the arrival,
-* CLK to Q of the test edge (0 when Q keeps the old level), Q before the next
-* edge and ERR before the next edge, as shares of the supply. The slave node s
-* is timed too: its crossing of half the supply after the edge.
+* CLK to Q, CLK to the slave node s, Q and ERR before the next edge as shares
+* of the supply, CLK to the slave inverter's output sb and CLK to w, each at
+* half the supply (the delays are 0 when Q keeps the old level).
 * Run with make sim BENCH=shadowff_pushout VIEW=Lay CELL=almon__shadowff_1.
 .include corner.inc
 .include dut.inc
@@ -28,6 +28,8 @@ let old = 0
 let new = 0
 let tq = 0
 let ts = 0
+let tsb = 0
+let tw = 0
 let qs = 0
 let es = 0
 let half = 0
@@ -50,6 +52,9 @@ while k lt 2
     tran 1p 12.4n 0 10p
     let tq = 0
     let ts = 0
+    let tsb = 0
+    meas tran twm trig v(CLK) val=$&half td=8.4n rise=1 targ v(xdut.w) val=$&half td=8.4n rise=1
+    let tw = twm
     meas tran qend find v(Q) at=12.35n
     meas tran eend find v(ERR) at=12.35n
     let qs = qend / high
@@ -58,14 +63,17 @@ while k lt 2
       if rising gt 0.5
         meas tran tqm trig v(CLK) val=$&half td=8.4n rise=1 targ v(Q) val=$&half td=8.4n rise=1
         meas tran tsm trig v(CLK) val=$&half td=8.4n rise=1 targ v(xdut.s) val=$&half td=8.4n rise=1
+        meas tran tsbm trig v(CLK) val=$&half td=8.4n rise=1 targ v(xdut.xmain_sb) val=$&half td=8.4n fall=1
       else
         meas tran tqm trig v(CLK) val=$&half td=8.4n rise=1 targ v(Q) val=$&half td=8.4n fall=1
         meas tran tsm trig v(CLK) val=$&half td=8.4n rise=1 targ v(xdut.s) val=$&half td=8.4n fall=1
+        meas tran tsbm trig v(CLK) val=$&half td=8.4n rise=1 targ v(xdut.xmain_sb) val=$&half td=8.4n rise=1
       end
       let tq = tqm
       let ts = tsm
+      let tsb = tsbm
     end
-    echo pushout $&rising $&a $&tq $&ts $&qs $&es
+    echo pushout $&rising $&a $&tq $&ts $&qs $&es $&tsb $&tw
     destroy all
     let a = a + 2e-12
   end

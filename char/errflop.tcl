@@ -435,10 +435,10 @@ proc errflop::slower {clean flagged} {
 
 # PULSE WIDTHS
 # High phase: a late D at t_close - m must still raise ERR when CLK is high
-# for only this long, after either history. Low phase: on-time D must be stored with no ERR glitch
-# over 10% of VDD. A short low phase leaves the master latch little time to
-# open before D comes and the delayed clock still high at the next edge, so
-# W rises late.
+# for only this long, after either history. Low phase: on-time D must be
+# stored with no ERR glitch over 10% of VDD. A short low phase leaves the
+# master latch little time to open before D comes and the delayed clock still
+# high at the next edge, so W rises late.
 proc errflop::high_probe {edge history clockSlew late width} {
     if {$width <= 0} { return 0 }
     set rampClock [ramp $clockSlew]
@@ -593,9 +593,7 @@ proc errflop::characterise {} {
         set margin [expr {max(10e-12, 0.05 * [measure::least $windows])}]
         dict set lates $row margin $margin
         foreach edge {rise fall} {
-            foreach history {hold switch} {
-                dict set lates $row $edge $history [expr {[lindex [dict get $result hold $edge] $row 0] - $margin}]
-            }
+            dict set lates $row $edge [expr {[lindex [dict get $result hold $edge] $row 0] - $margin}]
         }
     }
     dict set result late $lates
@@ -610,7 +608,7 @@ proc errflop::characterise {} {
     foreach slew $slews {
         incr i
         set rises {}
-        dict for {row edges} $lates { lappend rises [dict get $edges rise hold] }
+        dict for {row edges} $lates { lappend rises [dict get $edges rise] }
         set late [interpolate $clockSlews $rises $slew]
         set j -1
         foreach loadQ $loadsQ loadErr $loadsErr {
@@ -646,8 +644,8 @@ proc errflop::characterise {} {
         incr row
         set widths {}
         foreach edge {rise fall} {
+            set late [dict get $lates $row $edge]
             foreach history {hold switch} {
-                set late [dict get $lates $row $edge $history]
                 lassign [pulse_guess high $edge $late 0] guess step
                 lassign [search high [list errflop::high_probe $edge $history $clockSlew $late] $guess $step [span 0]] width used
                 note "high $edge $history clock $clockSlew late $late: guess $guess, found $width, $used runs"

@@ -24,6 +24,7 @@ set stated(err_rise) [libread::entry [libread::only $errArc cell_rise] 0 0]
 set stated(q_rise) [libread::entry [libread::only $qArc cell_rise] 0 0]
 set stated(energy_q_rise) [libread::entry [libread::only [libread::only $q internal_power] rise_power] 0 0]
 set stated(setup_rise) [libread::entry [libread::only [libread::timing $d setup_rising] rise_constraint] 0 0]
+set stated(setup_fall) [libread::entry [libread::only [libread::timing $d setup_rising] fall_constraint] 0 0]
 set stated(hold_fall) [libread::entry [libread::only [libread::timing $d hold_rising] fall_constraint] 0 0]
 set stated(hold_rise) [libread::entry [libread::only [libread::timing $d hold_rising] rise_constraint] 0 0]
 set stated(pulse_high) [libread::entry [libread::only [libread::timing $clk min_pulse_width] rise_constraint] 0 0]
@@ -44,12 +45,11 @@ if {![file readable $netlist]} {
 }
 
 set vdd 1.8
-set hold $stated(hold_fall)
-set late [expr {$hold - max(0.010, 0.05 * ($hold + $stated(setup_rise)))}]
-# The ERR arcs take D late in the history where Q holds, whose t_close is not
-# in Liberty, so that arrival comes from the characteriser's record.
-source [file join $runFolder result.tcl]
-set lateHold [expr {[dict get $result late 0 rise hold] * 1e9}]
+# Late D at t_close - m, m the larger of 10 ps and 5% of the lesser window
+set window [expr {min($stated(hold_rise) + $stated(setup_rise), $stated(hold_fall) + $stated(setup_fall))}]
+set margin [expr {max(0.010, 0.05 * $window)}]
+set late [expr {$stated(hold_fall) - $margin}]
+set lateHold [expr {$stated(hold_rise) - $margin}]
 set lines [list "* second opinion on almon__shadowff_1" ".lib $models tt" {*}[spice::netlist_lines $netlist] ".temp 25" \
     ".option method=gear reltol=1e-4" \
     "vpwr vpwr 0 $vdd" "vpb vpb 0 $vdd" "vgnd vgnd 0 0" "vnb vnb 0 0" \

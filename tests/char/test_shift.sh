@@ -67,16 +67,18 @@ close $handle
 set corner {window 0.5e-9 tail 0.3e-9}
 set ramp [expr {0.01e-9 / 0.6}]
 set base [expr {20e-12 + 0.5 * $ramp + 2 * 0.5e-9 + $ramp + 0.2e-9}]
-errflop::low_probe rise hold 0.01e-9 -175e-12 300e-12
-lassign [centres [dict get $sources vclk]] first fall rise
-lassign [centres [dict get $sources vd]] data
+# CLK fall, CLK rise and the D edge of one low-phase run
+proc low_edges {width} {
+    errflop::low_probe rise hold 0.01e-9 -175e-12 $width
+    lassign [centres [dict get $::sources vclk]] first fall rise
+    return [list $fall $rise [lindex [centres [dict get $::sources vd]] 0]]
+}
+lassign [low_edges 300e-12] fall rise data
 near "low phase of 300 ps" [expr {$rise - $fall}] 300e-12 1e-6
 near "D 175 ps before the edge" [expr {$data - $rise}] -175e-12 1e-6
 near "CLK falls at the base time" $fall $base 1e-6
 check "hold history of a rising D starts from q0" $started q0
-errflop::low_probe rise hold 0.01e-9 -175e-12 100e-12
-lassign [centres [dict get $sources vclk]] first fall rise
-lassign [centres [dict get $sources vd]] data
+lassign [low_edges 100e-12] fall rise data
 near "low phase of 100 ps" [expr {$rise - $fall}] 100e-12 1e-6
 near "D still 175 ps before the edge" [expr {$data - $rise}] -175e-12 1e-6
 near "D in the high phase at the base time" $data $base 1e-6

@@ -330,6 +330,21 @@ The band is set by the master latch's regeneration. When D changes just before t
 
 T_ref is the crux of A. It must come after the slave's move for on-time D and before its move at 10% push-out of Q at the smallest Liberty load, which is 0.1 times the CLK to Q at 0.5 fF later than nominal: 39 and 33 ps at tt (rising and falling D), 64 and 55 ps at ss and 28 and 23 ps at ff. w rises 22 and 6 ps after the nominal slave move at tt, 25 and 21 ps at ss and 7 and -2 ps at ff (tb_shadowff_w against the band bench's s). An aperture from w rising to one inverter after it therefore ends inside the allowed span at every corner in this estimate, by margins of about 10 to 30 ps, and R changes only while w is high, so the NOR's mask still covers it and ERR keeps its present arcs. Mismatch of the inverter and of R's sampling point eats into those margins.
 
+### A tried in a copy of the netlist
+
+A prototype of R (not drawn) was added to a copy of the extracted netlist: the qb inverter removed, the mux fed by R's two nodes, R as two cross-coupled inverters whose nodes a stack of three nfets (w, w through one more inverter, and s or sb) pulls low during the aperture. At tt it never took the slave's level, because the aperture from w rising to one inverter later lay inside the slave node's own transition: s rose from 10% to 90% of the supply in about 300 ps, and with s and sb both part way the two stacks fought. sb, the slave inverter's output, switches later and faster than s, and well after the mask, as the push-out bench gives at the nominal arrival:
+
+| Corner, D edge | CLK to w | CLK to s | CLK to sb | CLK to Q | sb after w | sampling point on sb for 10% of CLK to Q at 0.5 fF, after w |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80, rise | 190 ps | 176 ps | 265 ps | 405 ps | 75 ps | 114 ps |
+| tt_025C_1v80, fall | 188 ps | 192 ps | 281 ps | 362 ps | 93 ps | 126 ps |
+| ss_100C_1v60, rise | 332 ps | 314 ps | 482 ps | 697 ps | 150 ps | 214 ps |
+| ss_100C_1v60, fall | 321 ps | 318 ps | 456 ps | 594 ps | 135 ps | 190 ps |
+| ff_n40C_1v95, rise | 124 ps | 123 ps | 178 ps | 287 ps | 54 ps | 82 ps |
+| ff_n40C_1v95, fall | 123 ps | 132 ps | 201 ps | 256 ps | 78 ps | 101 ps |
+
+So R must sample sb, single-ended (a clocked inverter from sb with a keeper, as the shadow latch takes dn), in an aperture that opens with w and closes 80 to 215 ps after it, at a point that tracks the slave within about 10 to 30 ps over the corners. No net of the present cell switches there. The aperture's end needs a delay of its own, best a replica of the slave's path from clkp, which costs more than the estimate above: about +12 to +16 transistors.
+
 ### Choice
 
-A, the late-transition detector on the slave node with its reference from the window generator, because it is the only one of the three that can bring the late count to 0 at every load, and it also takes the comparator off Q, which the next issue asks for. Before it is drawn, a fresh review attacks its headroom (the nfet pass against the cross-coupled pull-ups at ss), its start-up, the timing of T_ref against the slave at the worst corner with real loads and with mismatch, and the race against the mask (design review, Review of the late-Q detector). The figures of the cost rows above are estimates from device counts and the measured timing, not from a drawn or simulated detector.
+A, the late-transition detector on the slave, with R taking sb in an aperture that opens with w and ends on a delay that tracks the slave, because it is the only one of the three that can bring the late count to 0 at every load, and it takes the comparator off Q as well. Before it is drawn, a fresh review attacks its headroom (the nfet pass against the cross-coupled pull-ups at ss), its start-up, the timing of T_ref against the slave at the worst corner with real loads and with mismatch, and the race against the mask (design review, Review of the late-Q detector). The figures of the cost rows above are estimates from device counts and the measured timing, not from a drawn or simulated detector.
