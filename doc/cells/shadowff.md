@@ -345,6 +345,8 @@ A prototype of R (not drawn) was added to a copy of the extracted netlist: the q
 
 So R must sample sb, single-ended (a clocked inverter from sb with a keeper, as the shadow latch takes dn), in an aperture that opens with w and closes 80 to 215 ps after it, at a point that tracks the slave within about 10 to 30 ps over the corners. No net of the present cell switches there. The aperture's end needs a delay of its own, best a replica of the slave's path from clkp, which costs more than the estimate above: about +12 to +16 transistors.
 
+A second prototype did that at tt: a clocked inverter from sb (three W 1.0 hvt pull-ups in series with sb, wb and the delayed w, three W 0.42 pull-downs with sb, w and its complement), a keeper at L 1.0 and an aperture from w to w through two inverters (the first with a pull-down at L 0.8 and 1.2). Its pull-up stack never set R for a rising Q inside the aperture, so every rising D was flagged, on time or not, and the extra gates on sb slowed CLK to Q rise from 405 to 444 ps. The sampling stage must therefore be lighter on sb and stronger than a three-high hvt stack. Both prototypes ran at tt only, on copies of the extracted netlist, and are not part of the design.
+
 ### Choice
 
 A, the late-transition detector on the slave, with R taking sb in an aperture that opens with w and ends on a delay that tracks the slave, because it is the only one of the three that can bring the late count to 0 at every load, and it takes the comparator off Q as well. Before it is drawn, a fresh review attacks its headroom (the nfet pass against the cross-coupled pull-ups at ss), its start-up, the timing of T_ref against the slave at the worst corner with real loads and with mismatch, and the race against the mask (design review, Review of the late-Q detector). The figures of the cost rows above are estimates from device counts and the measured timing, not from a drawn or simulated detector.
