@@ -284,3 +284,73 @@ Findings from trials of the library and the test block
      - Fixed. Every start state also sets the delay element, clkd, wb and w, which are known with CLK low.
      - ``make lib`` in every CI run.
 
+
+Review of the late-Q detector
+-----------------------------
+
+Option A of the late-Q study (design note, Study: closing the late-Q band) was reviewed before it was drawn, by a reviewer given only the requirements, the plan and the study. The reviewer built A and one variant on copies of the extracted netlist at the 57-site layout, with a 50 ps CLK slew and a 10 ps D slew unless stated. Those prototype decks were not kept in the project. A was dropped on these findings, so the fixes below are what the next candidate must meet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - R is never written. With R preset against s and one edge of on-time D, over three corners, pass nfets of W 0.42 to 1.68 um and R pull-ups of L 0.15 to 1.0 um, R flipped in none of 54 runs, because the overlap of w and its inverse peaks near 1.1 V for about 25 ps at tt. ERR then rises for on-time D at every corner.
+     - fatal
+     - A dropped. A sampler must be driven by a full-swing pulse of defined width, sized against its keeper at ss.
+     - Prototype only; pending plan:case:shadowff_late_q.
+   * - L2
+     - Pass nfets from s and sb into R let R's cross-coupled pair pull on the slave node. With the pass held open at tt a rising s stalled at 0.57 V for the whole window; with the planned aperture CLK to Q grew from 414 to 454 ps (D rising, 10 fF).
+     - fatal
+     - A dropped. Internal nodes of the main flop may drive only gates of a detector.
+     - Prototype only; pending plan:case:shadowff_late_q.
+   * - L3
+     - A reference taken from w must fall after every on-time slave move and before the move at 10% push-out. Over CLK slews of 10 to 650 ps and both D edges the allowed span after w is 8 to 25 ps at tt, 1 to 29 ps at ss and 10 to at most 19 ps at ff, for an ideal sampler, because w and the slave do not track the CLK slew alike (w - s moves by 30 ps at ff).
+     - fatal
+     - A dropped. The next candidate takes its reach from D's edges, placed a stated margin before the 10% push-out point at every corner and slew.
+     - Prototype only; pending plan:case:shadowff_late_q.
+   * - L4
+     - The study compared w with s only. A differential R on s and sb decides near their crossing, 45 to 70 ps after w for on-time D, so an aperture ending one inverter after w samples too early.
+     - serious
+     - Any sampler on the slave is timed against the node it actually resolves, not s alone.
+     - Prototype only.
+   * - L5
+     - A gate-input variant (three-high 0.84 um nfet stacks, aperture from w through three inverters, 117 ps at tt) still did not write R for on-time D at tt; s was at 1.2 to 1.46 V inside the effective aperture.
+     - serious
+     - None within an aperture taken from w.
+     - Prototype only.
+   * - L6
+     - The study expected Q to get faster without the qb inverter. A gate on s slowed the slave by 23 ps, and CLK to Q rose from 346 to 392 ps (D rising, tt, 0.5 fF).
+     - serious
+     - Budget a detector's load on the main flop against tcq_ratio before drawing.
+     - Prototype only; compare_shadowff_1 once a detector is drawn.
+   * - L7
+     - With a short CLK low phase w rises late against the slave: at ss, w - s for a rising D is 37 ps after a 1.6 ns low phase and 75 ps after 350 ps. A detector timed from w would then miss late data without a glitch, which glitch_minlow cannot see.
+     - minor
+     - A detector's reach is checked with the silent sweep at the low-phase minimum as well.
+     - Prototype only.
+   * - L8
+     - Mask race of R against w, not measured because no prototype wrote R.
+     - minor
+     - The glitch case of the window bench runs with any new detector, at ff and at the low-phase minimum.
+     - Not run.
+   * - L9
+     - A symmetric latch powers up anywhere, near mid-rail included, so every bench and characterisation run must set its start.
+     - minor
+     - States of the characteriser and the sign-off's start set every added latch.
+     - Not run.
+   * - L10
+     - A takes the cell from 3.56 to about 3.9 times dfxtp_1's area; the variant needed 16 devices, not 8.
+     - minor
+     - Area of the next candidate is stated in the study before drawing.
+     - Not run.
+   * - L11
+     - Leakage of a working R is not neutral: one more cross-coupled pair and two off pull-down stacks against the one qb inverter removed.
+     - minor
+     - Leakage of the next candidate at tt and ss is estimated in the study before drawing.
+     - Not run.

@@ -347,6 +347,12 @@ So R must sample sb, single-ended (a clocked inverter from sb with a keeper, as 
 
 A second prototype did that at tt: a clocked inverter from sb (three W 1.0 hvt pull-ups in series with sb, wb and the delayed w, three W 0.42 pull-downs with sb, w and its complement), a keeper at L 1.0 and an aperture from w to w through two inverters (the first with a pull-down at L 0.8 and 1.2). Its pull-up stack never set R for a rising Q inside the aperture, so every rising D was flagged, on time or not, and the extra gates on sb slowed CLK to Q rise from 405 to 444 ps. The sampling stage must therefore be lighter on sb and stronger than a three-high hvt stack. Both prototypes ran at tt only, on copies of the extracted netlist, and are not part of the design.
 
-### Choice
+### Choice and review
 
-A, the late-transition detector on the slave, with R taking sb in an aperture that opens with w and ends on a delay that tracks the slave, because it is the only one of the three that can bring the late count to 0 at every load, and it takes the comparator off Q as well. Before it is drawn, a fresh review attacks its headroom (the nfet pass against the cross-coupled pull-ups at ss), its start-up, the timing of T_ref against the slave at the worst corner with real loads and with mismatch, and the race against the mask (design review, Review of the late-Q detector). The figures of the cost rows above are estimates from device counts and the measured timing, not from a drawn or simulated detector.
+The study first chose A, the late-transition detector on the slave, because it was the only one of the three that could bring the late count to 0 at every load and would take the comparator off Q as well. A fresh review, given only the requirements, the plan and this study, built A and a variant on copies of the extracted netlist and dropped it (design review, Review of the late-Q detector):
+
+- R was never written. The aperture between w and its inverse peaks near 1.1 V for about 25 ps at tt, and in 54 runs over the three corners, pass widths of 0.42 to 1.68 um and pull-up lengths of 0.15 to 1.0 um, R never flipped, so ERR rose for on-time D.
+- Pass devices on s and sb let R drag the slave node: CLK to Q grew by 40 ps, and a gate-input variant still cost 46 ps on a rising Q.
+- The span itself is too narrow. Over CLK slews of 10 to 650 ps and both D edges, a reference taken from w must fall 8 to 25 ps after w at tt, 1 to 29 ps at ss and 10 to at most 19 ps at ff, for an ideal sampler, because w and the slave do not track the CLK slew alike.
+
+We take the review's conclusion: no reference on the slave separates an on-time move from one at 10% push-out by more than about 10 ps at ff, which mismatch and any real sampler use up. The next candidate takes the reach from the D side instead, as the transition-detector flop of the plan does: a detector on D's full-swing edges whose reach lies a stated margin before the main flop's 10% push-out point at every corner and slew, so that a D late enough to push Q out raises ERR whether or not the main flop takes it. It must itself be studied with numbers and reviewed before it is drawn, and the case stays open (signoff/pending).
