@@ -356,3 +356,16 @@ The study first chose A, the late-transition detector on the slave, because it w
 - The span itself is too narrow. Over CLK slews of 10 to 650 ps and both D edges, a reference taken from w must fall 8 to 25 ps after w at tt, 1 to 29 ps at ss and 10 to at most 19 ps at ff, for an ideal sampler, because w and the slave do not track the CLK slew alike.
 
 We take the review's conclusion: no reference on the slave separates an on-time move from one at 10% push-out by more than about 10 ps at ff, which mismatch and any real sampler use up. The next candidate takes the reach from the D side instead, as the transition-detector flop of the plan does: a detector on D's full-swing edges whose reach lies a stated margin before the main flop's 10% push-out point at every corner and slew, so that a D late enough to push Q out raises ERR whether or not the main flop takes it. It must itself be studied with numbers and reviewed before it is drawn, and the case stays open (signoff/pending).
+
+What it must meet follows from the setup tables of the committed Liberty (the 10% push-out point, in ps before the edge, over CLK slews of 10, 282 and 651 ps and D slews of the same values):
+
+| Corner, D edge | least | greatest | at 10 ps slews |
+|---|---|---|---|
+| tt_025C_1v80, rise | 50 | 327 | 148 |
+| tt_025C_1v80, fall | -58 | 339 | 61 |
+| ss_100C_1v60, rise | 67 | 506 | 249 |
+| ss_100C_1v60, fall | -90 | 434 | 119 |
+| ff_n40C_1v95, rise | 56 | 214 | 104 |
+| ff_n40C_1v95, fall | -16 | 275 | 37 |
+
+A detector with one fixed reach would have to lie before the greatest entry, and Liberty would then state that reach as the setup at every slew, up to 277 ps more than the main flop needs at tt (397 ps for a falling D). A D-side detector is therefore of use only if its reach follows the CLK and D slews as the master latch does, for example by watching dn, which carries D's slew into the master, and by opening from the clock buffers rather than from CLK itself. Neither B nor C can bring the late count to 0, and A could not be made to work, so no candidate yet meets the late count of 0 without padding the setup.
