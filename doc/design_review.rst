@@ -288,7 +288,7 @@ Findings from trials of the library and the test block
 Review of the late-Q detector
 -----------------------------
 
-Option A of the late-Q study (design note, Study: closing the late-Q band) was reviewed before it was drawn, by a reviewer given only the requirements, the plan and the study. The reviewer built A and one variant on copies of the extracted netlist at the 57-site layout, with a 50 ps CLK slew and a 10 ps D slew unless stated. Those prototype decks were not kept in the project. A was dropped on these findings, so the fixes below are what the next candidate must meet.
+Option A of the late-Q study (design note, Study: closing the late-Q band) was reviewed before it was drawn, in a fresh review given only the requirements, the plan and the study, which built A and one variant on copies of the extracted netlist at the 57-site layout, with a 50 ps CLK slew and a 10 ps D slew unless stated. Those prototype decks were not kept in the project. A was dropped on these findings, so the fixes below are what the next candidate must meet.
 
 .. list-table::
    :header-rows: 1

@@ -355,7 +355,7 @@ The study first chose A, the late-transition detector on the slave, because it w
 - Pass devices on s and sb let R drag the slave node: CLK to Q grew by 40 ps, and a gate-input variant still cost 46 ps on a rising Q.
 - The span itself is too narrow. Over CLK slews of 10 to 650 ps and both D edges, a reference taken from w must fall 8 to 25 ps after w at tt, 1 to 29 ps at ss and 10 to at most 19 ps at ff, for an ideal sampler, because w and the slave do not track the CLK slew alike.
 
-We take the review's conclusion: no reference on the slave separates an on-time move from one at 10% push-out by more than about 10 ps at ff, which mismatch and any real sampler use up. The next candidate takes the reach from the D side instead, as the transition-detector flop of the plan does: a detector on D's full-swing edges whose reach lies a stated margin before the main flop's 10% push-out point at every corner and slew, so that a D late enough to push Q out raises ERR whether or not the main flop takes it. It must itself be studied with numbers and reviewed before it is drawn, and the case stays open (signoff/pending).
+We take the review's conclusion: no reference on the slave separates an on-time move from one at 10% push-out by more than about 10 ps at ff, which mismatch and any real sampler use up. The next candidate takes the reach from the D side instead, as almon__tdetff is to do: a detector on D's full-swing edges whose reach lies a stated margin before the main flop's 10% push-out point at every corner and slew, so that a D late enough to push Q out raises ERR whether or not the main flop takes it. It must itself be studied with numbers and reviewed before it is drawn, and the case stays open (signoff/pending).
 
 What it must meet follows from the setup tables of the committed Liberty (the 10% push-out point, in ps before the edge, over CLK slews of 10, 282 and 651 ps and D slews of the same values):
 
