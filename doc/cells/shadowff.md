@@ -208,6 +208,8 @@ In the sign-off of the run of .ci/run at commit ef9b030 (two cores):
 
 No step and no counted pulse is silent. Every late arrival is a D just after the push-out setup, captured late while the shadow latch agrees (case S3, the next issue's; signoff/pending). The CPU is that of the two ngspice processes of each corner, 328, 406 and 284 steps and 56 pulses.
 
+With device mismatch the close edge moves. `signoff sim signoff/almon.toml silent_shadowff_1 --corner tt_025C_1v80 --samples 10` runs the sweep on ten samples of the kit's mismatch models with the sign-off's fixed seeds, on the 57-site layout. Five samples give silent 0, the others 8, 20, 21, 23 and 34, every one of them a step within 45 ps before Liberty's t_close (the earliest a rising D at 677 ps against t_close 722 ps), after both histories; late is 5 to 15 per sample. This is a score, not a gate. Liberty states the nominal t_close, and a sample whose window closes earlier loses the last arrivals before it, so the flop is not yet free of silent errors under mismatch: t_close needs a guard of the close edge's spread, or a window whose close varies less (review row B11).
+
 Before the close-edge fix (the run of .ci/run at commit 3758841, 50 ps steps) the sweep found 22, 28 and 18 silent arrivals: after the hold history a falling D from 313 to 391 ps at tt, 508 to 652 ps at ss and 223 to 262 ps at ff, and a rising D in the last 10 to 20 ps before t_close; after the turn history a falling D at 650 to 652 ps at ss.
 
 ## Close edge and history
