@@ -225,7 +225,7 @@ The shadow latch takes D through its TG from dn while w is high and holds it wit
 | ff_n40C_1v95, fall | 199.4 / 260.7 ps | 61.3 ps | 375.7 / 383.6 ps | 7.9 ps | 20.8 ps |
 | ff_n40C_1v95, rise | 292.7 / 306.2 ps | 13.5 ps | 462.7 / 466.7 ps | 4.0 ps | 20.8 ps |
 
-The cause, on the 56-site extracted netlist at tt with a falling D at 320 ps: after the turn history sh had fallen to 0.24 V when the late D came, but shb had only begun to rise (0.05 V), because the shadow inverter's hvt pull-up at L 0.25 drives shb's 2.9 fF of wiring and four gates; sh, pulled back up through the TG, reached 1.0 V with shb still at 0.4 V, and the keeper's pfet leg took sh high when w fell. After the hold history shb stayed above 1.1 V, so as wb rose about 70 ps before w fell, the TG's pfet turned off and the keeper's nfet leg turned on against the weak TG nfet, and sh, which had reached 1.04 V, was pulled back. The turn history thus kept part of the new level from the previous cycle, and its close came 87 ps later.
+The cause, on the 56-site extracted netlist at tt with a falling D at 320 ps (a transient with the same histories and stimulus, 4 ns period, node voltages read every 25 ps; the deck was not kept): after the turn history sh had fallen to 0.24 V when the late D came, but shb had only begun to rise (0.05 V), because the shadow inverter's hvt pull-up at L 0.25 drives shb's 2.9 fF of wiring and four gates; sh, pulled back up through the TG, reached 1.0 V with shb still at 0.4 V, and the keeper's pfet leg took sh high when w fell. After the hold history shb stayed above 1.1 V, so as wb rose about 70 ps before w fell, the TG's pfet turned off and the keeper's nfet leg turned on against the weak TG nfet, and sh, which had reached 1.04 V, was pulled back. The turn history thus kept part of the new level from the previous cycle, and its close came 87 ps later.
 
 The fix gives the catch-up time rather than drive. Sizing the latch for speed did close the gap (pull-ups at L 0.15 in the D inverter, the shadow inverter and the mux), but raised sleep leakage to 28.3 / 69.8 / 79.5 pW, 1.85 and 2.00 times dfxtp_1 at tt and ff, because each off hvt pull-up at L 0.15 adds 3 to 7 pA of GIDL. A weaker keeper (its w and wb legs at L 0.7 and 1.5 um) moved both closes later without narrowing the gap. The delay element's slow pull-up at L 0.92 um (from 0.55) moves the close by 116 to 435 ps, so the catch-up ends well before a late D can reach the latch. The D inverter and shadow inverter pull-ups at L 0.2 (1.94 against 1.83 pA of GIDL at tt), the keeper's shb pull-up at W 0.42 and the TG and mux nfets at L 0.15 shorten the catch-up further. With those pull-ups still at L 0.25 the ff gap of a falling D was 16 ps, against a margin of about 20 ps (the extracted netlist with its sizes edited, not a generated layout). The rise window at ss, 1420 ps, stays under the specification's 1500 ps. The cost is a 57th site, a t_close 116 to 435 ps later, which a block pays in hold padding, and a later CLK to ERR.
 
