@@ -216,7 +216,6 @@ proc silent::runs {output count} {
     return $runs
 }
 
-
 # A level as 0 or 1; a level in between or a missing one is no answer.
 proc silent::level {name volts vdd} {
     variable missing
