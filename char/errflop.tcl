@@ -436,9 +436,9 @@ proc errflop::slower {clean flagged} {
 # PULSE WIDTHS
 # High phase: a late D at t_close - m must still raise ERR when CLK is high
 # for only this long, after either history. Low phase: on-time D must be
-# stored with no ERR glitch over 10% of VDD. A short low phase leaves the
-# master latch little time to open before D comes and the delayed clock still
-# high at the next edge, so W rises late.
+# stored within Q's push-out limit and with no ERR glitch over 10% of VDD.
+# A short low phase leaves the master latch little time to open before D
+# comes and the delayed clock still high at the next edge, so W rises late.
 proc errflop::high_probe {edge history clockSlew late width} {
     if {$width <= 0} { return 0 }
     set rampClock [ramp $clockSlew]
@@ -468,7 +468,8 @@ proc errflop::high_probe {edge history clockSlew late width} {
 }
 
 # D reaches the new level at ARRIVAL from the rising edge that ends the low
-# phase, the latest on-time D (t_open - m). The first edge keeps the stored
+# phase, the latest on-time D (t_open - m), with the first D slew of the
+# setup table that gave t_open. The first edge keeps the stored
 # bit (hold) or turns it over to the old level (switch), so that Q and the
 # shadow latch either hold or turn at the edge before. A DC start with CLK
 # high leaves the master latch to chance, so the run starts with CLK low,
@@ -484,11 +485,17 @@ proc errflop::low_probe {edge history clockSlew arrival width} {
     set old [expr {$edge eq "rise" ? 0 : 1}]
     set stored [expr {$history eq "hold" ? $old : 1 - $old}]
     set waves [run q$stored [list 0 [list $first $clockSlew $fall $clockSlew $rise $clockSlew]] \
-        [list $old [list [expr {$rise + $arrival}] [dict get $::cell quick]]] [first_loads] $stop]
+        [list $old [list [expr {$rise + $arrival}] [lindex [dict get $::cell data_slews] 0]]] [first_loads] $stop]
     set glitch [measure::peak [dict get $waves time] [dict get $waves error] $first $stop]
     set q [at $waves output [expr {$stop - 1e-12}]]
     set taken [expr {$old ? $q < 0.1 * $::vdd : $q > 0.9 * $::vdd}]
-    return [expr {$taken && $glitch < 0.1 * $::vdd}]
+    # Q must also be on time: after a short low phase the master can be left
+    # near its switching point and resolve late with ERR low.
+    set limit [expr {$rise + (1 + [dict get $::cell pushout]) * [reference $edge $clockSlew]}]
+    if {[catch {measure::crossing [dict get $waves time] [dict get $waves output] [expr {0.5 * $::vdd}] $edge $rise} crossed]} {
+        return 0
+    }
+    return [expr {$taken && $crossed <= $limit && $glitch < 0.1 * $::vdd}]
 }
 
 # PIN CAPACITANCE

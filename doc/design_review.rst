@@ -358,3 +358,58 @@ Option A of the late-Q study (design note, Study: closing the late-Q band) was r
      - minor
      - Leakage of the next candidate at tt and ss is estimated in the study before drawing.
      - Not run.
+
+Review of the early latch
+-------------------------
+
+Option D of the late-Q study (design note, Option D: an early latch on D) was reviewed before it was drawn, in a fresh review given the requirements, the plan, the study and its prototype netlist (the extracted netlist of the 57-site layout with option D's devices and 1 fF on each new node). Its decks were not kept in the project. Unless stated, runs had 10 fF on Q, 2 fF on ERR and 10 ps slews. D is not drawn in this form; the fixes below are what its revision (design note, Option D from dn) must meet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - E1
+     - A slow rising D arrives late and silent. With a 651 ps D slew the rising lead is -19.8 ps at ss (turn history, CLK 10 ps) and -4.2 ps at tt, with the 10% push-out arrival simulated, Q right and late (761 against 691 ps at ss) and ERR low; with 0.5 fF on Q the ss lead falls to -31.2 ps. The early latch's pull-down is gated by D and conducts from about Vtn, while the master reads dn.
+     - fatal
+     - Take the early latch's input from dn. Unresized, the rising lead then stays at 103 to 109 ps at tt, 149 to 150 ps at ss and 82 to 88 ps at ff over D slews of 10 to 651 ps.
+     - Prototype only; pending plan:case:shadowff_late_q.
+   * - E2
+     - At ff a late rising D followed by on-time high D leaves ERR high for three more cycles (1.04 VDD) with Q right: the early slave's two series 1.0 um hvt pull-ups cannot write f against its 0.42/1.0 um keeper within the window while sh already holds the new level. Six of 48 forced start-up states at ff keep ERR high through four edges.
+     - fatal
+     - A weaker keeper (L 2.0 um cleared the one ff run made) or one clocked off while w is high, and a stronger pull-up stack.
+     - Prototype only.
+   * - E3
+     - With CLK low for the Liberty minimum (213, 334, 163 ps) on-time rising D leaves e at 1.2 to 1.4 V at tt, and ERR is high at the end of every cycle with D high, at every corner and load. The early latch needs 320 to 400, 520 to 650 and 200 to 250 ps of low phase, because the capacitor that buys its rising lead slows its write. Its reach also depends on the low phase (a rising D 36 ps inside the setup is flagged with a 320 ps low phase at tt).
+     - fatal
+     - A lead that does not come from a slow write, or a low-phase minimum set by the early latch; setup tables taken at the low-phase minimum.
+     - Prototype only; pending plan:case:shadowff_late_q.
+   * - E4
+     - Present cell: at ss with CLK low for its 334 ps minimum the master only just resolves, and falling Q crosses half the supply 793 to 823 ps after the edge against 605 ps nominal (1.31 to 1.36 times) with ERR under 0.01 VDD, a late Q with no flag. The characteriser's low-phase search checks ERR and Q's final level for one on-time D, not Q's delay, and not the 11-edge pattern the review used. In the prototype one more gate on clkn makes the master resolve to the old level (Q wrong on four cycles of ten).
+     - serious
+     - The low-phase search now also requires Q inside its 10% push-out limit, with D at the first D slew of the setup table. The minima grew from 213, 334 and 163 ps to 264, 416 and 189 ps, at which the review's kind of pattern gives CLK to Q at most 1.04 times that after a 2 ns low phase (1.36 at ss before).
+     - benches/tb_shadowff_lowq.spice at every corner; tests/char/test_second_low.sh at tt (fails on the previous Liberty); tests/char/test_probe_margins.sh (low-phase cases).
+   * - E5
+     - The falling lead grows with the CLK slew, from 47 to 110 ps at 10 ps to 464 ps at tt and 588 ps at ss at 651 ps, because the pull-up is gated by CLK itself. The ss falling window then reaches 1578 to 1650 ps against the 1500 ps bound, and the falling setup 495 ps where the master needs -93 ps.
+     - serious
+     - Clock the pull-up from clkp so that both halves close with the master. In the review's run (turn history, D 10 ps) the falling lead at CLK 651 ps drops to 24 ps at tt and 20 ps at ss (79 and 75 ps at CLK 10 ps), but the 1.5 um gate on clkp slows falling Q from 367 to 391 ps at tt and from 605 to 642 ps at ss, about 6%. A smaller pull-up on clkp is the trade to study.
+     - Prototype only.
+   * - E6
+     - The ff rising lead is 7.1 ps at 10 ps slews and 1.4 to 2.8 ps at D 282 ps (tt and ff), inside the 1.4 ps search step and any mismatch between the early latch and the master.
+     - serious
+     - The lead target includes a stated mismatch allowance, checked over mismatch samples.
+     - Prototype only.
+   * - E7
+     - The prototype leaves the old NOR's pull-up node with only its extracted couplings, and ngspice reports a singular matrix there in every deck.
+     - minor
+     - Prototype artefact; a drawn cell has no such net. Results unaffected.
+     - Not needed.
+   * - E8
+     - Option D needs a third net (e or f) across the main flop's master and slave, which already carry dn and wb and their own nets on the six met1 tracks and two li1 bars; with the early latch right of the slave the Q pin loses its access, and with it between the slave inverter and the Q inverter some net of the shadow latch and comparator (f, y, wb, mux or qb) does not fit in any of the 82 orders of those blocks tried. The cell would be 85 sites.
+     - serious
+     - Lay out the main flop again with room for through nets (clock inverters among the devices they drive, short clkn, clkp and Q) before drawing D.
+     - Generator runs on the option D columns (not committed).

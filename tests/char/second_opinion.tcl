@@ -28,6 +28,7 @@ set stated(setup_fall) [libread::entry [libread::only [libread::timing $d setup_
 set stated(hold_fall) [libread::entry [libread::only [libread::timing $d hold_rising] fall_constraint] 0 0]
 set stated(hold_rise) [libread::entry [libread::only [libread::timing $d hold_rising] rise_constraint] 0 0]
 set stated(pulse_high) [libread::entry [libread::only [libread::timing $clk min_pulse_width] rise_constraint] 0 0]
+set stated(pulse_low) [libread::entry [libread::only [libread::timing $clk min_pulse_width] fall_constraint] 0 0]
 set qLoad [libread::index [libread::only $qArc cell_rise] index_2 0]
 set errLoad [libread::index [libread::only $errArc cell_rise] index_2 0]
 foreach group [libread::children $cell leakage_power] {
@@ -122,6 +123,15 @@ foreach {name share} {pulse_full 1.0 pulse_short 0.7} {
         "tran 1p 2.5n" \
         "meas tran $name find v(err) at=2.49n"
 }
+# Pulse low: D rises 1 ns into a 2 ns high phase, after t_close, and CLK is
+# then low for the table's width. Q must rise within its push-out limit of
+# q_rise at the next edge.
+set fall [expr {$edge + 2e-9}]
+set rise [expr {$fall + $stated(pulse_low) * 1e-9}]
+lappend lines "alter @vd\[pwl\] = \[ 0 0 [expr {$edge + 1e-9 - 0.0083e-9}] 0 [expr {$edge + 1e-9 + 0.0083e-9}] $vdd \]" \
+    "alter @vclk\[pwl\] = \[ 0 0 0.1n 0 0.1167n $vdd [expr {$fall - 0.0083e-9}] $vdd [expr {$fall + 0.0083e-9}] 0 [expr {$rise - 0.0083e-9}] 0 [expr {$rise + 0.0083e-9}] $vdd \]" \
+    "tran 1p [expr {$rise + 1e-9}]" \
+    "meas tran pulse_low_q trig v(clk) val=[expr {$vdd / 2}] rise=2 targ v(q) val=[expr {$vdd / 2}] rise=1"
 lappend lines "quit" ".endc" ".end"
 set deck [file join $work second_opinion.spice]
 set handle [open $deck w]
@@ -137,7 +147,7 @@ if {[regexp -line {^Error|failed|aborted|timestep too small} $text problem]} { e
 # Written in full to a part file and then renamed, so that a reader never
 # takes a cut or empty file for a result.
 set figures {}
-foreach name {leakage q_rise q_rise_after err_start energy_q_rise err_rise setup_reference setup_early setup_late hold_after hold_before pulse_full pulse_short} {
+foreach name {leakage q_rise q_rise_after err_start energy_q_rise err_rise setup_reference setup_early setup_late hold_after hold_before pulse_full pulse_short pulse_low_q} {
     if {![regexp -line "^$name\\s+=\\s+(\\S+)" $text -> value] || ![string is double -strict $value]} {
         error "ngspice gave no $name (log $log)"
     }

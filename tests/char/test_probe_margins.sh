@@ -19,6 +19,7 @@ close $handle
 # ERR sits at err, w falls at te + close, and sh - shb is lean. A q or close
 # of "never" leaves that net where it starts.
 set q never
+set qlast 0
 set err 0.0
 set close never
 set lean 0.0
@@ -27,6 +28,15 @@ proc spice::transient {sources loads stop probes path options} {
     set clock [dict get $sources vclk]
     foreach {time volts} $clock { if {$volts > 0} break; set before $time }
     set te [expr {$before + 0.5 * ([lindex $clock 4] - $before)}]
+    # with qlast set, Q moves at the last rising CLK edge instead
+    if {$::qlast} {
+        set last 0
+        foreach {time volts} $clock {
+            if {$volts > 0 && $last == 0} { set te [expr {0.5 * ($before + $time)}] }
+            set before $time
+            set last $volts
+        }
+    }
     set start [expr {[dict get $::cell states $::state s] * $::vdd}]
     set times {}
     for {set k 0} {$k <= 400} {incr k} { lappend times [expr {$stop * $k / 400.0}] }
@@ -114,5 +124,20 @@ set err 0.89
 near "ERR just under half of VDD: fail" [lindex [errflop::high_probe rise switch 0.01e-9 459e-12 614e-12] 0] 0
 set q never
 near "Q never crosses: fail without a margin" [errflop::high_probe rise switch 0.01e-9 459e-12 614e-12] 0
+
+# LOW PHASE: Q stored within its push-out limit after the short low phase
+dict set errflop::references "rise 0.01e-9" 300e-12
+set qlast 1
+set err 0.0
+set q [expr {$limit - 5e-12}]
+near "low phase, Q 5 ps inside its limit: pass" [errflop::low_probe rise hold 0.01e-9 -200e-12 400e-12] 1
+set q [expr {$limit + 0.1e-12}]
+near "low phase, Q just past its limit: fail" [errflop::low_probe rise hold 0.01e-9 -200e-12 400e-12] 0
+set q never
+near "low phase, Q never crosses: fail" [errflop::low_probe rise hold 0.01e-9 -200e-12 400e-12] 0
+set q [expr {$limit - 5e-12}]
+set err 0.2
+near "low phase, ERR glitch over 10% of VDD: fail" [errflop::low_probe rise hold 0.01e-9 -200e-12 400e-12] 0
+set err 0.0
 finish
 TCL

@@ -143,7 +143,7 @@ CLK to ERR is taken for D 100 ps after the edge, so it is not the Liberty arc, w
 
 ## Liberty
 
-The characteriser (char/) runs on the netlist that `signoff extract` writes and produces lib/almon__CORNER.lib with `make lib` and `make views`. ngspice reads the models with ngbehavior=hsa, as the kit's spinit and the sign-off do. The figures below are the first table entries (10 ps slews, smallest load) of the Liberty committed with the 57-site layout (commit ef9b030).
+The characteriser (char/) runs on the netlist that `signoff extract` writes and produces lib/almon__CORNER.lib with `make lib` and `make views`. ngspice reads the models with ngbehavior=hsa, as the kit's spinit and the sign-off do. The figures below are the first table entries (10 ps slews, smallest load) of the Liberty committed with the 57-site layout (commit ef9b030), except the low minimum, which is from the Liberty made after the low-phase search also timed Q (below).
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
@@ -151,15 +151,30 @@ The characteriser (char/) runs on the netlist that `signoff extract` writes and 
 | CLK to ERR rise / fall | 1201 / 246 ps | 1994 / 428 ps | 781 / 159 ps |
 | setup, D rise / fall | 148 / 61 ps | 249 / 119 ps | 104 / 37 ps |
 | hold (t_close), D rise / fall | 722 / 588 ps | 1172 / 970 ps | 466 / 378 ps |
-| CLK high / low minimum | 807 / 213 ps | 1332 / 334 ps | 516 / 163 ps |
+| CLK high / low minimum | 807 / 264 ps | 1332 / 416 ps | 516 / 189 ps |
 | leakage, mean of four states | 20.7 pW | 67.9 pW | 58.2 pW |
 | CLK / D capacitance | 7.8 / 4.3 fF | 7.7 / 4.1 fF | 8.0 / 4.4 fF |
 
 The input capacitances are several times dfxtp_1's, because CLK also drives the delay element and the window NAND, and the D inverter pull-up is two W 1.0 um fingers.
 
-t_close is the latest arrival that still raises ERR after either history, Q and the shadow latch holding at the edge or turning over at it: each search ends on the first arrival without ERR, and Liberty states the earlier of the two histories less the search's 1 ps. The minimum low phase is the shortest one after which D at t_open - m (the latest on-time arrival, m as in the window bench) is stored with ERR under 10% of VDD after both histories; when the low phase is shorter than t_open - m, D comes in the high phase before. The minimum high phase is the shortest one after which D at t_close - m still raises ERR after both histories.
+t_close is the latest arrival that still raises ERR after either history, Q and the shadow latch holding at the edge or turning over at it: each search ends on the first arrival without ERR, and Liberty states the earlier of the two histories less the search's 1 ps. The minimum low phase is the shortest one after which D at t_open - m (the latest on-time arrival, m as in the window bench, at the first D slew of the setup table) is stored, with Q inside its 10% push-out limit and ERR under 10% of VDD, after both histories; when the low phase is shorter than t_open - m, D comes in the high phase before. The minimum high phase is the shortest one after which D at t_close - m still raises ERR after both histories.
 
-The low minimum is set by the main flop, not by the delay element's recovery. With D settled 600 ps before the edge (benches/tb_shadowff_low.spice, `make sim BENCH=shadowff_low VIEW=Lay`, low phases of 120 to 400 ps), the window opens again for low phases from 150 ps at tt (260 ps at ss, 120 ps at ff), and ERR then flags that Q kept the old level; Q takes the new level from 190 ps for a rising D and 210 ps for a falling D at tt (300 and 330 ps at ss, 150 ps for both at ff). Below the window's own limit Q and the shadow latch both keep the old level and ERR stays low, which only a low phase far under its minimum can cause. A faster delay element would therefore not shorten the low minimum; a faster clock inverter pull-up, which opens the master sooner, would. The tt minimum, 213 ps, is 1.1 times half the tt CLK to Q and lies within 5 ps of dfxtp_1's 208 ps. The constraint searches step towards the point where the margin of each run (Q's time inside its push-out limit, the shadow latch's lean after the window closes, ERR's level) crosses zero and then close a 1 ps bracket, at trtol 4 with device bypass, while the tables keep trtol 1. In the run of .ci/run pinned to two cores at commit f4972f0, with other simulations on the machine, the flop took 416, 423 and 427 runs and 84.2, 96.7 and 103.4 CPU seconds at tt, ss and ff, and the merge gate 8.8 to 13.5 s, against the budget of 120 s. Before the margin searches the same runs had taken 506 to 529 runs and 109 to 131 s (commits 8c08ad2 and f7a4253). On the 57-site layout, whose longer window lengthens every run and whose pulse searches run after both histories, the run of .ci/run at commit ef9b030 took 499, 517 and 501 runs and 87.9, 86.1 and 94.9 CPU seconds for the flop, and 8.3 to 8.9 s for the gate. The CLK to Q rise is the slower of the error-free state and the cycle right after a flagged error, in which Q rose 6 to 21% more slowly on the 55-site layout because ERR clears at the same edge.
+The low minimum is set by the main flop, not by the delay element's recovery. With D settled 600 ps before the edge (benches/tb_shadowff_low.spice, `make sim BENCH=shadowff_low VIEW=Lay`, low phases of 120 to 400 ps), the window opens again for low phases from 150 ps at tt (260 ps at ss, 120 ps at ff), and ERR then flags that Q kept the old level; Q takes the new level from 190 ps for a rising D and 210 ps for a falling D at tt (300 and 330 ps at ss, 150 ps for both at ff). Below the window's own limit Q and the shadow latch both keep the old level and ERR stays low, which only a low phase far under its minimum can cause. A faster delay element would therefore not shorten the low minimum; a faster clock inverter pull-up, which opens the master sooner, would.
+
+Q taking the new level is not enough, because a master that opens late is left near its switching point and resolves late. The low-phase search used to check only Q's final level and ERR, and the Liberty of commit 0dadda1 stated 213, 334 and 163 ps. benches/tb_shadowff_lowq.spice (`make sim BENCH=shadowff_lowq VIEW=Lay CELL=almon__shadowff_1`) runs eleven edges with 2 ns high phases, D settled 1.194 ns after the edge before, and 10 fF on Q, and times every edge at which Q turns (worst of the three turns of each kind; the highest ERR is the largest over the run):
+
+| Corner | low phase | CLK to Q rise / fall | against a 2 ns low phase | highest ERR |
+|---|---|---|---|---|
+| tt_025C_1v80 | 213 ps (before) | 458 / 389 ps | 1.13 / 1.07 | 0.8% of VDD |
+| tt_025C_1v80 | 264 ps (now) | 422 / 364 ps | 1.04 / 1.00 | 0.8% of VDD |
+| ss_100C_1v60 | 334 ps (before) | 766 / 812 ps | 1.14 / 1.36 | 0.8% of VDD |
+| ss_100C_1v60 | 416 ps (now) | 703 / 607 ps | 1.04 / 1.02 | 0.8% of VDD |
+| ff_n40C_1v95 | 163 ps (before) | 315 / 258 ps | 1.10 / 1.01 | 0.8% of VDD |
+| ff_n40C_1v95 | 189 ps (now) | 300 / 255 ps | 1.04 / 1.00 | 0.8% of VDD |
+
+Before, Q came up to 1.36 times late with ERR low at ss, the case that the review of the early latch found (design review row E4). The search now also requires Q inside its push-out limit, and it takes D at the first D slew of the setup table, as t_open was found; with the 50 ps D slew it used before, a falling D at t_open - m lay past the 10% point at ff, where the falling setup grows from 37 to 157 ps between 10 and 282 ps D slews. The minima grew to 264, 416 and 189 ps (10 ps CLK slew; at the slower CLK slews they moved by at most 22 ps, either way), which the window bench's glitch_minlow case uses as before. The tt minimum is 1.27 times dfxtp_1's 208 ps. tests/char/test_second_low.sh checks the tt entry with a deck of its own: Q rises 365 ps after the stated low phase against a limit of 381 ps, and the same deck gives 401 ps on the previous Liberty.
+
+The constraint searches step towards the point where the margin of each run (Q's time inside its push-out limit, the shadow latch's lean after the window closes, ERR's level) crosses zero and then close a 1 ps bracket, at trtol 4 with device bypass, while the tables keep trtol 1. In the run of .ci/run pinned to two cores at commit f4972f0, with other simulations on the machine, the flop took 416, 423 and 427 runs and 84.2, 96.7 and 103.4 CPU seconds at tt, ss and ff, and the merge gate 8.8 to 13.5 s, against the budget of 120 s. Before the margin searches the same runs had taken 506 to 529 runs and 109 to 131 s (commits 8c08ad2 and f7a4253). On the 57-site layout, whose longer window lengthens every run and whose pulse searches run after both histories, the run of .ci/run at commit ef9b030 took 499, 517 and 501 runs and 87.9, 86.1 and 94.9 CPU seconds for the flop, and 8.3 to 8.9 s for the gate. With Q timed in the low-phase search, `make lib` on this machine with other simulations running took 509, 520 and 499 runs and 94.0, 95.9 and 98.3 CPU seconds for the flop. The CLK to Q rise is the slower of the error-free state and the cycle right after a flagged error, in which Q rose 6 to 21% more slowly on the 55-site layout because ERR clears at the same edge.
 
 ERR is described by a second ff group whose state is set at every rising edge and whose inverted output is ERR, so ERR is high at power-up as in the cell. `signoff run` passes liberty, logic and arcs at all three corners.
 
@@ -371,3 +386,58 @@ What it must meet follows from the setup tables of the committed Liberty (the 10
 | ff_n40C_1v95, fall | -16 | 275 | 37 |
 
 A detector with one fixed reach would have to lie before the greatest entry, and Liberty would then state that reach as the setup at every slew, up to 277 ps more than the main flop needs at tt (397 ps for a falling D). A D-side detector is therefore of use only if its reach follows the CLK and D slews as the master latch does, for example by watching dn, which carries D's slew into the master, and by opening from the clock buffers rather than from CLK itself. Neither B nor C can bring the late count to 0, and A could not be made to work, so no candidate yet meets the late count of 0 without padding the setup.
+
+### D: an early latch on D
+
+A fourth option takes the reach from the D side, as the review suggested, but with the main flop's own clock so that it tracks. An early latch takes D while CLK is low and closes at the rising edge like the master, only slower, so that it keeps the old D for every arrival from some lead before the master's 10% push-out point on. An early slave takes the early latch's value while w is high and holds it for the rest of the cycle. The comparator then flags two cases: the shadow latch against Q, as now, and the shadow latch against the early slave. A D that moves after the early latch closed leaves the early slave at the old level and the shadow latch at the new one, so ERR rises whether or not the main flop took D, and Liberty's setup becomes the early latch's reach. The comparison with Q stays, so that a D pulse which the main flop takes but neither latch keeps is still flagged.
+
+| Block | Devices | W/L (um) |
+|---|---|---|
+| early latch, input | clocked inverter from D: pull-down clkn over D, pull-up CLK over D | n 0.42/0.15 (clkn), 0.42/0.3 (D); p 1.5/0.15 (both) |
+| early latch, load | nfet capacitor on the latch node e, source and drain on VGND | 1.0/0.5 |
+| early latch, hold | inverter e to eb, keeper from eb clocked by n1 (the delay element's first node) and CLK | 0.42/0.15, p 2.0/0.15; keeper 0.42/0.15 |
+| early slave | clocked inverter from e on w and wb, inverter, keeper | p 1.0/0.15, n 0.42/0.15; keeper 0.42/1.0 |
+| comparator | a second mux (the early slave's f and fb, selected by sh and shb) and an AOI21 in place of the NOR: ERR = not(w + x y) | as the first mux; AOI n 0.42/0.18 |
+
+That is 25 devices more (81 in all) and the NOR's 4 become the AOI's 6. The pull-down's clock is clkn, the master's own, so that the early latch closes with the master at every corner and CLK slew; a pull-down clocked from n1, the delay element's node, or a D device longer than 0.3 um made the lead spread by 40 to 80 ps over the corners. The pull-up is clocked by CLK itself, which keeps that load off clkp. The capacitor slows the latch node's fall (rising D) much more than its rise, because an nfet capacitor is large only while its gate is high.
+
+A copy of the extracted netlist of the 57-site layout (commit 0dadda1) with these devices added, without the layout's wiring and with 1 fF on each new node, was swept with the deck of benches/tb_shadowff_band.spice: D moves from 260, 420 or 200 ps (tt, ss, ff) before the edge to 20, 40 or 8 ps before it in 4 ps steps, after the hold history, with 10 ps slews and 10 fF on Q. The present cell's columns come from the committed bench itself (`make sim BENCH=shadowff_band VIEW=Lay CELL=almon__shadowff_1`), which starts 300, 500 or 260 ps before the edge. The lead is the 10% push-out arrival (CLK to Q over 1.1 times that at the earliest arrival) less the earliest arrival that raises ERR; a positive lead means every late arrival is flagged.
+
+| Corner, D edge | now: 10% push-out / latest captured / earliest flagged | now: lead | option D: 10% push-out / earliest flagged | option D: lead | CLK to Q at the earliest arrival, now / option D |
+|---|---|---|---|---|---|
+| tt_025C_1v80, rise | -140 / -100 / -96 ps | -44 ps | -128 / -152 ps | 24 ps | 406 / 419 ps |
+| tt_025C_1v80, fall | -64 / -52 / -48 ps | -16 ps | -60 / -160 ps | 100 ps | 362 / 367 ps |
+| ss_100C_1v60, rise | -240 / -180 / -176 ps | -64 ps | -224 / -276 ps | 52 ps | 675 / 696 ps |
+| ss_100C_1v60, fall | -132 / -92 / -88 ps | -44 ps | -124 / -232 ps | 108 ps | 596 / 604 ps |
+| ff_n40C_1v95, rise | -100 / -64 / -60 ps | -40 ps | -88 / -96 ps | 8 ps | 287 / 296 ps |
+| ff_n40C_1v95, fall | -36 / -32 / -28 ps | -8 ps | -36 / -128 ps | 92 ps | 256 / 259 ps |
+
+With option D the master's clkn carries one more gate, which moves its 10% point 4 to 16 ps closer to the edge; each lead is taken against the point of its own netlist. The sweep's late arrivals (right Q, CLK to Q over 1.1 times that at the earliest arrival, ERR low) fall from 2 to 16 per corner and edge to 0 at every corner and edge.
+
+Costs against the present cell: CLK to Q 1 to 3% slower (the clkn gate and the larger CLK input); the setup grows by the lead, 8 to 52 ps for a rising D and 92 to 108 ps for a falling D; the ss rising window, now 1421 ps against the 1500 ps bound, would reach about 1473 ps; 25 devices, about 12 more sites (area ratio about 4.3); leakage of about 25 more devices, which takes the ff ratio over 1.5 (sleep leakage, signoff/pending).
+
+First choice: D. It was the only option that brought the late count of this sweep to 0 at every corner, its lead followed the master over the corners within 44 ps (rise) and 16 ps (fall), and it reads D and the master's clock, not the slave, so no node of the main flop gets a load other than one gate on clkn. The sweep covered neither other CLK and D slews, nor the turn history, the layout's wiring or mismatch, and the ff rising lead of 8 ps was thin.
+
+### Review of option D
+
+A fresh review, given the requirements, the plan and this study with the prototype netlist, attacked option D on copies of the prototype and dropped it in this form (design review, Review of the early latch). Its fatal findings:
+
+- The lead goes negative for a slow rising D: -19.8 ps at ss and -4.2 ps at tt with a 651 ps D slew (10 ps CLK), the late arrival itself simulated with ERR low. The early latch's pull-down is gated by D and conducts from about Vtn, while the master reads dn, whose inverter switches near the middle of the ramp, so a slow D reaches the early latch first. Taken from dn instead, the rising lead hardly moves with the D slew (109 to 103 ps at tt, 149 to 150 ps at ss, 88 to 82 ps at ff for D slews of 10 to 651 ps, unresized).
+- At ff the early slave cannot be written high against its keeper while sh already holds the new level, so a false ERR stays for three more cycles (ERR at 1.04 VDD, f low); a keeper at L 2.0 um cleared it in the one run made.
+- The capacitor that buys the rising lead also slows the early latch's write, so with CLK low for the Liberty minimum (213, 334, 163 ps) on-time rising D leaves e at 1.2 to 1.4 V and ERR rises on every cycle with D high. The early latch needs a low phase of 400, 650 and 250 ps. A lead bought by a slow latch is paid in the low phase as well as in the setup.
+
+The serious ones: the falling lead grows with the CLK slew to 464 ps at tt and 588 ps at ss (CLK 651 ps), because the pull-up is gated by CLK itself, and the ss falling window then reaches 1578 to 1650 ps against the 1500 ps bound (a pull-up clocked from clkp cut that lead to 24 and 20 ps but slowed falling Q by about 6%); the ff rising lead is 1.4 to 7 ps at some slews, inside any mismatch; and, for the present cell too, at ss with CLK low for its 334 ps minimum the master only just resolves, so falling Q crosses at 1.31 to 1.36 times its nominal CLK to Q with ERR low (design review row E4). That last one is fixed in the present Liberty (Liberty, above).
+
+What held: the mask race with 0.5 and 62 fF on Q and 0.5 and 24 fF on ERR, both histories, normal and minimum phases (ERR at most 0.014 VDD for on-time D); the window close at a CLK fall with the high phase at its minimum; start-up at tt and ss (ERR valid from the first edge in 48 forced states per corner); D pulses at tt and ss (each pulse the main flop took raised ERR); and the CLK to Q cost (2.8% for a rising Q at tt and ff).
+
+### Option D from dn
+
+The review's fix was tried on the same kind of prototype: the early latch's clocked inverter takes dn, both halves close with the master (pull-down on clkn, pull-up on clkp) and its keeper is clocked by clkn and clkp. With the nfet capacitor at 0.42/1.2 um and the inverter pull-up at 2 x 1.0/0.15 um the rising lead at 10 ps slews is 40, 44 and 36 ps (tt, ss, ff), within 8 ps over the corners, and the falling lead is 116, 184 and 88 ps. Without the larger inverter (1 x 1.0/0.15 um) the rising lead drops to 16, 8 and 20 ps, and with half the capacitor as well to -4, -24 and 4 ps. The extra gates on clkp and dn slow the main flop: CLK to Q at the earliest arrival rises from 406 to 422 ps (rise) and 362 to 382 ps (fall) at tt and from 675 to 702 ps and 596 to 630 ps at ss, which would take the ss CLK to Q ratio from 1.20 to about 1.27, over the specification's 1.25. These runs are at 10 ps slews after the hold history only (benches/tb_shadowff_band.spice on copies of the extracted netlist of commit 0dadda1); slews, the low phase and the turn history were not run.
+
+### Layout
+
+The early latch and the early slave do not fit the present floorplan. The main flop's master and slave already carry two nets from the left of the cell to the shadow latch (dn and wb), with the six met1 tracks and two li1 bars used by their own nets. Option D needs a third: e, or f if the early slave sits on the left, because the early latch needs D, CLK and clkn from the left and the early slave needs w and the compare needs sh and shb on the right. With the schematic of option D and its columns in the generator (a trial, not committed), every order tried stopped on a net that neither li1 nor met1 could take: e or mb across the main flop with the early latch on the left; Q's pin access with the early latch (from dn) right of the slave; and with the early latch between the slave inverter and the Q inverter, f, y, wb, mux or qb in the shadow latch and comparator, in each of the 82 orders of the shadow latch, early slave, two muxes and AOI that a search of all 120 reached in 20 minutes. The cell would be 84 to 85 sites (about 5.3 times dfxtp_1). A layout of option D therefore needs the main flop laid out again with room for through nets, as its CLK to Q and sleep leakage need anyway (clock inverters among the devices they drive, clkn, clkp and Q short), or li1 routes that the one-row column generator does not draw.
+
+### Where this leaves the late band
+
+No drawn detector closes the band yet, and the cell's circuit and layout are unchanged. The next candidate is option D from dn, sized for a lead of at least the mismatch allowance at every slew and for a write within the low phase, drawn together with the main flop's new layout; it needs its own review of the low phase, the ff early slave and the falling lead over CLK slews. The case stays open (signoff/pending).
