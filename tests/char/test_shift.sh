@@ -65,6 +65,9 @@ set handle [open $runFolder/owner w]
 puts $handle [pid]
 close $handle
 set corner {window 0.5e-9 tail 0.3e-9}
+# Q's settled delay, which the low-phase probe would otherwise simulate
+dict set errflop::references "rise 0.01e-9" 300e-12
+dict set errflop::references "fall 0.01e-9" 300e-12
 set ramp [expr {0.01e-9 / 0.6}]
 set base [expr {20e-12 + 0.5 * $ramp + 2 * 0.5e-9 + $ramp + 0.2e-9}]
 # CLK fall, CLK rise and the D edge of one low-phase run
