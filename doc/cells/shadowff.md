@@ -399,7 +399,7 @@ A fourth option takes the reach from the D side, as the review suggested, but wi
 | early slave | clocked inverter from e on w and wb, inverter, keeper | p 1.0/0.15, n 0.42/0.15; keeper 0.42/1.0 |
 | comparator | a second mux (the early slave's f and fb, selected by sh and shb) and an AOI21 in place of the NOR: ERR = not(w + x y) | as the first mux; AOI n 0.42/0.18 |
 
-That is 25 devices more (81 in all) and the NOR's 4 become the AOI's 6. The pull-down's clock is clkn, the master's own, so that the early latch closes with the master at every corner and CLK slew; a pull-down clocked from n1, the delay element's node, or a D device longer than 0.3 um made the lead spread by 40 to 80 ps over the corners. The pull-up is clocked by CLK itself, which keeps that load off clkp. The capacitor slows the latch node's fall (rising D) much more than its rise, because an nfet capacitor is large only while its gate is high.
+That is 25 devices more (81 in all) and the NOR's 4 become the AOI's 6. The pull-down's clock is clkn, the master's own, so that the early latch closes with the master at every corner and CLK slew; of the other pull-downs tried, those clocked from n1 (the delay element's node) and one clocked from clkn with a 0.6 um D device spread the rising lead by 68 to 100 ps over the corners. The pull-up is clocked by CLK itself, which keeps that load off clkp. The capacitor slows the latch node's fall (rising D) much more than its rise, because an nfet capacitor is large only while its gate is high.
 
 A copy of the extracted netlist of the 57-site layout (commit 0dadda1) with these devices added, without the layout's wiring and with 1 fF on each new node, was swept with the deck of benches/tb_shadowff_band.spice: D moves from 260, 420 or 200 ps (tt, ss, ff) before the edge to 20, 40 or 8 ps before it in 4 ps steps, after the hold history, with 10 ps slews and 10 fF on Q. The present cell's columns come from the committed bench itself (`make sim BENCH=shadowff_band VIEW=Lay CELL=almon__shadowff_1`), which starts 300, 500 or 260 ps before the edge. The lead is the 10% push-out arrival (CLK to Q over 1.1 times that at the earliest arrival) less the earliest arrival that raises ERR; a positive lead means every late arrival is flagged.
 
@@ -414,7 +414,7 @@ A copy of the extracted netlist of the 57-site layout (commit 0dadda1) with thes
 
 With option D the master's clkn carries one more gate, which moves its 10% point 4 to 16 ps closer to the edge; each lead is taken against the point of its own netlist. The sweep's late arrivals (right Q, CLK to Q over 1.1 times that at the earliest arrival, ERR low) fall from 2 to 16 per corner and edge to 0 at every corner and edge.
 
-Costs against the present cell: CLK to Q 1 to 3% slower (the clkn gate and the larger CLK input); the setup grows by the lead, 8 to 52 ps for a rising D and 92 to 108 ps for a falling D; the ss rising window, now 1421 ps against the 1500 ps bound, would reach about 1473 ps; 25 devices, about 12 more sites (area ratio about 4.3); leakage of about 25 more devices, which takes the ff ratio over 1.5 (sleep leakage, signoff/pending).
+Costs against the present cell: CLK to Q 1 to 3% slower (the clkn gate and the larger CLK input); the setup, now the earliest flagged arrival instead of the 10% push-out arrival, moves by -4 to 36 ps for a rising D and 92 to 100 ps for a falling D; the ss rising window, now 1421 ps against the 1500 ps bound, would reach about 1457 ps; 25 devices, estimated at about 12 more sites (area ratio about 4.3; the layout trial below needed 85 sites); and the leakage of 25 more devices, not simulated (the ff ratio is now 1.3 pW under its limit).
 
 First choice: D. It was the only option that brought the late count of this sweep to 0 at every corner, its lead followed the master over the corners within 44 ps (rise) and 16 ps (fall), and it reads D and the master's clock, not the slave, so no node of the main flop gets a load other than one gate on clkn. The sweep covered neither other CLK and D slews, nor the turn history, the layout's wiring or mismatch, and the ff rising lead of 8 ps was thin.
 
