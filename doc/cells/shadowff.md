@@ -432,7 +432,7 @@ What held: the mask race with 0.5 and 62 fF on Q and 0.5 and 24 fF on ERR, both 
 
 ### Option D from dn
 
-The review's fix was tried on the same kind of prototype: the early latch's clocked inverter takes dn, both halves close with the master (pull-down on clkn, pull-up on clkp) and its keeper is clocked by clkn and clkp. With the nfet capacitor at 0.42/1.2 um and the inverter pull-up at 2 x 1.0/0.15 um the rising lead at 10 ps slews is 40, 44 and 36 ps (tt, ss, ff), within 8 ps over the corners, and the falling lead is 116, 184 and 88 ps. Without the larger inverter (1 x 1.0/0.15 um) the rising lead drops to 16, 8 and 20 ps, and with half the capacitor as well to -4, -24 and 4 ps. The extra gates on clkp and dn slow the main flop: CLK to Q at the earliest arrival rises from 406 to 422 ps (rise) and 362 to 382 ps (fall) at tt and from 675 to 702 ps and 596 to 630 ps at ss, which would take the ss CLK to Q ratio from 1.20 to about 1.27, over the specification's 1.25. These runs are at 10 ps slews after the hold history only (benches/tb_shadowff_band.spice on copies of the extracted netlist of commit 0dadda1); slews, the low phase and the turn history were not run.
+The review's fix was tried on the same kind of prototype: the early latch's clocked inverter takes dn, both halves close with the master (pull-down on clkn, pull-up on clkp) and its keeper is clocked by clkn and clkp. With the nfet capacitor at 0.42/1.2 um and the inverter pull-up at 2 x 1.0/0.15 um the rising lead at 10 ps slews is 40, 44 and 36 ps (tt, ss, ff), within 8 ps over the corners, and the falling lead is 116, 184 and 88 ps. Without the larger inverter (1 x 1.0/0.15 um) the rising lead drops to 16, 8 and 20 ps, and with half the capacitor as well to -4, -24 and 4 ps. The extra gates on clkp and dn slow the main flop: CLK to Q at the earliest arrival rises from 406 to 422 ps (rise) and 362 to 382 ps (fall) at tt and from 675 to 702 ps and 596 to 630 ps at ss, which would take the ss CLK to Q ratio from 1.20 to about 1.27, over the specification's 1.25. These runs are at 10 ps slews after the hold history (benches/tb_shadowff_band.spice on copies of the extracted netlist of commit 0dadda1). With the early slave's keeper at L 2.0 um as well, two of the review's cases were run again. A slow D (651 ps) no longer escapes: the rising lead is 28 ps at tt and 32 ps at ss, where the present cell's is -68 ps at ss (the falling lead 108 and 188 ps). The low phase still fails: benches/tb_shadowff_lowq.spice on the same netlist gives ERR at 94 to 102% of VDD at every edge with CLK low for the present minima (264, 416 and 189 ps) and for the previous ones, at every corner, and under 1.4% with a 2 ns low phase. A lead that comes from a slow write is paid in the low phase wherever the latch reads D, so the next form must close the early latch earlier rather than write it more slowly. The turn history, the other slews and mismatch were not run.
 
 ### Layout
 
