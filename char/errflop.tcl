@@ -458,11 +458,8 @@ proc errflop::high_probe {edge history clockSlew late width} {
     set margin [expr {[at $waves error [expr {$stop - 1e-12}]] - 0.5 * $::vdd}]
     if {$stored != $old} {
         set qEdge [expr {$old ? "rise" : "fall"}]
-        set limit [expr {$edgeTime + (1 + [dict get $::cell pushout]) * [reference $qEdge $clockSlew]}]
-        if {[catch {measure::crossing [dict get $waves time] [dict get $waves output] [expr {0.5 * $::vdd}] $qEdge $edgeTime} crossed]} {
-            return 0
-        }
-        set margin [measure::least [list $margin [expr {($limit - $crossed) * $::vdd / 10e-12}]]]
+        if {[catch {ahead $waves $qEdge $clockSlew $edgeTime} early]} { return 0 }
+        set margin [measure::least [list $margin [expr {$early * $::vdd / 10e-12}]]]
     }
     return [list [expr {$margin >= 0}] $margin]
 }
@@ -491,11 +488,16 @@ proc errflop::low_probe {edge history clockSlew arrival width} {
     set taken [expr {$old ? $q < 0.1 * $::vdd : $q > 0.9 * $::vdd}]
     # Q must also be on time: after a short low phase the master can be left
     # near its switching point and resolve late with ERR low.
-    set limit [expr {$rise + (1 + [dict get $::cell pushout]) * [reference $edge $clockSlew]}]
-    if {[catch {measure::crossing [dict get $waves time] [dict get $waves output] [expr {0.5 * $::vdd}] $edge $rise} crossed]} {
-        return 0
-    }
-    return [expr {$taken && $crossed <= $limit && $glitch < 0.1 * $::vdd}]
+    if {[catch {ahead $waves $edge $clockSlew $rise} early]} { return 0 }
+    return [expr {$taken && $early >= 0 && $glitch < 0.1 * $::vdd}]
+}
+
+# Time by which Q's EDGE after the CLK edge at TIME comes before its push-out
+# limit, negative when late; an error when Q does not cross.
+proc errflop::ahead {waves edge clockSlew time} {
+    set limit [expr {$time + (1 + [dict get $::cell pushout]) * [reference $edge $clockSlew]}]
+    set crossed [measure::crossing [dict get $waves time] [dict get $waves output] [expr {0.5 * $::vdd}] $edge $time]
+    return [expr {$limit - $crossed}]
 }
 
 # PIN CAPACITANCE
