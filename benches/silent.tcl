@@ -58,7 +58,7 @@ proc silent::limits {cellName corner} {
     set arc [window::arc $cell Q rising_edge]
     foreach edge {rise fall} {
         set table [libread::only $arc cell_$edge]
-        set delay [lookup $table [expr {[dict get $limits slew] * 1e9}] [expr {$load * 1e12}]]
+        set delay [lookup $table [expr {[dict get $limits clock_slew] * 1e9}] [expr {$load * 1e12}]]
         dict set limits delay_$edge [expr {$delay * 1e-9}]
     }
     return $limits
@@ -136,7 +136,7 @@ proc silent::deck {cell limits vdd header netlist blocks} {
     variable missing
     set half [timing $limits]
     set period [expr {2 * $half}]
-    set ramp [expr {[dict get $limits slew] / 0.6}]
+    set ramp [expr {[dict get $limits clock_slew] / 0.6}]
     set e0 0.5e-9
     set test [expr {$e0 + 2 * $period}]
     set sample [expr {$test + $period - 150e-12}]
