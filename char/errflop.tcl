@@ -10,8 +10,10 @@ namespace eval errflop {
     # to 4 ps from those of trtol 0.3, so they take trtol 4, which cuts that
     # by a quarter, and device bypass, which takes back about half of the
     # extra CPU. Bypass stays off for the tables, where it costs slews another
-    # 0.7%.
-    variable accuracy {table "trtol=1 bypass=0" search "trtol=4 bypass=1"}
+    # 0.7%. The close searches take the tables' setting, because the silent
+    # sweep expects ERR for D right up to t_close, and at trtol 4 with bypass
+    # the close of a rising D at ss came 1.4 ps late.
+    variable accuracy {table "trtol=1 bypass=0" search "trtol=4 bypass=1" close "trtol=1 bypass=0"}
     variable mode search
     # Q edges that are also run from the state after an error. The fall from
     # there is 0.1% to 0.4% faster than the error-free fall at every corner,
@@ -153,9 +155,11 @@ proc errflop::at {waves key time} {
 # raises ERR, after either history: Q and the shadow latch holding at the
 # edge ("hold") or turning over at it ("switch"). Each search ends on the
 # first arrival with no ERR, so Liberty states the earlier of the two less the
-# 1 ps resolution. A D up to t_close is then flagged after both histories;
-# after the one that closes later, a D up to that history's close is flagged
-# too, which is a false ERR, never a missed one.
+# 1 ps resolution and a guard of 2 ps. The silent sweep runs D right up to
+# t_close with steps of at most 10 ps, which put the close up to 2 ps from
+# that of finer steps (review row B9). A D up to t_close is then flagged
+# after both histories; after the one that closes later, a D up to that
+# history's close is flagged too, which is a false ERR, never a missed one.
 proc errflop::hold_probe {edge history clockSlew dataSlew hold} {
     set rampClock [ramp $clockSlew]
     set rampData [ramp $dataSlew]
@@ -571,16 +575,18 @@ proc errflop::characterise {} {
     set result [dict create]
 
     spice::begin_step hold
+    variable mode close
     set model {}
     foreach edge {rise fall} {
         set model [grid_search hold $edge hold [dict get $::corner window] 50e-12 $model]
         set closes($edge,hold) $model
         set closes($edge,switch) [switch_history $edge $model]
-        dict set result hold $edge [flagged_table $closes($edge,hold) $closes($edge,switch) 1e-12]
+        dict set result hold $edge [flagged_table $closes($edge,hold) $closes($edge,switch) 3e-12]
     }
     spice::end_step
 
     spice::begin_step setup
+    variable mode search
     set model {}
     foreach edge {rise fall} {
         set model [grid_search setup $edge {} 0.1e-9 20e-12 $model]

@@ -288,6 +288,11 @@ Findings from trials of the library and the test block
      - serious
      - Not fixed. t_close needs a guard of the close edge's spread under mismatch, or a window whose close varies less; either shortens the stated window or lengthens the hold.
      - ``signoff sim signoff/almon.toml silent_shadowff_1 --corner tt_025C_1v80 --samples 10`` (a score, not a gate).
+   * - B12
+     - After the turn history, D at t_close + m raised ERR at 651 ps CLK and D slews, up to 157 ps past the hold history's close.
+     - minor
+     - Fixed: a clocked inverter from dn writes the shadow latch.
+     - window_last_shadowff_1, tb_shadowff_close.
 
 Review of the late-Q detector
 -----------------------------

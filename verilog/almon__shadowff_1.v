@@ -15,8 +15,8 @@ module almon__shadowff_1 (CLK, D, Q, ERR
     inout VPWR, VGND, VPB, VNB;
 `endif
 
-    specparam t_setup = 0.1479169237;
-    specparam t_hold = 0.7220291047;
+    specparam t_setup = 0.1105876455;
+    specparam t_hold = 0.7758815061;
 
     reg IQ;
     reg IERR;
@@ -49,8 +49,8 @@ module almon__shadowff_1 (CLK, D, Q, ERR
     buf (ERR, IERR);
 
     specify
-        (posedge CLK => (Q +: D)) = (0.4278318176, 0.3567508912);
-        (posedge CLK => (ERR +: 1'b0)) = (1.2383095175, 0.2668429923);
+        (posedge CLK => (Q +: D)) = (0.4279396040, 0.3631521016);
+        (posedge CLK => (ERR +: 1'b0)) = (1.1578859938, 0.3188704760);
         $setuphold(posedge CLK, D, t_setup, t_hold, notifier);
     endspecify
 endmodule

@@ -100,7 +100,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 500 -180 0 0 {name=Mdn
 W=0.42
 L=0.15
 nf=1
-mult=1
+mult=2
 model=nfet_01v8
 spiceprefix=X
 }
