@@ -15,6 +15,11 @@ namespace eval errflop {
     # the close of a rising D at ss came 1.4 ps late.
     variable accuracy {table "trtol=1 bypass=0" search "trtol=4 bypass=1" close "trtol=1 bypass=0"}
     variable mode search
+    # The high phase is stated this share over the searched width. The
+    # search takes a linear D of the first D slew at t_close - m, and a D
+    # from a kit buffer, whose edge has a tail, needed up to 5% more at the
+    # 651 ps CLK slew (review row B13).
+    variable highGuard 0.10
     # Q edges that are also run from the state after an error. The fall from
     # there is 0.1% to 0.4% faster than the error-free fall at every corner,
     # so only the rise is run.
@@ -354,41 +359,52 @@ proc errflop::setup_probe {edge clockSlew dataSlew reference setup} {
 }
 
 # DELAY, SLEW AND ENERGY
-# Four CLK edges per point: Q falls with D on time, ERR rises for a late D
-# while Q holds 0, ERR clears while Q holds, and Q rises. The error is taken
-# with Q low because ERR clears faster with Q high, and the sign-off reaches
-# only the low one (ERR high at power-up with Q low).
-proc errflop::grid_point {slew loadQ loadErr lateTimes} {
+# Five CLK edges per point: Q falls with D on time, ERR rises for a late
+# rising D while Q holds 0, ERR clears while Q holds, Q rises, and ERR rises
+# for a late falling D while Q holds 1. The ERR rise is stated for the slower
+# of the two late D edges, as the table has no when. The clear is taken with
+# Q low because ERR clears faster with Q high, and the sign-off reaches only
+# the low one (ERR high at power-up with Q low).
+proc errflop::grid_point {slew loadQ loadErr lates} {
+    lassign $lates lateRise lateFall
     set rampClock [ramp $slew]
     set period [expr {[dict get $::corner period] + 2 * $rampClock}]
     set half [expr {0.5 * $period}]
     set dataSlew [lindex [dict get $::cell data_slews] 0]
     set first [expr {70e-12 + 0.5 * $rampClock}]
     set clockEdges {}
-    foreach k {0 1 2 3} {
+    foreach k {0 1 2 3 4} {
         set rise [expr {$first + $k * $period}]
         lappend clockEdges $rise $slew
-        if {$k < 3} { lappend clockEdges [expr {$rise + $half}] $slew }
+        if {$k < 4} { lappend clockEdges [expr {$rise + $half}] $slew }
     }
     set second [expr {$first + $period}]
     set third [expr {$first + 2 * $period}]
-    set late [expr {$second + $lateTimes}]
-    set dataEdges [list $late $dataSlew \
+    set fifth [expr {$first + 4 * $period}]
+    set dataEdges [list [expr {$second + $lateRise}] $dataSlew \
         [expr {$second + $half + $rampClock}] $dataSlew \
-        [expr {$third + $half + $rampClock}] $dataSlew]
-    set stop [expr {$first + 3 * $period + $half - 0.5 * $rampClock}]
+        [expr {$third + $half + $rampClock}] $dataSlew \
+        [expr {$fifth + $lateFall}] $dataSlew]
+    set stop [expr {$fifth + $period - 0.5 * $rampClock}]
     set waves [run q1 [list 0 $clockEdges] [list 0 $dataEdges] [list $loadQ $loadErr] $stop]
 
     set times [dict get $waves time]
     set result [dict create]
-    foreach k {0 1 2 3} pin {output error error output} edge {fall rise fall rise} {
+    set late {}
+    foreach k {0 1 2 3 4} pin {output error error output error} edge {fall rise fall rise rise} {
         set rise [expr {$first + $k * $period}]
         set from [expr {$rise - 0.5 * $rampClock - 10e-12}]
         set to [expr {$rise + $half - 0.5 * $rampClock - 10e-12}]
         lassign [measure::arc $times [dict get $waves clock] rise [dict get $waves $pin] $edge $::vdd $from] delay transition
         set charge [measure::charge $times [dict get $waves supply] $from $to]
-        dict set result $pin $edge [list $delay $transition [expr {$charge * $::vdd}] [expr {$to - $from}]]
+        set entry [list $delay $transition [expr {$charge * $::vdd}] [expr {$to - $from}]]
+        if {$pin eq "error" && $edge eq "rise"} {
+            lappend late $entry
+        } else {
+            dict set result $pin $edge $entry
+        }
     }
+    dict set result error rise [later {*}$late]
 
     # Outputs that must stand. The masking race can give ERR a short glitch
     # in the cycle with on-time D, which is noted; past half of VDD it would
@@ -405,7 +421,21 @@ proc errflop::grid_point {slew loadQ loadErr lateTimes} {
             error "Q did not hold its 0 through the error cycles, at slew $slew"
         }
     }
+    if {[at $waves output [expr {$stop - 1e-12}]] < 0.9 * $::vdd} {
+        error "Q did not hold its 1 through the error cycle of a falling D, at slew $slew"
+    }
     return $result
+}
+
+# The point (delay, transition, charge, interval) of the two whose delay is
+# the greater.
+proc errflop::later {first second} {
+    foreach point [list $first $second] {
+        if {[llength $point] != 4 || ![measure::finite [lindex $point 0]]} {
+            error "later: '$point' is not a point"
+        }
+    }
+    return [expr {[lindex $second 0] > [lindex $first 0] ? $second : $first}]
 }
 
 # AFTER AN ERROR
@@ -439,7 +469,7 @@ proc errflop::slower {clean flagged} {
 
 # PULSE WIDTHS
 # High phase: a late D at t_close - m must still raise ERR when CLK is high
-# for only this long, after either history. Low phase: on-time D must be
+# for only this long, after either history; Liberty adds the guard. Low phase: on-time D must be
 # stored within Q's push-out limit and with no ERR glitch over 10% of VDD.
 # A short low phase leaves the master latch little time to open before D
 # comes and the delayed clock still high at the next edge, so W rises late.
@@ -622,9 +652,12 @@ proc errflop::characterise {} {
     set i -1
     foreach slew $slews {
         incr i
-        set rises {}
-        dict for {row edges} $lates { lappend rises [dict get $edges rise] }
-        set late [interpolate $clockSlews $rises $slew]
+        set late {}
+        foreach edge {rise fall} {
+            set arrivals {}
+            dict for {row edges} $lates { lappend arrivals [dict get $edges $edge] }
+            lappend late [interpolate $clockSlews $arrivals $slew]
+        }
         set j -1
         foreach loadQ $loadsQ loadErr $loadsErr {
             dict set points $i [incr j] [grid_point $slew $loadQ $loadErr $late]
@@ -668,7 +701,8 @@ proc errflop::characterise {} {
                 set found(high,$edge) [list $width 0]
             }
         }
-        lappend high [measure::greatest $widths]
+        variable highGuard
+        lappend high [expr {(1 + $highGuard) * [measure::greatest $widths]}]
         set widths {}
         set margin [dict get $lates $row margin]
         foreach edge {rise fall} {

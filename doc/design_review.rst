@@ -293,6 +293,11 @@ Findings from trials of the library and the test block
      - minor
      - Fixed: a clocked inverter from dn writes the shadow latch.
      - window_last_shadowff_1, tb_shadowff_close.
+   * - B13
+     - Minimum high phase, 651 ps CLK slew: falling buf_1 D at t_close - m missed; late falling D's ERR 14% after Liberty's arc.
+     - minor
+     - Fixed: high minimum searched plus 10%; ERR arc from the slower D edge.
+     - window_last_shadowff_1, window_arc_shadowff_1.
 
 Review of the late-Q detector
 -----------------------------

@@ -50,7 +50,7 @@ module almon__shadowff_1 (CLK, D, Q, ERR
 
     specify
         (posedge CLK => (Q +: D)) = (0.4279396040, 0.3631521016);
-        (posedge CLK => (ERR +: 1'b0)) = (1.1578859938, 0.3188704760);
+        (posedge CLK => (ERR +: 1'b0)) = (1.2922334733, 0.3188704760);
         $setuphold(posedge CLK, D, t_setup, t_hold, notifier);
     endspecify
 endmodule

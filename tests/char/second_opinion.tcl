@@ -70,6 +70,12 @@ set lines [list "* second opinion on almon__shadowff_1" ".lib $models tt" {*}[sp
     "cqa qa 0 ${qLoad}p" "cerra erra 0 ${errLoad}p" \
     ".ic v(xafter.s)=0 v(xafter.sh)=0" \
     ".nodeset v(xafter.s)=0 v(xafter.sh)=0" \
+    "vclko clko 0 0" "vdo do 0 $vdd" \
+    "vpwro vpwro 0 $vdd" "vpbo vpbo 0 $vdd" \
+    "xone clko do vgnd vnb vpbo vpwro qo erro almon__shadowff_1" \
+    "cqo qo 0 ${qLoad}p" "cerro erro 0 ${errLoad}p" \
+    ".ic v(xone.s)=$vdd v(xone.sh)=0" \
+    ".nodeset v(xone.s)=$vdd v(xone.sh)=0" \
     ".control" "set num_threads=1" \
     "option gmin=1e-15" "op" "let leakage = -$vdd * (i(vpwr) + i(vpb))" "print leakage" \
     "option gmin=1e-12" "tran 1p 1.5n" \
@@ -89,6 +95,14 @@ lappend lines \
     "tran 1p 3n" \
     "meas tran err_rise trig v(clkb) val=[expr {$vdd / 2}] rise=1 targ v(errb) val=[expr {$vdd / 2}] rise=1" \
     "alter @vclkb\[pwl\] = \[ 0 0 1 0 \]" "alter @vdb\[pwl\] = \[ 0 0 1 0 \]"
+
+# Late D with Q holding 1 (the fourth flop): D falls at t_close - m.
+lappend lines \
+    "alter @vdo\[pwl\] = \[ 0 $vdd [expr {$edge + $late * 1e-9 - 0.0083e-9}] $vdd [expr {$edge + $late * 1e-9 + 0.0083e-9}] 0 \]" \
+    "alter @vclko\[pwl\] = \[ 0 0 0.1n 0 0.1167n $vdd 3n $vdd 3.0167n 0 \]" \
+    "tran 1p 3n" \
+    "meas tran err_rise_fall trig v(clko) val=[expr {$vdd / 2}] rise=1 targ v(erro) val=[expr {$vdd / 2}] rise=1" \
+    "alter @vclko\[pwl\] = \[ 0 0 1 0 \]" "alter @vdo\[pwl\] = \[ 0 $vdd 1 $vdd \]"
 
 # Setup: D rises 2 ps earlier and 3 ps later than the table, CLK to Q against
 # D long settled (measured above as q_rise).
@@ -147,7 +161,7 @@ if {[regexp -line {^Error|failed|aborted|timestep too small} $text problem]} { e
 # Written in full to a part file and then renamed, so that a reader never
 # takes a cut or empty file for a result.
 set figures {}
-foreach name {leakage q_rise q_rise_after err_start energy_q_rise err_rise setup_reference setup_early setup_late hold_after hold_before pulse_full pulse_short pulse_low_q} {
+foreach name {leakage q_rise q_rise_after err_start energy_q_rise err_rise err_rise_fall setup_reference setup_early setup_late hold_after hold_before pulse_full pulse_short pulse_low_q} {
     if {![regexp -line "^$name\\s+=\\s+(\\S+)" $text -> value] || ![string is double -strict $value]} {
         error "ngspice gave no $name (log $log)"
     }

@@ -45,5 +45,15 @@ near "after an error faster: charge" [lindex $kept 2] 174e-15
 fails "after an error garbled" {errflop::slower $clean {nan 72e-12}} {not a delay}
 fails "after an error missing" {errflop::slower $clean {}} {not a point}
 fails "error-free point garbled" {errflop::slower {418e-12 67e-12} {471e-12 72e-12}} {not a point}
+
+# ERR rise over a late rising and a late falling D, in both orders
+set rising {1114e-12 122e-12 150e-15 1.5e-9}
+set falling {1252e-12 123e-12 160e-15 1.5e-9}
+near "ERR rise, falling D later: delay" [lindex [errflop::later $rising $falling] 0] 1252e-12
+near "ERR rise, falling D later: charge" [lindex [errflop::later $rising $falling] 2] 160e-15
+near "ERR rise, rising D later: delay" [lindex [errflop::later $falling $rising] 0] 1252e-12
+near "ERR rise, equal: first kept" [lindex [errflop::later $rising [lreplace $falling 0 0 1114e-12]] 2] 150e-15
+fails "ERR rise garbled" {errflop::later $rising {nan 1e-10 1e-13 1e-9}} {not a point}
+fails "ERR rise missing" {errflop::later $rising {}} {not a point}
 finish
 TCL
