@@ -8,6 +8,10 @@ source [file join [file dirname [info script]] .. char spice.tcl]
 namespace eval window {
     variable period 4e-9
     variable sampleBefore 0.15e-9       ;# ERR is read this long before the next edge
+    # Largest time step, as the silent sweep's near the window edges (review
+    # row B9). Against 2 ps steps every case gives the same ERR level at
+    # every corner, and CLK to ERR moves by at most 2.4 ps.
+    variable maxStep 10e-12
     # Cases of each set of slews, and the figure each case kind feeds
     variable kinds {
         first {before_open after_open before_close before_close_turn after_close after_close_turn min_high short_high min_low}
@@ -294,6 +298,7 @@ proc window::cases {limits set driver} {
 proc window::deck {cell limits vdd header netlist {set first} {driver linear}} {
     variable period
     variable sampleBefore
+    variable maxStep
     variable kit
     set clockRamp [expr {[dict get $limits clock_slew] / 0.6}]
     set windowRise [expr {[dict get $limits close_rise] - [dict get $limits open_rise]}]
@@ -366,7 +371,7 @@ proc window::deck {cell limits vdd header netlist {set first} {driver linear}} {
     } else {
         append text [pwl Vd D [ramps $moves $vdd]]
     }
-    append text [format ".tran 2p %.5gn\n" [expr {$stop * 1e9}]]
+    append text [format ".tran 2p %.5gn 0 %.5gp\n" [expr {$stop * 1e9}] [expr {$maxStep * 1e12}]]
     append text [join $measures \n] "\n.control\nset num_threads=1\nrun\n.endc\n.end\n"
     return [list $text [expr {$window * 1e12}] $windowRise $windowFall $expected]
 }
@@ -527,6 +532,7 @@ proc window::arc_points {cellName corner} {
 proc window::arc_deck {cell points vdd header netlist} {
     variable period
     variable sampleBefore
+    variable maxStep
     set longest 0
     foreach point [dict values $points] {
         set longest [expr {max($longest, [dict get $point clock_slew] / 0.6 + 1.5 * [dict get $point stated])}]
@@ -567,7 +573,7 @@ proc window::arc_deck {cell points vdd header netlist} {
     append text "Vdd VPWR 0 $vdd\nXdut CLK D 0 0 VPWR VPWR Q ERR $cell\n"
     append text [format "Cq Q 0 %.6g\nCe ERR 0 %.6g\n" $loadQ $loadErr]
     append text [pwl Vclk CLK [added $clockRamps $vdd]] [pwl Vd D [ramps $moves $vdd]]
-    append text [format ".tran 2p %.5gn\n" [expr {$stop * 1e9}]]
+    append text [format ".tran 2p %.5gn 0 %.5gp\n" [expr {$stop * 1e9}] [expr {$maxStep * 1e12}]]
     append text [join $measures \n] "\n.control\nset num_threads=1\nrun\n.endc\n.end\n"
     return [list $text [dict size $points]]
 }

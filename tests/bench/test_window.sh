@@ -130,6 +130,7 @@ fails garbled_index { libread::index [lreplace $table 2 2 {index_1 {"0.01x"} val
 # DECK
 set deck [lindex [window::deck almon__shadowff_1 $limits 1.8 header.spice [file join $root spice almon__shadowff_1.spice]] 0]
 check measures [regexp -all -line {^\.meas tran} $deck] 18
+check max_step [regexp -line {^\.tran 2p \S+n 0 10p$} $deck] 1
 check sorted_clock [expr {[regexp {Vclk CLK 0 PWL\(([^)]*)\)} $deck -> points] && [llength $points] > 40}] 1
 set times {}
 foreach {time level} $points { lappend times [string trimright $time n] }
@@ -322,6 +323,7 @@ fails arc_no_pins { window::arc_points almon__shadowff_1 tt_025C_1v80 } {0 group
 
 lassign [window::arc_deck almon__shadowff_1 $points 1.8 header.spice [file join $root spice almon__shadowff_1.spice]] arcDeck count
 check arc_deck_count $count 2
+check arc_max_step [regexp -line {^\.tran 2p \S+n 0 10p$} $arcDeck] 1
 check arc_deck_delays [regexp -all -line {^\.meas tran arc_\d_(rise|fall) trig v\(CLK\) val=0.9 td=\S+ rise=1 targ v\(ERR\) val=0.9 td=\S+ rise=1$} $arcDeck] 4
 check arc_deck_levels [regexp -all -line {^\.meas tran level_\d_(rise|fall) find v\(ERR\)} $arcDeck] 4
 check arc_deck_loads [regexp -line {^Cq Q 0 5e-16$} $arcDeck][regexp -line {^Ce ERR 0 7e-16$} $arcDeck] 11
