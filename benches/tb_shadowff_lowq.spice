@@ -1,11 +1,11 @@
 * shadowff CLK to Q after a short CLK low phase, D settled in the high phase
 * Eleven edges, 2 ns high phases, each low phase LOW, 10 ps slews, 10 fF on
-* Q. D follows the bits 0 0 1 1 0 0 1 0 1 1 0, each change 1.194 ns after
+* Q. D follows the bits 0 0 1 1 0 0 1 0 1 1 0, each change 1.45 ns after
 * the edge before, after t_close. Each run prints the low phase and, for
 * every edge at which Q turns, the new level (1 rising), CLK to Q at half
 * the supply and the highest ERR up to the next edge as a share of the
 * supply. The low phases are the minimum of the Liberty before and after the
-* low-phase search checked Q's delay, and 2 ns, by corner (chosen by the
+* shadow latch took its clocked inverter, and 2 ns, by corner (chosen by the
 * supply).
 * Run with make sim BENCH=shadowff_lowq VIEW=Lay CELL=almon__shadowff_1.
 .include corner.inc
@@ -40,15 +40,15 @@ compose bits values 0 0 1 1 0 0 1 0 1 1 0
 op
 let high = v(VPWR)
 let half = high / 2
-let lows[0] = 213.1875e-12
-let lows[1] = 264e-12
+let lows[0] = 264e-12
+let lows[1] = 254e-12
 if high lt 1.7
-  let lows[0] = 334.4765625e-12
-  let lows[1] = 416e-12
+  let lows[0] = 416e-12
+  let lows[1] = 393e-12
 end
 if high gt 1.9
-  let lows[0] = 163e-12
-  let lows[1] = 189e-12
+  let lows[0] = 189e-12
+  let lows[1] = 182e-12
 end
 let lows[2] = 2e-9
 destroy all
@@ -74,16 +74,16 @@ while j lt 3
     let k = k + 1
   end
 
-  * data: six changes, 1.194 ns after the edge before
+  * data: six changes, 1.45 ns after the edge before
   let data[0] = 0
   let data[1] = 0
   let t = 2
   let k = 1
   while k lt 11
     if bits[k] ne bits[k - 1]
-      let data[t] = edges[k - 1] + 1.194e-9 - r / 2
+      let data[t] = edges[k - 1] + 1.45e-9 - r / 2
       let data[t + 1] = high * bits[k - 1]
-      let data[t + 2] = edges[k - 1] + 1.194e-9 + r / 2
+      let data[t + 2] = edges[k - 1] + 1.45e-9 + r / 2
       let data[t + 3] = high * bits[k]
       let t = t + 4
     end

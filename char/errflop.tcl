@@ -16,9 +16,9 @@ namespace eval errflop {
     variable accuracy {table "trtol=1 bypass=0" search "trtol=4 bypass=1" close "trtol=1 bypass=0"}
     variable mode search
     # The high phase is stated this share over the searched width. The
-    # search takes a linear D of the first D slew at t_close - m, and a D
-    # from a kit buffer, whose edge has a tail, needed up to 5% more at the
-    # 651 ps CLK slew (review row B13).
+    # search takes a linear D of the first D slew at t_close - m; a D from a
+    # kit buffer, whose edge has a tail, reaches the D inverter later and
+    # needs more (window_last_shadowff_1, review row B13).
     variable highGuard 0.10
     # Q edges that are also run from the state after an error. The fall from
     # there is 0.1% to 0.4% faster than the error-free fall at every corner,

@@ -284,7 +284,7 @@ Findings from trials of the library and the test block
      - Fixed. Every start state also sets the delay element, clkd, wb and w, which are known with CLK low.
      - ``make lib`` in every CI run.
    * - B11
-     - Under device mismatch the close edge of almon__shadowff_1 moves earlier than the nominal t_close that Liberty states. In ten mismatch samples at tt the silent sweep found 0 silent arrivals in five samples and 8 to 34 in the others, all within 45 ps before t_close, after both histories.
+     - Under device mismatch the close edge of almon__shadowff_1 moves earlier than the nominal t_close that Liberty states. In ten mismatch samples at tt the silent sweep found 0 silent arrivals in six samples and 3 to 17 in the others, all within 10 ps before t_close, after both histories.
      - serious
      - Not fixed. t_close needs a guard of the close edge's spread under mismatch, or a window whose close varies less; either shortens the stated window or lengthens the hold.
      - ``signoff sim signoff/almon.toml silent_shadowff_1 --corner tt_025C_1v80 --samples 10`` (a score, not a gate).

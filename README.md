@@ -41,6 +41,8 @@ CELL selects cells (every cell of the build by default), VIEW is Sch or Lay, and
 | views | copy the built views over the committed ones | lef/, lib/, spice/, verilog/ |
 | clean | remove build/ | |
 
+The Verilog model of almon__shadowff_1 raises ERR for any change of D from t_setup before to t_hold after a rising CLK edge, and applies to both D edges the larger setup and the larger hold of the two at the first slews (at tt, the rising D's setup of 111 ps and the falling D's t_close of 776 ps, where a rising D closes at 633 ps). It is meant for timed simulation: its specify delays must be in force and paths into D padded past t_hold. In a zero-delay simulation every D that changes at a clock edge falls in that window, so ERR rises in every cycle in which D changes.
+
 `signoff extract` refuses `-D parasitics=rc` because signoff/almon.toml has no such [vars] entry. `make lper` therefore writes build/lper/almon_rc.toml, which includes signoff/almon.toml and sets the library's parasitics to "rc".
 
 A testbench holds the two lines `.include corner.inc` and `.include dut.inc` and nothing else that depends on the view or the corner. `make sim` runs it in build/sim/CELL/BENCH/VIEW_CORNER/ (BENCH=NAME picks benches/tb_NAME.spice instead of the cell's own testbench, and make stops when that file does not exist), where corner.inc selects the model section, sets `.param vdd` and `.temp`, and dut.inc includes build/xsch/CELL.spice (VIEW=Sch) or build/lpe/CELL_lpe.spi (VIEW=Lay). ngspice runs there with one thread and with ngbehavior=hsa, as the kit's spinit and the sign-off read the models. A run fails on a non-zero exit or on an error, fatal, "timestep too small" or "Unusual leading characters" line in its log (ngspice turns a line with such a start into a comment).

@@ -2,7 +2,7 @@
 
 The shadow-latch flop is a static master-slave D flop with a second, slower look at D. A shadow latch stays transparent for a short window after every rising CLK edge and holds D as it was when the window closed. When the window closes, a comparator checks the shadow latch against Q. If they differ, D changed after the main flop's setup time but before the window closed, and ERR is asserted until the next rising edge clears it.
 
-At drive 1 the cell has 56 transistors in 57 sites (26.22 um by 2.72 um, 71.318 um2, 3.56 times sky130_fd_sc_hd__dfxtp_1). Every pull-up is a pfet_01v8_hvt and every pull-down an nfet_01v8.
+At drive 1 the cell has 63 transistors in 59 sites (27.14 um by 2.72 um, 73.821 um2, 3.69 times sky130_fd_sc_hd__dfxtp_1). Every pull-up is a pfet_01v8_hvt and every pull-down an nfet_01v8.
 
 ## Ports
 
@@ -23,10 +23,10 @@ The schematic (design/ALMON_SKY130A/almon__shadowff_1.sch) has one subcircuit pe
 
 | Block | Subcircuit | Devices | Function |
 |---|---|---|---|
-| main flop | almon_mainff | 26 | clock inverters (clkn, clkp), D inverter (dn), master TG, inverter and keeper, slave TG, inverter and keeper, Q inverter |
+| main flop | almon_mainff | 27 | clock inverters (clkn, clkp), D inverter (dn), master TG, inverter and keeper, slave TG, inverter and keeper, Q inverter |
 | delay element | almon_delay | 6 | three inverters from CLK giving the delayed, inverted clock clkd; only the second has a long pull-up (L 0.92 um) |
 | window generator | almon_wgen | 6 | wb = NAND(CLK, clkd), w = not wb; w is high for the delay element's delay after each rising edge |
-| shadow latch | almon_shadow | 8 | TG from dn while w is high, inverter, keeper while w is low; outputs sh and shb |
+| shadow latch | almon_shadow | 14 | clocked inverter from dn into shb while w is high (two fingers), inverter from shb to sh, keeper from sh into shb while w is low |
 | comparator | almon_cmp | 10 | qb = not Q, a mux that passes Q when shb is high and qb otherwise, ERR = NOR(mux, w) |
 
 The mux output is low exactly when the latched D differs from Q. The NOR holds ERR low while w is high, which masks the main flop's own update at the edge, and releases it when the window closes.
@@ -38,7 +38,7 @@ W and L are in um. Devices on the CLK to Q path keep L 0.15.
 | Devices | nfet W/L | pfet W/L |
 |---|---|---|
 | clock inverters | 0.42/0.15 | 0.64/0.15 |
-| D inverter | 0.42/0.15 | 2 x 1.0/0.2 |
+| D inverter | 2 x 0.42/0.15 | 2 x 1.0/0.2 |
 | master TG, keepers | 0.42/0.15 | 0.42/0.15 |
 | master inverter | 0.42/0.15 | 0.75/0.15 |
 | slave TG | 0.42/0.15 | 0.42/0.15 |
@@ -48,9 +48,9 @@ W and L are in um. Devices on the CLK to Q path keep L 0.15.
 | delay element, stage 2 | 0.42/0.18 | 0.5/0.92 |
 | window NAND | 0.42/0.15 | 1.0/0.25 |
 | w inverter | 0.42/0.18 | 1.0/0.18 |
-| shadow TG | 0.42/0.15 | 1.0/0.15 |
+| shadow clocked inverter, each finger | 0.42/0.15 (w) in series with 0.42/0.15 (dn) | 1.0/0.15 (wb) in series with 1.0/0.15 (dn) |
 | shadow inverter | 0.42/0.15 | 1.0/0.2 |
-| shadow keeper | 0.42/0.18 | 0.42/0.15 (shb and w) |
+| shadow keeper | 0.42/0.18 | 0.42/0.15 (sh and w) |
 | qb inverter | 0.42/0.18 | 0.42/0.15 |
 | comparator mux | 0.42/0.15 | 1.0/0.25 |
 | comparator NOR | 0.42/0.18 | 0.42/0.15 (w), 1.0/0.25 (mux) |
@@ -60,56 +60,38 @@ The sizes follow the leakage bins of the kit's models rather than the textbook l
 - An off pfet_01v8_hvt whose drain is low leaks mostly by GIDL, and that current depends on the size bin more than on the width. With the drain at 0 V and no junction areas, W 1.0 at L 0.25 leaks 1.83 / 1.64 / 2.01 pA (tt / ss / ff), W 1.0 at L 0.2 1.94 / 1.70 / 2.54 pA, W 1.0 at L 0.15 3.31 / 2.29 / 6.80 pA and W 0.42 at L 0.15 4.06 / 2.27 / 6.72 pA (`make sim BENCH=device_leakage`, benches/tb_device_leakage.spice). Pull-ups whose drain is low in sleep are therefore W 1.0 at L 0.25 where speed allows, and L 0.2 where the shadow latch needs it.
 - An off nfet_01v8 at W 0.42 leaks 1.7 to 2.0 pA at every corner from L 0.15 to 0.2, and 5.8 pA at ss from L 0.25; at W 0.55 and 0.84 (L 0.15) it leaks 4.5 and 4.2 pA at ss against 1.7 pA at W 0.42, and about the same as W 0.42 at tt and ff (the same bench, drain at VDD). Every nfet is 0.42 wide, and wider pull-downs are fingers.
 - The delay element's only long pull-up is in stage 2, because only its rising edge sets the window close. Stages 1 and 3 have low outputs only while CLK is high, so their pull-ups need no long L. L 0.45 to 0.6 at W 0.42 to 0.45 is refused because ngspice stops on it at ss (review row R4), so stage 2 is W 0.5. Its L of 0.92 um sets the window long enough for the shadow latch to finish catching up with on-time D before a late D can reach it (Close edge and history, below).
-- The D inverter pull-up and the shadow TG and inverter are sized so that the shadow latch flips within the window for a late falling D. With the first sizes the extracted cell missed a falling D 100 ps after the edge at every corner, because dn and sh are long nets. The D inverter and shadow inverter pull-ups are L 0.2, which costs 0.3 pW at tt and 1.5 pW at ff against L 0.25 and shortens the catch-up of shb.
+- The D inverter pull-up and the shadow inverter are L 0.2, which costs 0.3 pW at tt and 1.5 pW at ff against L 0.25 and shortens the shadow latch's catch-up. The clocked inverter's clock devices sit at the supplies and its dn devices at shb, and its two fingers and the D inverter's second nfet finger set how quickly the latch follows a slow D (Close edge and history, below).
 
 ## Layout and pins
 
-The generator (gen/) draws the devices as one row of columns, from left to right: the clock buffers and the delay element, the main flop, the w inverter with the shadow latch, and the comparator with the ERR NOR. The slave inverter comes before the Q inverter, so that s and sb stay off the Q pin, and the NOR shares its supply column with the qb inverter, which puts ERR at the right edge. Poly joins the two gates of the D inverter and the two n fingers of the Q inverter, so each has one contact.
+The generator (gen/) draws the devices as one row of columns, from left to right: the clock buffers and delay stage 1, the window NAND with the clkp buffer, delay stages 3 and 2, the main flop, the shadow latch with the w inverter at its right, and the comparator with the ERR NOR. The slave inverter comes before the Q inverter, so that s and sb stay off the Q pin, and the NOR shares its supply column with the qb inverter, which puts ERR at the right edge. Each clock device of the shadow latch's clocked inverter shares its gate column with a device of the same clock in the other row (the keeper's or the w inverter's), and the mux's Xna and Xpb share the middle mux column. Poly joins the two gates of the D inverter and the two n fingers of the Q inverter, so each has one contact, and the Q column is spaced as pads because the joined gate beside it has no li1.
 
-Nets are routed on li1 where it reaches and on met1 otherwise. Li1 bars cross the channel at y = 1.53 and 1.87 um over gate strips that stop 0.17 um below them. Met1 takes the six tracks of the sky130hd grid between the rails (y = 0.51, 0.85, 1.19, 1.53, 1.87 and 2.21 um) with 0.14 um wires and 0.29 by 0.23 um pads round each mcon, as in the kit's cells. The cell has no met2, and a net that fits neither layer stops the build with its name and span. The longer gate of the delay element's stage 2 takes a 57th site: at L 0.75 to 0.8 um in 56 sites no route left CLK two free tracks.
+Nets are routed on li1 where it reaches and on met1 otherwise. Li1 bars cross the channel at y = 1.53 and 1.87 um over gate strips that stop 0.17 um below them. Met1 takes the six tracks of the sky130hd grid between the rails (y = 0.51, 0.85, 1.19, 1.53, 1.87 and 2.21 um) with 0.14 um wires and 0.29 by 0.23 um pads round each mcon, as in the kit's cells. The cell has no met2, and a net that fits neither layer stops the build with its name and span. The cell must also fit between two of the platform's taps, which OpenROAD places every 28 um of a row: at 62 sites the test block's detailed placement failed.
 
-Every signal pin is the whole li1 strip of its column, on the li1 track grid (x = 0.23 + 0.46 k um). The router keeps two met1 tracks on each pin clear of the cell's met1, with room for an mcon and for the 0.32 by 0.26 um via1 met1 of a router above, and a met1 pad beside a pin stays at least 0.43 um from it. After routing the generator prints every track on which such a via still fits:
+Every signal pin is the li1 strip of its column, on the li1 track grid (x = 0.23 + 0.46 k um). The router keeps two met1 tracks on each pin clear of the cell's met1, with room for an mcon and for the 0.32 by 0.26 um via1 met1 of a router above, and a met1 pad beside a pin stays at least 0.43 um from it. After routing the generator prints every track on which such a via still fits:
 
 | Pin | li1 x1, y1, x2, y2 (um) | Access points, x; y (um) |
 |---|---|---|
-| CLK | 6.125, 0.265, 6.295, 2.455 | 6.21; 1.87, 2.21 |
-| D | 7.505, 0.265, 7.675, 2.455 | 7.59; 0.85, 1.87, 2.21 |
-| Q | 16.245, 0.265, 16.415, 2.455 | 16.33; 0.51, 0.85, 1.19 |
-| ERR | 25.445, 0.765, 25.615, 2.455 | 25.53; 0.85, 2.21 |
+| CLK | 0.605, 0.765, 0.775, 1.955 | 0.69; 1.53, 1.87 |
+| D | 7.045, 0.765, 7.215, 1.955 | 7.13; 1.19, 1.87 |
+| Q | 15.785, 0.265, 15.955, 2.455 | 15.87; 1.53, 1.87 |
+| ERR | 26.365, 0.765, 26.535, 2.455 | 26.45; 0.85, 1.19, 1.53, 1.87, 2.21 |
 
 The tracks and the pin grid are symmetric about the row, so the points hold in every flip. The LEF comes from Magic's `lef write` without -hide, so each pin shows its li1 and the met1 of its own net, and OBS holds only the li1 and met1 that are drawn.
 
 The test block (doc/block.md) places and routes ten of these cells with OpenROAD-flow-scripts on sky130hd in every CI run, and `signoff run` checks the routed result.
 
-### Against the 55-site layout
-
-The previous generator routed wb and dn on met2 above five met1 tracks off the router's grid, and its LEF, written with -hide -pinonly, obstructed all met1 and met2 over the cell. The 55-site figures come from the Liberty committed with that layout and from `signoff run` on its extracted netlist, the 56-site ones from the same steps on the present layout. CLK to Q and leakage are the first Liberty entries (10 ps slews, smallest load).
-
-| Figure | 55 sites, met2 | 56 sites, li1 and met1 |
-|---|---|---|
-| width, area | 25.30 um, 68.816 um2 (3.44 times dfxtp_1) | 25.76 um, 70.067 um2 (3.50 times) |
-| wiring capacitance | 46.3 fF | 38.3 fF |
-| CLK to Q rise / fall, tt | 460 / 401 ps | 388 / 331 ps |
-| CLK to Q rise / fall, ss | 772 / 664 ps | 643 / 548 ps |
-| CLK to Q rise / fall, ff | 328 / 282 ps | 279 / 234 ps |
-| leakage, tt / ss / ff | 20.0 / 66.3 / 56.7 pW | 20.0 / 67.2 / 56.7 pW |
-| CLK to Q ratio against dfxtp_1, tt / ss / ff | 1.36 / 1.42 / 1.30 | 1.17 / 1.21 / 1.13 |
-| leakage ratio, tt / ss / ff | 1.31 / 2.37 / 1.41 | 1.31 / 2.40 / 1.41 |
-| shortest window_ps (ff) | 370 ps | 317 ps |
-
-Every net but Q lost capacitance, clkn from 4.4 to 3.5 fF and clkp from 4.0 to 3.1 fF, and s and part of sb now run on li1 bars beside the slave inverter, so CLK to Q gains 15 to 18% and the ratio meets 1.25. Q itself grew from 2.5 to 2.9 fF because it crosses the shadow latch to the comparator. The p diffusion of the extracted netlist grew 3% (12.18 to 12.54 um2), and the ss leakage 1%. The shorter t_close narrows the window at ff, still inside its 300 ps bound. The 57-site layout that followed is set against the 56-site one under Close edge and history.
-
 ## Window timing
 
-The window opens when w rises and closes when it falls. The figures come from `make sim BENCH=shadowff_w` (benches/tb_shadowff_w.spice, 50 ps CLK ramp, D held low) on the 57-site layout.
+The window opens when w rises and closes when it falls. The figures come from `make sim BENCH=shadowff_w` (benches/tb_shadowff_w.spice, 50 ps CLK ramp, D held low) on the 59-site layout, at commit cd96780.
 
 | Corner | w rises after CLK, schematic / extracted | w falls after CLK, schematic / extracted |
 |---|---|---|
-| tt_025C_1v80 | 130 / 198 ps | 658 / 936 ps |
-| ss_100C_1v60 | 214 / 339 ps | 1060 / 1544 ps |
-| ff_n40C_1v95 | 88 / 130 ps | 437 / 607 ps |
+| tt_025C_1v80 | 151 / 240 ps | 689 / 980 ps |
+| ss_100C_1v60 | 250 / 412 ps | 1108 / 1615 ps |
+| ff_n40C_1v95 | 103 / 158 ps | 459 / 637 ps |
 
-The extracted window is both later and longer. wb crosses the main flop on met1 to the w inverter (4.3 fF), and the delay element's output nets carry their wiring too, so the sizes were chosen on the extracted netlist. A window NAND next to the shadow latch would shorten the late opening.
+The extracted window is both later and longer. wb crosses the main flop on met1 to the shadow latch, w drives the clocked inverter's two n clock devices and the keeper besides the NOR, and the delay element's output nets carry their wiring too, so the sizes were chosen on the extracted netlist. A window NAND next to the shadow latch would shorten the late opening.
 
 ## Masking race
 
@@ -117,83 +99,94 @@ At the rising edge the slave node s moves before the mask (w) rises, at every co
 
 | View, corner | s moves before w rises | Q moves after w rises | highest ERR for on-time D |
 |---|---|---|---|
-| schematic, tt_025C_1v80 | 72 ps | 84 ps | 1.3% of VDD |
-| schematic, ss_100C_1v60 | 113 ps | 128 ps | 1.2% of VDD |
-| schematic, ff_n40C_1v95 | 49 ps | 66 ps | 1.3% of VDD |
-| extracted, tt_025C_1v80 | 113 ps | 129 ps | 0.8% of VDD |
-| extracted, ss_100C_1v60 | 187 ps | 199 ps | 0.8% of VDD |
-| extracted, ff_n40C_1v95 | 74 ps | 95 ps | 0.8% of VDD |
+| schematic, tt_025C_1v80 | 93 ps | 59 ps | 1.1% of VDD |
+| schematic, ss_100C_1v60 | 146 ps | 89 ps | 1.1% of VDD |
+| schematic, ff_n40C_1v95 | 63 ps | 48 ps | 1.2% of VDD |
+| extracted, tt_025C_1v80 | 154 ps | 72 ps | 0.8% of VDD |
+| extracted, ss_100C_1v60 | 255 ps | 118 ps | 0.8% of VDD |
+| extracted, ff_n40C_1v95 | 101 ps | 56 ps | 0.8% of VDD |
 
-Both margins are the lesser of the rising and falling Q cases, measured from the 50% point of w to 10% of the swing of s or Q. They come from `make sim VIEW=Sch` and `make sim VIEW=Lay` (benches/tb_shadowff.spice, 10 fF on Q, 50 ps CLK slew) on the 57-site layout, with ngspice in ngbehavior=hsa as `make sim` now runs it.
+Both margins are the lesser of the rising and falling Q cases, measured from the 50% point of w to 10% of the swing of s or Q. They come from `make sim VIEW=Sch` and `make sim VIEW=Lay` (benches/tb_shadowff.spice, 10 fF on Q, 50 ps CLK slew) in the run of .ci/run at commit cd96780, with ngspice in ngbehavior=hsa as `make sim` runs it. The margin to Q is least at ff (48 ps on the schematic), because w also drives the clocked inverter's n clock devices and the keeper.
 
 ## Function
 
-benches/tb_shadowff.spice drives CLK with a 4 ns period and checks, from the second edge on, that Q captures on-time D of both polarities, that ERR stays low for on-time D, that ERR rises for D arriving 100 ps after the edge (inside the window) and that the next edge clears it. tests/bench/test_shadowff_function.sh judges the logs of both views at all three corners, and all 36 checks pass.
+benches/tb_shadowff.spice drives CLK with a 4 ns period and checks, from the second edge on, that Q captures on-time D of both polarities, that ERR stays low for on-time D, that ERR rises for D arriving 100 ps after the edge (inside the window) and that the next edge clears it. tests/bench/test_shadowff_function.sh judges the logs of both views at all three corners, and in the run of .ci/run at commit cd96780 all 36 checks pass.
 
 | View, corner | CLK to ERR for D 100 ps late |
 |---|---|
-| schematic, tt_025C_1v80 | 840 ps |
-| schematic, ss_100C_1v60 | 1351 ps |
-| schematic, ff_n40C_1v95 | 564 ps |
-| extracted, tt_025C_1v80 | 1143 ps |
-| extracted, ss_100C_1v60 | 1886 ps |
-| extracted, ff_n40C_1v95 | 749 ps |
+| schematic, tt_025C_1v80 | 878 ps |
+| schematic, ss_100C_1v60 | 1411 ps |
+| schematic, ff_n40C_1v95 | 590 ps |
+| extracted, tt_025C_1v80 | 1187 ps |
+| extracted, ss_100C_1v60 | 1959 ps |
+| extracted, ff_n40C_1v95 | 778 ps |
 
-CLK to ERR is taken for D 100 ps after the edge, so it is not the Liberty arc, which uses the latest flagged arrival. ERR rises only when the window closes, so it moved out with the longer window.
+CLK to ERR here is taken for D 100 ps after the edge, so it is not the Liberty arc. The Liberty arc is taken with D at t_close - m (m as in the window bench) at the first D slew, for the slower of a rising D with Q at 0 and a falling D with Q at 1, which is the falling D at every corner. ERR rises only when the window closes, and near the close the shadow latch resolves slowly, so a D flagged between t_close - m and t_close raises ERR later than the arc: an ERR path timed with the arc has less slack for those arrivals than STA reports. The arc for the latest flagged arrival is not built (the pending case tdetff_err_arc).
 
 ## Liberty
 
-The characteriser (char/) runs on the netlist that `signoff extract` writes and produces lib/almon__CORNER.lib with `make lib` and `make views`. ngspice reads the models with ngbehavior=hsa, as the kit's spinit and the sign-off do. The figures below are the first table entries (10 ps slews, smallest load) of the Liberty committed with the 57-site layout (commit ef9b030), except the low minimum, which is from the Liberty made after the low-phase search also timed Q (below).
+The characteriser (char/) runs on the netlist that `signoff extract` writes and produces lib/almon__CORNER.lib with `make lib` and `make views`. ngspice reads the models with ngbehavior=hsa, as the kit's spinit and the sign-off do. The figures below are the first table entries (10 ps slews, smallest load) of the Liberty committed at commit 3deebc4, on the 59-site layout.
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| CLK to Q rise / fall | 388 / 331 ps | 644 / 547 ps | 276 / 233 ps |
-| CLK to ERR rise / fall | 1201 / 246 ps | 1994 / 428 ps | 781 / 159 ps |
-| setup, D rise / fall | 148 / 61 ps | 249 / 119 ps | 104 / 37 ps |
-| hold (t_close), D rise / fall | 722 / 588 ps | 1172 / 970 ps | 466 / 378 ps |
-| CLK high / low minimum | 807 / 264 ps | 1332 / 416 ps | 516 / 189 ps |
-| leakage, mean of four states | 20.7 pW | 67.9 pW | 58.2 pW |
-| CLK / D capacitance | 7.8 / 4.3 fF | 7.7 / 4.1 fF | 8.0 / 4.4 fF |
+| CLK to Q rise / fall | 389 / 338 ps | 643 / 560 ps | 280 / 237 ps |
+| CLK to ERR rise / fall | 1252 / 298 ps | 2088 / 516 ps | 815 / 192 ps |
+| setup, D rise / fall | 111 / 80 ps | 179 / 147 ps | 79 / 49 ps |
+| hold (t_close), D rise / fall | 633 / 776 ps | 1049 / 1277 ps | 397 / 500 ps |
+| CLK high / low minimum | 905 / 254 ps | 1503 / 393 ps | 579 / 182 ps |
+| leakage, mean of four states | 19.4 pW | 68.2 pW | 53.6 pW |
+| CLK / D capacitance | 7.1 / 4.7 fF | 6.9 / 4.6 fF | 7.2 / 4.9 fF |
 
-The input capacitances are several times dfxtp_1's, because CLK also drives the delay element and the window NAND, and the D inverter pull-up is two W 1.0 um fingers.
+The input capacitances are several times dfxtp_1's, because CLK also drives the delay element and the window NAND, the D inverter has two W 1.0 um pull-up fingers and two nfet fingers, and dn drives the shadow latch's clocked inverter. The falling D closes later than the rising D, because the clocked inverter pulls shb down through two nfets and up through two hvt pfets.
 
-t_close is the latest arrival that still raises ERR after either history, Q and the shadow latch holding at the edge or turning over at it: each search ends on the first arrival without ERR, and Liberty states the earlier of the two histories less the search's 1 ps. The minimum low phase is the shortest one after which D at t_open - m (the latest on-time arrival, m as in the window bench, at the first D slew of the setup table) is stored, with Q inside its 10% push-out limit and ERR under 10% of VDD, after both histories; when the low phase is shorter than t_open - m, D comes in the high phase before. The minimum high phase is the shortest one after which D at t_close - m still raises ERR after both histories.
+t_close is the latest arrival of a linear D ramp that still raises ERR after either history, Q and the shadow latch holding at the edge or turning over at it: each search ends on the first arrival without ERR, and Liberty states the earlier of the two histories less the search's 1 ps and a guard of 2 ps for the silent sweep's time steps (review row B9). Detection is stated up to t_close - m, as the window bench checks it. Between t_close - m and t_close, a D with slow edges from a real driver can fail, ending with Q at the old level and ERR low: a kit cell's output edge has a tail, which reaches the D inverter's threshold later than a linear ramp of the same slew. The minimum low phase is the shortest one after which D at t_open - m (the latest on-time arrival, m as in the window bench, at the first D slew of the setup table) is stored, with Q inside its 10% push-out limit and ERR under 10% of VDD, after both histories; when the low phase is shorter than t_open - m, D comes in the high phase before. The minimum high phase is the shortest one after which a linear D of the first D slew at t_close - m still raises ERR after both histories, plus 10%, so that a D from a kit buffer at t_close - m is flagged too (window_last_shadowff_1, review row B13).
 
-The low minimum is set by the main flop, not by the delay element's recovery. With D settled 600 ps before the edge (benches/tb_shadowff_low.spice, `make sim BENCH=shadowff_low VIEW=Lay`, low phases of 120 to 400 ps), the window opens again for low phases from 150 ps at tt (260 ps at ss, 120 ps at ff), and ERR then flags that Q kept the old level; Q takes the new level from 190 ps for a rising D and 210 ps for a falling D at tt (300 and 330 ps at ss, 150 ps for both at ff). Below the window's own limit Q and the shadow latch both keep the old level and ERR stays low, which only a low phase far under its minimum can cause. A faster delay element would therefore not shorten the low minimum; a faster clock inverter pull-up, which opens the master sooner, would.
+The low minimum is set by the main flop, not by the delay element's recovery. With D settled 600 ps before the edge (benches/tb_shadowff_low.spice, `make sim BENCH=shadowff_low VIEW=Lay CELL=almon__shadowff_1` on the 59-site layout, low phases of 120 to 400 ps), the window opens again for low phases from 170 ps at tt (260 ps at ss, and at 120 ps, the shortest run, at ff), and ERR then flags that Q kept the old level; Q takes the new level from 190 ps for a rising D and 210 ps for a falling D at tt (300 and 360 ps at ss, 150 ps for both at ff). Below the window's own limit Q and the shadow latch both keep the old level and ERR stays low, which only a low phase far under its minimum can cause. A faster delay element would therefore not shorten the low minimum; a faster clock inverter pull-up, which opens the master sooner, would.
 
-Q taking the new level is not enough, because a master that opens late is left near its switching point and resolves late. The low-phase search used to check only Q's final level and ERR, and the Liberty of commit 0dadda1 stated 213, 334 and 163 ps. benches/tb_shadowff_lowq.spice (`make sim BENCH=shadowff_lowq VIEW=Lay CELL=almon__shadowff_1`) runs eleven edges with 2 ns high phases, D settled 1.194 ns after the edge before, and 10 fF on Q, and times every edge at which Q turns (worst of the three turns of each kind; the highest ERR is the largest over the run):
+Q taking the new level is not enough, because a master that opens late is left near its switching point and resolves late, so the low-phase search also requires Q inside its 10% push-out limit, with D at the first D slew of the setup table, as t_open was found (design review row E4). benches/tb_shadowff_lowq.spice (`make sim BENCH=shadowff_lowq VIEW=Lay CELL=almon__shadowff_1`) runs eleven edges with 2 ns high phases, D settled 1.45 ns after the edge before, and 10 fF on Q, and times every edge at which Q turns (worst of the three turns of each kind; the highest ERR is the largest over the run). It runs the minima of the previous Liberty (commit e2e30df) and of the present one on the 59-site layout (at commit cd96780):
 
 | Corner | low phase | CLK to Q rise / fall | against a 2 ns low phase | highest ERR |
 |---|---|---|---|---|
-| tt_025C_1v80 | 213 ps (before) | 458 / 389 ps | 1.13 / 1.07 | 0.8% of VDD |
-| tt_025C_1v80 | 264 ps (now) | 422 / 364 ps | 1.04 / 1.00 | 0.8% of VDD |
-| ss_100C_1v60 | 334 ps (before) | 766 / 812 ps | 1.14 / 1.36 | 0.8% of VDD |
-| ss_100C_1v60 | 416 ps (now) | 703 / 607 ps | 1.04 / 1.02 | 0.8% of VDD |
-| ff_n40C_1v95 | 163 ps (before) | 315 / 258 ps | 1.10 / 1.01 | 0.8% of VDD |
-| ff_n40C_1v95 | 189 ps (now) | 300 / 255 ps | 1.04 / 1.00 | 0.8% of VDD |
+| tt_025C_1v80 | 264 ps (previous) | 423 / 371 ps | 1.05 / 1.01 | 0.8% of VDD |
+| tt_025C_1v80 | 254 ps (now) | 429 / 373 ps | 1.06 / 1.01 | 0.8% of VDD |
+| ss_100C_1v60 | 416 ps (previous) | 700 / 624 ps | 1.05 / 1.03 | 0.8% of VDD |
+| ss_100C_1v60 | 393 ps (now) | 712 / 634 ps | 1.07 / 1.04 | 0.8% of VDD |
+| ff_n40C_1v95 | 189 ps (previous) | 302 / 259 ps | 1.04 / 1.00 | 0.7% of VDD |
+| ff_n40C_1v95 | 182 ps (now) | 306 / 260 ps | 1.05 / 1.00 | 0.8% of VDD |
 
-Before, Q came up to 1.36 times late with ERR low at ss, the case that the review of the early latch found (design review row E4). The search now also requires Q inside its push-out limit, and it takes D at the first D slew of the setup table, as t_open was found; with the 50 ps D slew it used before, a falling D at t_open - m lay past the 10% point at ff, where the falling setup grows from 37 to 157 ps between 10 and 282 ps D slews. The minima grew to 264, 416 and 189 ps (10 ps CLK slew; at the slower CLK slews they moved by at most 22 ps, either way), which the window bench's glitch_minlow case uses as before. The tt minimum is 1.27 times dfxtp_1's 208 ps. tests/char/test_second_low.sh checks the tt entry with a deck of its own: Q rises 365 ps after the stated low phase against a limit of 381 ps, and the same deck gives 401 ps on the previous Liberty.
+The window bench's glitch_minlow case uses these minima. The tt minimum is 1.22 times dfxtp_1's 208 ps. tests/char/test_second_low.sh checks the tt entry with a deck of its own: Q rises 364 ps after the stated low phase against a limit of 377 ps.
 
-The constraint searches step towards the point where the margin of each run (Q's time inside its push-out limit, the shadow latch's lean after the window closes, ERR's level) crosses zero and then close a 1 ps bracket, at trtol 4 with device bypass, while the tables keep trtol 1. In the run of .ci/run pinned to two cores at commit f4972f0, with other simulations on the machine, the flop took 416, 423 and 427 runs and 84.2, 96.7 and 103.4 CPU seconds at tt, ss and ff, and the merge gate 8.8 to 13.5 s, against the budget of 120 s. Before the margin searches the same runs had taken 506 to 529 runs and 109 to 131 s (commits 8c08ad2 and f7a4253). On the 57-site layout, whose longer window lengthens every run and whose pulse searches run after both histories, the run of .ci/run at commit ef9b030 took 499, 517 and 501 runs and 87.9, 86.1 and 94.9 CPU seconds for the flop, and 8.3 to 8.9 s for the gate. With Q timed in the low-phase search, `make lib` on this machine with other simulations running took 509, 520 and 499 runs and 94.0, 95.9 and 98.3 CPU seconds for the flop. The CLK to Q rise is the slower of the error-free state and the cycle right after a flagged error, in which Q rose 6 to 21% more slowly on the 55-site layout because ERR clears at the same edge.
+The constraint searches step towards the point where the margin of each run (Q's time inside its push-out limit, the shadow latch's lean after the window closes, ERR's level) crosses zero and then close a 1 ps bracket, at trtol 4 with device bypass, while the tables and the close searches keep trtol 1. The delay tables run five CLK edges per point (Q falls, ERR rises for a late rising D, ERR clears, Q rises, ERR rises for a late falling D). In the run of .ci/run at commit cd96780, pinned to two cores, the flop took 504, 512 and 486 runs and 207, 208 and 196 CPU seconds at tt, ss and ff, and the merge gate 15 to 18 s, against the characteriser's budget of 120 s, which the flop exceeds on this machine. The CLK to Q rise is the slower of the error-free state and the cycle right after a flagged error, because ERR clears at the same edge.
 
 ERR is described by a second ff group whose state is set at every rising edge and whose inverted output is ERR, so ERR is high at power-up as in the cell. `signoff run` passes liberty, logic and arcs at all three corners.
 
 ## Window
 
-window_shadowff_1 (benches/window.tcl) reads t_open and t_close of each D edge from the committed Liberty and launches D at each edge plus and minus the margin m, the larger of 10 ps and 5% of the lesser window. With CLK high for its minimum, D comes at t_close - m (err_minhigh) and at 0.7 of that minimum as well (err_shorthigh); with CLK low for its minimum, D comes at t_open - m, the latest on-time arrival (glitch_minlow). In the sign-off of the run of .ci/run at commit ef9b030 (two cores), on the extracted netlist, it gives:
+benches/window.tcl reads t_open and t_close of each D edge from the committed Liberty and launches D at each edge plus and minus the margin m, the larger of 10 ps and 5% of the lesser window, with 5 fF on Q and 2 fF on ERR. Each case has a reset edge and a test edge; the close cases run after the hold history and after the turn history (Q and the shadow latch turning over at the test edge). Every deck caps the time step at 10 ps, as the silent sweep does near the window edges (review row B9). It runs as three benches of the sign-off:
+
+- window_shadowff_1, at the first slews of the tables (10 ps CLK and D). With CLK high for its minimum, D comes at t_close - m (err_minhigh) and at 0.7 of that minimum as well (err_shorthigh); with CLK low for its minimum, D comes at t_open - m, the latest on-time arrival (glitch_minlow).
+- window_last_shadowff_1, at the last slews (651 ps CLK and D): the close cases, and CLK high for the last minimum of its table with D at t_close - m after both histories, from a linear 10 ps ramp and from sky130_fd_sc_hd__buf_1 (err_minhigh). A short run of its own finds the buffer's delay and its 20% to 80% slew at the D pin with CLK high; its input moves that delay before the arrival, t_close and m are read at the D pin's slew, and each D must cross half of VDD within 2 ps of its arrival. A CLK pulse shorter than its ramps is drawn as the characteriser draws it, the two ramps added, so it never reaches the rail.
+- window_arc_shadowff_1, CLK to ERR rise at the first loads and at the first and last CLK slews of the ERR table, for a late rising D with Q at 0 and a late falling D with Q at 1, each at t_close - m of the first D slew. err_rise_ratio is the slower D edge's delay over the Liberty arc, and must lie within 5% (the looser of 5% and 2 ps at these delays).
+
+In the sign-off of the run of .ci/run at commit cd96780 (two cores), on the extracted netlist:
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | Specification |
 |---|---|---|---|---|
 | err_before, err_after | 0 | 0 | 0 | at most 0 |
-| window_ps (fall / rise) | 649.5 / 869.9 | 1089.1 / 1420.2 | 415.7 / 570.4 | 300 to 1500 ps |
+| window_ps (rise / fall) | 743.7 / 856.4 | 1227.8 / 1424.5 | 476.2 / 549.3 | 300 to 1500 ps |
 | err_open | 0 | 0 | 0 | at least 1 |
 | err_close | 1 | 1 | 1 | at least 1 |
 | err_minhigh | 1 | 1 | 1 | at least 1 |
 | err_shorthigh | 0 | 0 | 0 | at most 0 |
 | glitch_minlow | 0 | 0 | 0 | at most 0 |
-| CPU of the one transient | 47.9 s | 56.7 s | 49.6 s | |
+| last slews: err_close, err_after, err_minhigh | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | at least 1, at most 0, at least 1 |
+| err_rise_ratio, 10 / 651 ps CLK | 0.9992 / 0.9984 | 0.9996 / 0.9987 | 0.9986 / 1.0000 | 0.95 to 1.05 |
+| CLK to ERR, rising / falling D, 10 ps CLK | 1113.5 / 1251.0 ps | 1842.1 / 2087.1 ps | 724.6 / 813.7 ps | |
+| kit buffer at D: delay, rise / fall | 76.1 / 61.9 ps | 107.5 / 91.0 ps | 61.8 / 47.0 ps | |
+| kit buffer at D: slew, rise / fall | 66.2 / 28.3 ps | 87.4 / 42.1 ps | 58.6 / 21.3 ps | |
+| CPU: first set; last set with the buffer run; arc | 29.9, 45.5, 10.3 s | 34.4, 52.8, 14.0 s | 31.3, 41.6, 9.4 s | |
 
-err_open misses because D just after the 10% push-out point is still captured, late, and the shadow latch agrees (case S3, signoff/pending). Before the close-edge fix, err_close, err_minhigh and glitch_minlow missed at every corner (the run of .ci/run at commit 3758841): err_close and err_minhigh because t_close depended on the history (Close edge and history, below); glitch_minlow because the bench put D half the low phase before the edge, 103 ps at tt, after the rising D's setup of 149 ps, so that it flagged a late D (review row B7).
+err_open misses because D just after the 10% push-out point is still captured, late, and the shadow latch agrees (case S3, signoff/pending). The falling D's ERR is the slower at every corner, because the clocked inverter writes a falling D later; the rising D's ERR comes 10% to 12% before the arc.
 
 ## Silent sweep
 
@@ -202,7 +195,7 @@ silent_shadowff_1 (benches/silent.tcl) looks for the one failure an error flop m
 - hold: Q and the shadow latch hold the old level at the test edge.
 - turn: the two edges before store the new level and D returns to the old one in the low phase before the test edge, so Q and the shadow latch turn over at the test edge before the late D comes.
 
-Every arrival is a short transient of three CLK edges. The half period is the latest t_close plus 100 ps and two CLK to Q delays, rounded up to 0.5 ns and never below either CLK minimum, which gives periods of 4, 6 and 3 ns at tt, ss and ff on the 57-site layout. Q and ERR are read 150 ps before the next edge.
+Every arrival is a short transient of three CLK edges. The half period is the latest t_close plus 100 ps and two CLK to Q delays, rounded up to 0.5 ns and never below either CLK minimum, which gives periods of 4, 6 and 3 ns at tt, ss and ff. Q and ERR are read 150 ps before the next edge.
 
 | Figure | Counts the arrivals that |
 |---|---|
@@ -213,107 +206,95 @@ D pulses of both polarities start 25 ps before the latest arrival that the main 
 
 Each corner runs two ngspice processes (steps, then pulses), each with a .control loop. The time step is at most 10 ps for the step arrivals within 20 ps of t_open or t_close and at most 50 ps otherwise. At 50 ps everywhere the ff close edge of a rising D came 10 ps earlier than with 2 ps steps and trtol 1, and arrivals that the cell flags were counted silent; 10 ps steps put it within 2 ps of the 2 ps steps (review row B9).
 
-In the sign-off of the run of .ci/run at commit ef9b030 (two cores):
+In the sign-off of the run of .ci/run at commit cd96780 (two cores):
 
 | Corner | silent | late | worst late arrival | CPU |
 |---|---|---|---|---|
-| tt_025C_1v80 | 0 | 8 | falling D at -53 ps, CLK to Q 500 ps, 1.38 times Liberty | 152 s |
-| ss_100C_1v60 | 0 | 19 | falling D at -94 ps, CLK to Q 1303 ps, 2.18 times Liberty | 223 s |
-| ff_n40C_1v95 | 0 | 3 | falling D at -33 ps, CLK to Q 317 ps, 1.24 times Liberty | 123 s |
+| tt_025C_1v80 | 0 | 8 | falling D at -70.5 ps, CLK to Q 529 ps, 1.44 times Liberty | 241 s |
+| ss_100C_1v60 | 0 | 18 | falling D at -122.2 ps, CLK to Q 1200 ps, 1.97 times Liberty | 346 s |
+| ff_n40C_1v95 | 0 | 3 | falling D at -45.2 ps, CLK to Q 322 ps, 1.25 times Liberty | 178 s |
 
-No step and no counted pulse is silent. Every late arrival is a D just after the push-out setup, captured late while the shadow latch agrees (case S3, the next issue's; signoff/pending). The CPU is that of the two ngspice processes of each corner, 328, 406 and 284 steps and 56 pulses.
+No step and no counted pulse is silent. Every late arrival is a D just after the push-out setup, captured late while the shadow latch agrees (case S3, signoff/pending). The CPU is that of the two ngspice processes of each corner, 334, 422 and 292 steps and 56 pulses.
 
-With device mismatch the close edge moves. `signoff sim signoff/almon.toml silent_shadowff_1 --corner tt_025C_1v80 --samples 10` runs the sweep on ten samples of the kit's mismatch models with the sign-off's fixed seeds, on the 57-site layout. Five samples give silent 0, the others 8, 20, 21, 23 and 34, every one of them a step within 45 ps before Liberty's t_close (the earliest a rising D at 677 ps against t_close 722 ps), after both histories; late is 5 to 15 per sample. This is a score, not a gate. Liberty states the nominal t_close, and a sample whose window closes earlier loses the last arrivals before it, so the flop is not yet free of silent errors under mismatch: t_close needs a guard of the close edge's spread, or a window whose close varies less (review row B11).
-
-Before the close-edge fix (the run of .ci/run at commit 3758841, 50 ps steps) the sweep found 22, 28 and 18 silent arrivals: after the hold history a falling D from 313 to 391 ps at tt, 508 to 652 ps at ss and 223 to 262 ps at ff, and a rising D in the last 10 to 20 ps before t_close; after the turn history a falling D at 650 to 652 ps at ss.
+With device mismatch the close edge moves. `signoff sim signoff/almon.toml silent_shadowff_1 --corner tt_025C_1v80 --samples 10` runs the sweep on ten samples of the kit's mismatch models with the sign-off's fixed seeds; on this machine at commit 3deebc4, six samples give silent 0 and the others 3, 3, 15 and 17, every one of them a step within 10 ps before Liberty's t_close (the earliest a rising D at 623 ps against t_close 633 ps), after both histories; late is 5 to 14 per sample. This is a score, not a gate. Liberty states the nominal t_close, and a sample whose window closes earlier loses the last arrivals before it, so the flop is not yet free of silent errors under mismatch: t_close needs a guard of the close edge's spread, or a window whose close varies less (review row B11). The sign-off's own mismatch rows run the window bench on the same ten samples: err_close holds in every sample, and err_after fails in one (sample 7), whose window closes more than m after t_close.
 
 ## Close edge and history
 
-The shadow latch takes D through its TG from dn while w is high and holds it with a keeper gated by w and wb. When the window opens it still holds the value of the previous window, so for on-time D that differs from it, sh and then shb must first turn over (the catch-up). benches/tb_shadowff_close.spice bisects the latest arrival that still leaves ERR high before the next edge, after the hold history (Q and the shadow latch hold at the edge) and after the turn history (the two edges before store the new level and D returns to the old one 1.5 ns before the edge), with 10 ps slews, 10 fF on Q and 20 ps time steps (`make sim BENCH=shadowff_close VIEW=Lay CELL=almon__shadowff_1`). The 56-site figures come from the same bench on the extracted netlist of commit ab9877b.
+When the window opens, the shadow latch still holds the value of the previous window, so for on-time D that differs from it, shb and then sh must first turn over (the catch-up). The delay element's slow pull-up (L 0.92 um) lengthens the window so that the catch-up ends well before a late D can reach the latch, and the D inverter and shadow inverter pull-ups at L 0.2 shorten it.
 
-| Corner, D edge | 56 sites: hold / turn | gap | 57 sites: hold / turn | gap | bench margin m, 57 sites |
-|---|---|---|---|---|---|
-| tt_025C_1v80, fall | 303.2 / 389.9 ps | 86.7 ps | 589.6 / 596.9 ps | 7.3 ps | 32.5 ps |
-| tt_025C_1v80, rise | 442.0 / 459.8 ps | 17.8 ps | 723.8 / 730.7 ps | 6.9 ps | 32.5 ps |
-| ss_100C_1v60, fall | 497.7 / 649.3 ps | 151.6 ps | 972.6 / 982.2 ps | 9.6 ps | 54.5 ps |
-| ss_100C_1v60, rise | 707.0 / 740.3 ps | 33.3 ps | 1175.0 / 1188.8 ps | 13.8 ps | 54.5 ps |
-| ff_n40C_1v95, fall | 199.4 / 260.7 ps | 61.3 ps | 375.7 / 383.6 ps | 7.9 ps | 20.8 ps |
-| ff_n40C_1v95, rise | 292.7 / 306.2 ps | 13.5 ps | 462.7 / 466.7 ps | 4.0 ps | 20.8 ps |
+The latch is written by a clocked inverter from dn rather than through a transmission gate. A transmission gate connects the latch's old charge to dn when the window opens. With a slow D the D inverter sits near its switching point for much of the window and cannot hold dn against that charge, so dn and the latch are pushed towards the level the latch held from the cycle before, which after a turning cycle is the level a late D moves to. The clocked inverter's gates take no charge back, and its two fingers and the D inverter's second nfet finger let the latch follow a slow dn closely enough that the close hardly depends on what the latch held before.
 
-The cause, on the 56-site extracted netlist at tt with a falling D at 320 ps (a transient with the same histories and stimulus, 4 ns period, node voltages read every 25 ps; the deck was not kept): after the turn history sh had fallen to 0.24 V when the late D came, but shb had only begun to rise (0.05 V), because the shadow inverter's hvt pull-up at L 0.25 drives shb's 2.9 fF of wiring and four gates; sh, pulled back up through the TG, reached 1.0 V with shb still at 0.4 V, and the keeper's pfet leg took sh high when w fell. After the hold history shb stayed above 1.1 V, so as wb rose about 70 ps before w fell, the TG's pfet turned off and the keeper's nfet leg turned on against the weak TG nfet, and sh, which had reached 1.04 V, was pulled back. The turn history thus kept part of the new level from the previous cycle, and its close came 87 ps later.
+benches/tb_shadowff_close.spice bisects the latest arrival that still leaves ERR high before the next edge, after the hold history (Q and the shadow latch hold at the edge) and after the turn history (the two edges before store the new level and D returns to the old one 1.5 ns before the edge). It runs every pair of the Liberty constraint index (10, 282 and 651 ps, CLK by D) as straight ramps, with 10 fF on Q and 20 ps time steps (`make sim BENCH=shadowff_close VIEW=Lay CELL=almon__shadowff_1`, on the extracted netlist of the 59-site layout). The table gives how much later the turn history closes than the hold history at the first slews, and the greatest over the nine pairs, which is at 651 ps CLK and D for every entry but the ss falling D (CLK 10 ps, D 651 ps). m is the window bench's margin.
 
-The fix gives the catch-up time rather than drive. Sizing the latch for speed did close the gap (pull-ups at L 0.15 in the D inverter, the shadow inverter and the mux), but raised sleep leakage to 28.3 / 69.8 / 79.5 pW, 1.85 and 2.00 times dfxtp_1 at tt and ff, because each off hvt pull-up at L 0.15 adds 3 to 7 pA of GIDL. A weaker keeper (its w and wb legs at L 0.7 and 1.5 um) moved both closes later without narrowing the gap. The delay element's slow pull-up at L 0.92 um (from 0.55) moves the close by 116 to 435 ps, so the catch-up ends well before a late D can reach the latch. The D inverter and shadow inverter pull-ups at L 0.2 (1.94 against 1.83 pA of GIDL at tt), the keeper's shb pull-up at W 0.42 and the TG and mux nfets at L 0.15 shorten the catch-up further. With those pull-ups still at L 0.25 the ff gap of a falling D was 16 ps, against a margin of about 20 ps (the extracted netlist with its sizes edited, not a generated layout). The rise window at ss, 1420 ps, stays under the specification's 1500 ps. The cost is a 57th site, a t_close 116 to 435 ps later, which a block pays in hold padding, and a later CLK to ERR.
+| Corner, D edge | 10 ps slews | greatest | m |
+|---|---|---|---|
+| tt_025C_1v80, fall | 0.3 ps | 2.3 ps | 37.2 ps |
+| tt_025C_1v80, rise | 2.6 ps | 10.5 ps | 37.2 ps |
+| ss_100C_1v60, fall | 3.0 ps | 3.6 ps | 61.4 ps |
+| ss_100C_1v60, rise | 4.6 ps | 9.2 ps | 61.4 ps |
+| ff_n40C_1v95, fall | -1.3 ps | 4.0 ps | 23.8 ps |
+| ff_n40C_1v95, rise | 3.3 ps | 15.8 ps | 23.8 ps |
 
-Liberty states the earlier of the two closes less the search's 1 ps, so that a D up to t_close raises ERR after both histories. After the turn history a D up to 14 ps later still raises ERR, which is a false error, never a missed one; err_after at t_close + m shows that the bench margin covers it.
-
-| Figure (compare_shadowff_1 and the design's own figures) | 56 sites (commit ab9877b) | 57 sites |
-|---|---|---|
-| area, ratio to dfxtp_1 | 70.067 um2, 3.50 | 71.318 um2, 3.56 |
-| CLK to Q ratio, tt / ss / ff | 1.17 / 1.21 / 1.13 | 1.16 / 1.20 / 1.12 |
-| leakage, tt / ss / ff | 20.0 / 67.4 / 55.7 pW | 20.7 / 67.9 / 58.2 pW |
-| leakage ratio, tt / ss / ff | 1.31 / 2.40 / 1.41 | 1.35 / 2.42 / 1.47 |
-| energy ratio, tt / ss / ff | 2.7 / 2.7 / 2.6 | 2.71 / 2.73 / 2.67 |
-| window_ps, least (ff) and greatest (ss) | 314 / 988 ps | 416 / 1420 ps |
+Liberty states the earlier of the two closes less 3 ps (Liberty, above), so that a linear D ramp up to t_close raises ERR after both histories; detection is stated up to t_close - m, because a D from a real driver can close earlier. After the turn history a D up to 16 ps later still raises ERR (ff, rising D, 651 ps CLK and D), which is a false error, never a missed one. err_after at t_close + m after both histories shows that the margin covers it at the first slews of the tables (window_shadowff_1) and at the last (window_last_shadowff_1), and the bench above covers the seven pairs in between.
 
 ## Second opinions
 
-Each kind of Liberty figure that the sign-off does not simulate again, and the two main arcs, are compared at one point with a deck written apart from the characteriser (tests/char/second_opinion.tcl, tt_025C_1v80, first slews and loads). t_close is compared at every corner, after both histories and for both D edges, with a deck of its own (tests/char/second_close.tcl). The figures below are from the tests of the run of .ci/run at commit ef9b030.
+Each kind of Liberty figure that the sign-off does not simulate again, and the two main arcs, are compared at one point with a deck written apart from the characteriser (tests/char/second_opinion.tcl, tt_025C_1v80, first slews and loads). t_close is compared at every corner, after both histories and for both D edges, with a deck of its own (tests/char/second_close.tcl). The figures below are from the tests of the run of .ci/run at commit cd96780.
 
 | Figure | Comparison | Test | Result |
 |---|---|---|---|
-| CLK to Q rise, slower start | same arc in the deck, from the cycle after an error | test_second_err_arc | 387.4 ps against 387.6 ps |
-| CLK to ERR rise | D at the latest flagged arrival | test_second_err_arc | 1203 ps against 1201 ps |
-| Q rise internal energy | supply charge less leakage and the load's CV2 | test_second_energy | 0.1515 pJ against 0.1516 pJ |
-| leakage, state !CLK&D&!Q | operating point with gmin at 1e-15 | test_second_leakage | 19.71 pW against 19.71 pW |
-| setup, D rise | D 2 ps before and 3 ps after the table value, against 1.1 times the reference CLK to Q | test_second_setup | 3 ps after exceeds the limit; 2 ps before gives 385.2 ps against 381.4 ps, so the table is about 5 ps short (listed miss) |
-| hold (t_close), D rise, Q holding | D 3 ps after and before the table value | test_second_hold | ERR 0.013 V after, 1.8 V before |
-| t_close, both D edges, both histories, every corner | D half the window bench's margin before and after the table value (10.4 to 27.2 ps) | test_second_close | ERR over 0.9 of VDD before and under 0.1 after in all 24 runs |
-| CLK high minimum | late D with CLK high for the table value and for 0.7 of it | test_second_pulse | ERR 1.8 V at the full width, 0 V at 0.7 of it |
-
-test_second_close fails on the 56-site Liberty and netlist at every corner: D half a margin before t_close after the hold history raises no ERR for either D edge. test_second_pulse was a listed miss (the high minimum was padded) until the pulse searches took D at the stated t_close - m; it now passes and is no longer listed.
+| CLK to Q rise, slower start | same arc in the deck, from the cycle after an error | test_second_err_arc | 388.9 ps against 389.0 ps |
+| CLK to ERR rise | D at t_close - m, the slower of a rising D with Q at 0 and a falling D with Q at 1 | test_second_err_arc | 1253 ps (falling D; a rising D gives 1114 ps) against 1252 ps |
+| Q rise internal energy | supply charge less leakage and the load's CV2 | test_second_energy | 0.1716 pJ against 0.1714 pJ |
+| leakage, state !CLK&D&!Q | operating point with gmin at 1e-15 | test_second_leakage | 17.16 pW against 17.16 pW |
+| setup, D rise | D 2 ps before and 3 ps after the table value, against 1.1 times the reference CLK to Q | test_second_setup | 3 ps after exceeds the limit (386.2 ps against 376.5 ps); 2 ps before gives 382.2 ps, also over it, so the table is about 5 ps short (listed miss) |
+| hold (t_close), D rise, Q holding | D 3 ps after and before the table value | test_second_hold | ERR 0.14 V after, 1.8 V before |
+| t_close, both D edges, both histories, every corner | D half the window bench's margin before and after the table value | test_second_close | ERR over 0.9 of VDD before and under 0.1 after in all 24 runs, with half-margins of 18.6, 30.7 and 11.9 ps at tt, ss and ff |
+| CLK high minimum | late D at t_close - m with CLK high for the table value and for 0.7 of it | test_second_pulse | ERR 1.8 V at the full width, 0 V at 0.7 of it |
+| CLK low minimum | CLK to Q at the next edge after the stated low phase, against its push-out limit | test_second_low | Q 364 ps after the edge, against a limit of 377 ps |
 
 ## Against dfxtp_1
 
-compare_shadowff_1 (benches/compare_shadowff_1.spice) runs under `signoff run` on the extracted netlists of both cells, with a 50 ps slew and 10 fF on Q. D toggles 1.5 ns after each edge, after t_close at every corner, and a measured cycle with ERR over 10% of VDD voids the ratios. In the sign-off of the run of .ci/run at commit ef9b030:
+compare_shadowff_1 (benches/compare_shadowff_1.spice) runs under `signoff run` on the extracted netlists of both cells, with a 50 ps slew and 10 fF on Q. D toggles 1.5 ns after each edge, after t_close at every corner, and a measured cycle with ERR over 10% of VDD voids the ratios. In the sign-off of the run of .ci/run at commit cd96780:
 
 | Corner | CLK to Q ratio | leakage, pW (cell / dfxtp_1) | leakage ratio | energy ratio | ERR peak |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 1.16 | 20.7 / 15.3 | 1.35 | 2.71 | 0.8% of VDD |
-| ss_100C_1v60 | 1.20 | 67.9 / 28.1 | 2.42 | 2.73 | 0.8% of VDD |
-| ff_n40C_1v95 | 1.12 | 58.2 / 39.6 | 1.47 | 2.67 | 0.8% of VDD |
+| tt_025C_1v80 | 1.16 | 19.4 / 15.3 | 1.27 | 2.95 | 0.8% of VDD |
+| ss_100C_1v60 | 1.19 | 68.2 / 28.1 | 2.43 | 2.99 | 0.8% of VDD |
+| ff_n40C_1v95 | 1.14 | 53.6 / 39.6 | 1.35 | 2.91 | 0.8% of VDD |
 
-CLK to Q is the worse of the rising and falling ratios. On the schematic the ratio is 1.04 to 1.09. Energy is per clock cycle with D toggling every cycle; the window pulse, the delay element and the comparator toggle every cycle as well. The clock nets clkn and clkp carry 3.5 and 3.1 fF of wiring against about 1 fF in the kit cell. The ratio meets the specification's 1.25 at every corner, and the ss leakage ratio misses 1.5 (signoff/pending). Before the fix the bench toggled D 1 ns after each edge, inside the longer window at ss, which read a CLK to Q ratio of 1.34 there from flagged cycles (review row B8).
+CLK to Q is the worse of the rising and falling ratios. Energy is per clock cycle with D toggling every cycle; the window pulse, the delay element, the shadow latch's clocked inverter and the comparator toggle every cycle as well. The ratio meets the specification's 1.25 at every corner, and the ss leakage ratio misses 1.5 (signoff/pending).
 
 ## Sleep leakage by block
 
-Leakage is the mean over the four states of D and the stored bit with CLK low. Each block runs on its own supply with its inputs held at their sleep values, and dfxtp_1 is the netlist that `signoff extract` writes, so that both sides carry their diffusion areas. The whole cell in the same states agrees with the sum of its blocks within 5%. Figures are in pW, from `make sim BENCH=shadowff_leakage VIEW=Sch` on the sizes of the 57-site layout.
+Leakage is the mean over the four states of D and the stored bit with CLK low. Each block runs on its own supply with its inputs held at their sleep values, and dfxtp_1 is the netlist that `signoff extract` writes, so that both sides carry their diffusion areas. The whole cell in the same states agrees with the sum of its blocks within 5%. Figures are in pW, from `make sim BENCH=shadowff_leakage VIEW=Sch` on the sizes of the 59-site layout, at commit cd96780.
 
 | Block | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| main flop | 13.3 | 33.7 | 36.1 |
+| main flop | 13.3 | 34.6 | 36.1 |
 | delay element | 1.6 | 5.7 | 4.3 |
 | window generator | 0.7 | 4.9 | 2.7 |
-| shadow latch | 3.0 | 11.8 | 10.2 |
+| shadow latch | 1.7 | 17.4 | 5.6 |
 | comparator | 2.2 | 10.5 | 4.9 |
-| whole cell | 20.6 | 70.2 | 58.2 |
+| whole cell | 19.4 | 75.6 | 53.6 |
 | dfxtp_1, extracted | 15.3 | 28.1 | 39.6 |
-| added blocks against dfxtp_1 | 0.48 | 1.17 | 0.56 |
+| added blocks against dfxtp_1 | 0.40 | 1.37 | 0.44 |
 
-At tt the added blocks stay within half of dfxtp_1's leakage, and at ff they are just over it. Against the 56-site sizes the schematic leaks 0.7 pW more at tt and 1.6 pW more at ff (the extracted cell 0.7 and 2.5 pW): the delay element's pull-up at W 0.5 L 0.92 leaks 2.66 pA at tt and 4.17 pA at ff with its drain low (`make sim BENCH=device_leakage`), and the L 0.2 pull-ups of the D inverter and the shadow inverter add the rest. At ss_100C_1v60 junction leakage of the drain sidewalls dominates (about 1 pA per um of p+ sidewall and 0.6 pA per um of n+), so every internal net adds to it, and the cell leaks 2.4 times dfxtp_1. The shadow TG pull-up at L 0.15 costs about 2 pW at ff, the price of the faster capture.
+At tt and ff the added blocks stay within half of dfxtp_1's leakage. The delay element's pull-up at W 0.5 L 0.92 leaks 2.66 pA at tt and 4.17 pA at ff with its drain low (`make sim BENCH=device_leakage`), and the L 0.2 pull-ups of the D inverter and the shadow inverter add to it. The shadow latch's clocked inverter leaks little, because in every sleep state each of its stacks has its clock device off, and one of two in series where D agrees with the stored bit. At ss_100C_1v60 junction leakage of the drain sidewalls dominates (about 1 pA per um of p+ sidewall and 0.6 pA per um of n+), so every internal net adds to it, and the cell leaks 2.4 times dfxtp_1; on the schematic, whose diffusion areas are the netlister's defaults, the clocked inverter's fingers put the shadow latch at 17.4 pW there, and the extracted cell leaks 68.2 pW.
 
 ## Late Q near setup
 
 A D edge just after the 10% push-out point is still captured, but late, and the shadow latch agrees with Q, so ERR stays low. benches/tb_shadowff_late_q.spice sweeps a rising D from 400 ps to 40 ps before the edge in 5 ps steps, with 10 fF on Q. Every arrival runs in its own short transient, in which the two edges before the test edge store a high and then a low D. An arrival counts as late and silent when its CLK to Q exceeds 1.1 times that of the earliest arrival while ERR stays low. The log has one line per arrival. An arrival whose levels or CLK to Q cannot be measured, or whose Q or ERR lies between 10% and 90% of the supply, fails the run.
 
-The figures come from `make sim BENCH=shadowff_late_q VIEW=Lay CELL=almon__shadowff_1` at commit f4972f0, on the 56-site layout.
+The figures come from `make sim BENCH=shadowff_late_q VIEW=Lay CELL=almon__shadowff_1` at commit 3deebc4, on the 59-site layout.
 
 | Corner | nominal CLK to Q | latest captured arrival | late and silent arrivals | worst excess |
 |---|---|---|---|---|
-| tt_025C_1v80 | 415 ps | -100 ps | 8 | 195 ps |
-| ss_100C_1v60 | 695 ps | -180 ps | 10 | 647 ps |
-| ff_n40C_1v95 | 297 ps | -65 ps | 7 | 99 ps |
+| tt_025C_1v80 | 409 ps | -65 ps | 9 | 210 ps |
+| ss_100C_1v60 | 676 ps | -120 ps | 10 | 279 ps |
+| ff_n40C_1v95 | 296 ps | -45 ps | 7 | 88 ps |
 
-At every corner the worst excess is at the latest captured arrival, no later arrival is captured, and ERR is high for each of those. On the 55-site layout the same bench counted 11, 11 and 8 arrivals (commit 1779431).
+At every corner the worst excess is at the latest captured arrival, no later arrival is captured, and ERR is high for each of those.
 
 This is the second review's case S3. silent_shadowff_1 now counts such arrivals under the sign-off as `late`, for both D edges. The case stays open until the cell has a late-transition detector.
 
