@@ -110,16 +110,6 @@ proc window::row {timing edge set} {
     return [list $slews $values]
 }
 
-# Straight line through the two entries around X, carried on past the ends.
-proc window::along {xs ys x} {
-    if {[llength $xs] < 2 || [llength $xs] != [llength $ys]} { error "window: no table to read at $x" }
-    set k 0
-    while {$k < [llength $xs] - 2 && $x > [lindex $xs [expr {$k + 1}]]} { incr k }
-    lassign [lrange $xs $k [expr {$k + 1}]] x0 x1
-    lassign [lrange $ys $k [expr {$k + 1}]] y0 y1
-    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
-}
-
 # Late arrival of a D edge of slew DATASLEW at the set's CLK slew: t_close
 # less m, m the larger of 10 ps and 5% of the lesser of the two edges'
 # windows there, as the characteriser takes it.
@@ -127,11 +117,11 @@ proc window::late {limits edge dataSlew} {
     set windows {}
     foreach each {rise fall} {
         lassign [dict get $limits rows $each] slews holds setups
-        lappend windows [expr {[along $slews $holds $dataSlew] + [along $slews $setups $dataSlew]}]
+        lappend windows [expr {[measure::interpolate $slews $holds $dataSlew] + [measure::interpolate $slews $setups $dataSlew]}]
     }
     lassign [dict get $limits rows $edge] slews holds
     set margin [expr {max(10e-12, 0.05 * [measure::least $windows])}]
-    return [expr {[along $slews $holds $dataSlew] - $margin}]
+    return [expr {[measure::interpolate $slews $holds $dataSlew] - $margin}]
 }
 
 # The arc of PIN of one type, which must be related to CLK.
@@ -198,30 +188,6 @@ proc window::ramps {moves vdd} {
         lappend points $begin [expr {$level * $vdd}] [expr {$time + $ramp / 2}] [expr {$next * $vdd}]
         set free [expr {$time + $ramp / 2}]
         set level $next
-    }
-    return $points
-}
-
-# CLK from RAMPS, a list of time, direction (1 up, -1 down) and ramp, each
-# centred on its time. Ramps that overlap add up and are clipped to the
-# rails, so a pulse shorter than its ramps never reaches the far rail.
-proc window::added {ramps vdd} {
-    set times {0.0}
-    set spans {}
-    foreach {time direction ramp} $ramps {
-        set begin [expr {$time - $ramp / 2}]
-        set end [expr {$time + $ramp / 2}]
-        lappend times $begin $end
-        lappend spans $begin $end $direction
-    }
-    set points {}
-    foreach time [lsort -real -unique $times] {
-        if {$time < 0} { error "window: a CLK ramp starts at [format %.4g $time] s, before the run" }
-        set share 0.0
-        foreach {begin end direction} $spans {
-            set share [expr {$share + $direction * min(1.0, max(0.0, ($time - $begin) / ($end - $begin)))}]
-        }
-        lappend points $time [expr {min(1.0, max(0.0, $share)) * $vdd}]
     }
     return $points
 }
@@ -300,7 +266,7 @@ proc window::deck {cell limits vdd header netlist {set first} {driver linear}} {
     variable sampleBefore
     variable maxStep
     variable kit
-    set clockRamp [expr {[dict get $limits clock_slew] / 0.6}]
+    set clockRamp [spice::ramp [dict get $limits clock_slew]]
     set windowRise [expr {[dict get $limits close_rise] - [dict get $limits open_rise]}]
     set windowFall [expr {[dict get $limits close_fall] - [dict get $limits open_fall]}]
     set window [measure::least [list $windowRise $windowFall]]
@@ -312,11 +278,11 @@ proc window::deck {cell limits vdd header netlist {set first} {driver linear}} {
     set latest 0
     foreach entry $cases {
         lassign $entry kind edge arrival slew
-        set latest [expr {max($latest, $arrival + $slew / 0.6)}]
+        set latest [expr {max($latest, $arrival + [spice::ramp $slew])}]
     }
     set half [expr {max($period / 2, ceil(($latest + $clockRamp / 2 + 0.3e-9) / 0.5e-9) * 0.5e-9)}]
     set cycle [expr {2 * $half}]
-    set inputRamp [expr {[lindex [dict get $limits rows rise] 0 0] / 0.6}]
+    set inputRamp [spice::ramp [lindex [dict get $limits rows rise] 0 0]]
 
     set edges {}                        ;# rise time, high time
     set moves {}                        ;# D or the kit cell's input: time, level, ramp
@@ -327,7 +293,7 @@ proc window::deck {cell limits vdd header netlist {set first} {driver linear}} {
     foreach entry $cases {
         lassign $entry kind edge arrival slew high low
         set old [expr {$edge eq "rise" ? 0 : 1}]
-        set ramp [expr {$driver eq "kit" ? $inputRamp : $slew / 0.6}]
+        set ramp [expr {$driver eq "kit" ? $inputRamp : [spice::ramp $slew]}]
         set lead [expr {$driver eq "kit" ? [dict get $limits kit_delay_$edge] : 0.0}]
         set test [expr {$reset + $cycle}]
         set resetHigh [expr {$low eq "" ? $half : $cycle - $low}]
@@ -356,12 +322,14 @@ proc window::deck {cell limits vdd header netlist {set first} {driver linear}} {
     }
     set stop [expr {$reset + $half}]
 
-    set clockRamps {}
+    # A CLK pulse shorter than its ramps is drawn as the characteriser draws
+    # it, the two ramps added.
+    set clockEdges {}
     foreach entry $edges {
         lassign $entry rise high
-        lappend clockRamps $rise 1 $clockRamp [expr {$rise + $high}] -1 $clockRamp
+        lappend clockEdges $rise [dict get $limits clock_slew] [expr {$rise + $high}] [dict get $limits clock_slew]
     }
-    set clockPoints [added $clockRamps $vdd]
+    set clockPoints [spice::wave 0 $clockEdges $vdd]
 
     set text "* window bench for $cell, D from the $driver driver\n.include $header\n[join [spice::netlist_lines $netlist] \n]\n"
     append text "Vdd VPWR 0 $vdd\nXdut CLK D 0 0 VPWR VPWR Q ERR $cell\nCq Q 0 5f\nCe ERR 0 2f\n"
@@ -380,7 +348,7 @@ proc window::deck {cell limits vdd header netlist {set first} {driver linear}} {
 # its delay from input to D and the D pin's 20% to 80% slew, for each edge.
 proc window::calibration {cell vdd header netlist slew} {
     variable kit
-    set ramp [expr {$slew / 0.6}]
+    set ramp [spice::ramp $slew]
     set points [list 0 0 [expr {1e-9 - $ramp / 2}] 0 [expr {1e-9 + $ramp / 2}] $vdd \
         [expr {3e-9 - $ramp / 2}] $vdd [expr {3e-9 + $ramp / 2}] 0]
     set text "* $kit driving D of $cell\n.include $header\n[join [spice::netlist_lines $netlist] \n]\n"
@@ -398,14 +366,20 @@ proc window::calibration {cell vdd header netlist slew} {
     return $text
 }
 
+# The number that ngspice printed as NAME = VALUE.
+proc window::printed {output name} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value] || ![string is double -strict $value]} {
+        error "window: ngspice gave no $name"
+    }
+    return $value
+}
+
 # Figures NAME = VALUE printed by ngspice, each of them wanted, positive and
 # under 10 ns.
 proc window::read_times {output names} {
     set found {}
     foreach name $names {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value] || ![string is double -strict $value]} {
-            error "window: ngspice gave no $name"
-        }
+        set value [printed $output $name]
         if {$value <= 0 || $value >= 10e-9} { error "window: $name is [format %.4g $value] s" }
         dict set found $name $value
     }
@@ -415,9 +389,7 @@ proc window::read_times {output names} {
 # D at each kit case must cross half of VDD within 2 ps of its arrival.
 proc window::arrived {output expected} {
     dict for {name time} $expected {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value] || ![string is double -strict $value]} {
-            error "window: ngspice gave no $name"
-        }
+        set value [printed $output $name]
         if {abs($value - $time) > 2e-12} {
             error [format "window: %s came at %.1f ps from its arrival" $name [expr {($value - $time) * 1e12}]]
         }
@@ -455,8 +427,7 @@ proc window::main {cell {set first}} {
         for {set k 0} {$k < $count} {incr k} { lappend names arc_${k}_rise arc_${k}_fall }
         set delays [read_times $output $names]
         foreach name [string map {arc_ level_} $names] {
-            if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value]} { error "window: ngspice gave no $name" }
-            if {[decide $name [expr {$value / $vdd}]] != 1} { error "window: ERR fell again before the next edge in $name" }
+            if {[decide $name [expr {[printed $output $name] / $vdd}]] != 1} { error "window: ERR fell again before the next edge in $name" }
         }
         set k -1
         foreach ratio [arc_figures $delays $points] point [dict values $points] {
@@ -535,28 +506,28 @@ proc window::arc_deck {cell points vdd header netlist} {
     variable maxStep
     set longest 0
     foreach point [dict values $points] {
-        set longest [expr {max($longest, [dict get $point clock_slew] / 0.6 + 1.5 * [dict get $point stated])}]
+        set longest [expr {max($longest, [spice::ramp [dict get $point clock_slew]] + 1.5 * [dict get $point stated])}]
         foreach edge {rise fall} {
-            set longest [expr {max($longest, [dict get $point late_$edge] + [dict get $point data_slew] / 0.6)}]
+            set longest [expr {max($longest, [dict get $point late_$edge] + [spice::ramp [dict get $point data_slew]])}]
         }
     }
     set half [expr {max($period / 2, ceil(($longest + 0.3e-9) / 0.5e-9) * 0.5e-9)}]
     set cycle [expr {2 * $half}]
-    set clockRamps {}
+    set clockEdges {}
     set moves {}
     set measures {}
     set time 2e-9
     set k -1
     foreach point [dict values $points] {
         incr k
-        set clockRamp [expr {[dict get $point clock_slew] / 0.6}]
-        set dataRamp [expr {[dict get $point data_slew] / 0.6}]
+        set clockRamp [spice::ramp [dict get $point clock_slew]]
+        set dataRamp [spice::ramp [dict get $point data_slew]]
         foreach edge {rise fall} {
             set old [expr {$edge eq "rise" ? 0 : 1}]
             set reset $time
             set test [expr {$reset + $cycle}]
             foreach rise [list $reset $test] {
-                lappend clockRamps $rise 1 $clockRamp [expr {$rise + $half}] -1 $clockRamp
+                lappend clockEdges $rise [dict get $point clock_slew] [expr {$rise + $half}] [dict get $point clock_slew]
             }
             lappend moves [expr {$reset - $half}] $old $dataRamp [expr {$test + [dict get $point late_$edge]}] [expr {1 - $old}] $dataRamp
             lappend measures [format ".meas tran arc_%d_%s trig v(CLK) val=%.4g td=%.5gn rise=1 targ v(ERR) val=%.4g td=%.5gn rise=1" \
@@ -572,7 +543,7 @@ proc window::arc_deck {cell points vdd header netlist} {
     set text "* CLK to ERR of $cell for both D edges\n.include $header\n[join [spice::netlist_lines $netlist] \n]\n"
     append text "Vdd VPWR 0 $vdd\nXdut CLK D 0 0 VPWR VPWR Q ERR $cell\n"
     append text [format "Cq Q 0 %.6g\nCe ERR 0 %.6g\n" $loadQ $loadErr]
-    append text [pwl Vclk CLK [added $clockRamps $vdd]] [pwl Vd D [ramps $moves $vdd]]
+    append text [pwl Vclk CLK [spice::wave 0 $clockEdges $vdd]] [pwl Vd D [ramps $moves $vdd]]
     append text [format ".tran 2p %.5gn 0 %.5gp\n" [expr {$stop * 1e9}] [expr {$maxStep * 1e12}]]
     append text [join $measures \n] "\n.control\nset num_threads=1\nrun\n.endc\n.end\n"
     return [list $text [dict size $points]]

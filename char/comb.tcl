@@ -58,14 +58,9 @@ proc comb::sense {sides} {
 }
 
 # STIMULUS
-# An edge of slew t (20% to 80%) is a straight ramp over t / 0.6.
-proc comb::ramp {slew} {
-    return [expr {$slew / 0.6}]
-}
-
 # One pulse on pin: up at first, down half a period later.
 proc comb::pulse {first half slew vdd} {
-    set ramp [ramp $slew]
+    set ramp [spice::ramp $slew]
     set points {}
     foreach {time level} [list $first 1 [expr {$first + $half}] 0] {
         set from [expr {1 - $level}]
@@ -80,7 +75,7 @@ proc comb::level {level vdd} {
 
 # RUNS
 proc comb::run {pin side slew load half probes} {
-    set stop [expr {[edge_time $slew] + 2 * $half - 0.5 * [ramp $slew]}]
+    set stop [expr {[edge_time $slew] + 2 * $half - 0.5 * [spice::ramp $slew]}]
     set sources [dict create]
     dict set sources v[string tolower $pin] [pulse [edge_time $slew] $half $slew $::vdd]
     dict for {other level} $side {
@@ -98,7 +93,7 @@ proc comb::run {pin side slew load half probes} {
 }
 
 proc comb::edge_time {slew} {
-    return [expr {20e-12 + 0.5 * [ramp $slew]}]
+    return [expr {20e-12 + 0.5 * [spice::ramp $slew]}]
 }
 
 proc comb::half {} {
@@ -109,7 +104,7 @@ proc comb::half {} {
 # Each edge of the pulse is judged from just before it to just before the
 # next one, and the output must stand within 2% of its rail at both ends.
 proc comb::windows {first half slew} {
-    set ramp [ramp $slew]
+    set ramp [spice::ramp $slew]
     set windows {}
     foreach time [list $first [expr {$first + $half}]] {
         lappend windows [expr {$time - 0.5 * $ramp - 10e-12}] [expr {$time + $half - 0.5 * $ramp - 10e-12}]

@@ -30,41 +30,6 @@ proc errflop::pins {} {
     return [list [list [dict get $::cell clock] [dict get $::cell data]] [list [dict get $::cell output] [dict get $::cell error]]]
 }
 
-# STIMULUS
-# An edge of slew t (20% to 80%, derate 1) is a straight ramp over t / 0.6,
-# centred on its 50% time, as the kit's driver waveform.
-proc errflop::ramp {slew} {
-    return [expr {$slew / 0.6}]
-}
-
-proc errflop::wave {level edges vdd} {
-    # Edges closer than their ramps add up and are clipped to the rails, so a
-    # pulse shorter than its own edges never reaches the far rail.
-    set breaks {0.0}
-    set ramps {}
-    set sign [expr {$level ? -1 : 1}]
-    foreach {time slew} $edges {
-        set half [expr {0.5 * [ramp $slew]}]
-        lappend ramps [expr {$time - $half}] [expr {$time + $half}] $sign
-        lappend breaks [expr {$time - $half}] [expr {$time + $half}]
-        set sign [expr {-$sign}]
-    }
-    foreach {time unused} [lrange $edges 2 end] {previous unused} [lrange $edges 0 end-2] {
-        if {$time < $previous} { error "wave: the edge at $time s comes before the one at $previous s" }
-    }
-    set points {}
-    foreach time [lsort -real -unique $breaks] {
-        if {$time < 0} { error "wave: the edge at $time s starts before the run" }
-        set share $level
-        foreach {begin end direction} $ramps {
-            set share [expr {$share + $direction * min(1.0, max(0.0, ($time - $begin) / ($end - $begin)))}]
-        }
-        lappend points $time [expr {min(1.0, max(0.0, $share)) * $vdd}]
-    }
-    lappend points 1.0 [lindex $points end]
-    return $points
-}
-
 # RUNS
 # The stored bits are chosen by .nodeset through parameters, and a reset
 # makes them take effect, so runs are grouped by start state.
@@ -89,7 +54,7 @@ proc errflop::run {name clock data loads stop {extra {}}} {
     set earliest 1e99
     foreach source [list $clock $data] {
         foreach {time slew} [lindex $source 1] {
-            set earliest [expr {min($earliest, $time - 0.5 * [ramp $slew])}]
+            set earliest [expr {min($earliest, $time - 0.5 * [spice::ramp $slew])}]
         }
     }
     set shift [expr {$earliest < 0 ? $lead - $earliest : 0.0}]
@@ -98,7 +63,7 @@ proc errflop::run {name clock data loads stop {extra {}}} {
     foreach pin [list [dict get $::cell clock] [dict get $::cell data]] source [list $clock $data] {
         set edges {}
         foreach {time slew} [lindex $source 1] { lappend edges [expr {$time + $shift}] $slew }
-        dict set sources v[string tolower $pin] [wave [lindex $source 0] $edges $::vdd]
+        dict set sources v[string tolower $pin] [spice::wave [lindex $source 0] $edges $::vdd]
     }
     set capacitors [dict create \
         c[string tolower [dict get $::cell output]] [lindex $loads 0] \
@@ -166,8 +131,8 @@ proc errflop::at {waves key time} {
 # after both histories; after the one that closes later, a D up to that
 # history's close is flagged too, which is a false ERR, never a missed one.
 proc errflop::hold_probe {edge history clockSlew dataSlew hold} {
-    set rampClock [ramp $clockSlew]
-    set rampData [ramp $dataSlew]
+    set rampClock [spice::ramp $clockSlew]
+    set rampData [spice::ramp $dataSlew]
     set edgeTime [expr {20e-12 + max(0.5 * $rampClock, 0.5 * $rampData - $hold)}]
     # Near t_close the shadow latch resolves slowly and ERR can rise a tail
     # later than usual, so the run is given two.
@@ -334,8 +299,8 @@ proc errflop::reference {edge clockSlew} {
     set key "$edge $clockSlew"
     if {[dict exists $references $key]} { return [dict get $references $key] }
     set old [expr {$edge eq "rise" ? 0 : 1}]
-    set edgeTime [expr {20e-12 + 0.5 * [ramp $clockSlew]}]
-    set stop [expr {$edgeTime + [dict get $::corner tail] + [ramp $clockSlew]}]
+    set edgeTime [expr {20e-12 + 0.5 * [spice::ramp $clockSlew]}]
+    set stop [expr {$edgeTime + [dict get $::corner tail] + [spice::ramp $clockSlew]}]
     set waves [run q$old [list 0 [list $edgeTime $clockSlew]] [list [expr {1 - $old}] {}] [first_loads] $stop]
     lassign [measure::arc [dict get $waves time] [dict get $waves clock] rise [dict get $waves output] $edge $::vdd 0] delay
     dict set references $key $delay
@@ -343,8 +308,8 @@ proc errflop::reference {edge clockSlew} {
 }
 
 proc errflop::setup_probe {edge clockSlew dataSlew reference setup} {
-    set rampClock [ramp $clockSlew]
-    set rampData [ramp $dataSlew]
+    set rampClock [spice::ramp $clockSlew]
+    set rampData [spice::ramp $dataSlew]
     set edgeTime [expr {20e-12 + max(0.5 * $rampClock, $setup + 0.5 * $rampData)}]
     set limit [expr {$edgeTime + (1 + [dict get $::cell pushout]) * $reference}]
     set old [expr {$edge eq "rise" ? 0 : 1}]
@@ -367,7 +332,7 @@ proc errflop::setup_probe {edge clockSlew dataSlew reference setup} {
 # the low one (ERR high at power-up with Q low).
 proc errflop::grid_point {slew loadQ loadErr lates} {
     lassign $lates lateRise lateFall
-    set rampClock [ramp $slew]
+    set rampClock [spice::ramp $slew]
     set period [expr {[dict get $::corner period] + 2 * $rampClock}]
     set half [expr {0.5 * $period}]
     set dataSlew [lindex [dict get $::cell data_slews] 0]
@@ -445,8 +410,8 @@ proc errflop::later {first second} {
 # twice its error-free delay and transition.
 proc errflop::flagged_point {slew loadQ loadErr edge clean} {
     lassign $clean delay transition
-    set edgeTime [expr {20e-12 + 0.5 * [ramp $slew]}]
-    set stop [expr {$edgeTime + 2 * ($delay + $transition) + [ramp $slew]}]
+    set edgeTime [expr {20e-12 + 0.5 * [spice::ramp $slew]}]
+    set stop [expr {$edgeTime + 2 * ($delay + $transition) + [spice::ramp $slew]}]
     set old [expr {$edge eq "rise" ? 0 : 1}]
     set waves [run e$old [list 0 [list $edgeTime $slew]] [list [expr {1 - $old}] {}] [list $loadQ $loadErr] $stop]
     return [measure::arc [dict get $waves time] [dict get $waves clock] rise [dict get $waves output] $edge $::vdd 0]
@@ -475,7 +440,7 @@ proc errflop::slower {clean flagged} {
 # comes and the delayed clock still high at the next edge, so W rises late.
 proc errflop::high_probe {edge history clockSlew late width} {
     if {$width <= 0} { return 0 }
-    set rampClock [ramp $clockSlew]
+    set rampClock [spice::ramp $clockSlew]
     set dataSlew [lindex [dict get $::cell data_slews] 0]
     set edgeTime [expr {20e-12 + 0.5 * $rampClock}]
     set stop [expr {$edgeTime + max($width, $late) + $rampClock + [dict get $::corner tail]}]
@@ -507,7 +472,7 @@ proc errflop::high_probe {edge history clockSlew late width} {
 # and the first high phase outlasts its window.
 proc errflop::low_probe {edge history clockSlew arrival width} {
     if {$width <= 0} { return 0 }
-    set rampClock [ramp $clockSlew]
+    set rampClock [spice::ramp $clockSlew]
     set window [dict get $::corner window]
     set first [expr {20e-12 + 0.5 * $rampClock}]
     set fall [expr {$first + 2 * $window + $rampClock + 0.2e-9 - min(0.0, $width + $arrival)}]
@@ -539,7 +504,7 @@ proc errflop::ahead {waves edge clockSlew time} {
 # so that no output moves.
 proc errflop::capacitance {} {
     set slew [dict get $::cell quick]
-    set half [expr {0.5 * [ramp $slew] + 5e-12}]
+    set half [expr {0.5 * [spice::ramp $slew] + 5e-12}]
     set period [dict get $::corner period]
     set times [list 0.05e-9 0.55e-9 1.05e-9 [expr {1.05e-9 + 0.5 * $period}]]
     set stop [expr {[lindex $times 3] + 0.5 * $period}]
@@ -656,7 +621,7 @@ proc errflop::characterise {} {
         foreach edge {rise fall} {
             set arrivals {}
             dict for {row edges} $lates { lappend arrivals [dict get $edges $edge] }
-            lappend late [interpolate $clockSlews $arrivals $slew]
+            lappend late [measure::interpolate $clockSlews $arrivals $slew]
         }
         set j -1
         foreach loadQ $loadsQ loadErr $loadsErr {
@@ -708,11 +673,11 @@ proc errflop::characterise {} {
         foreach edge {rise fall} {
             set arrival [expr {-[lindex [dict get $result setup $edge] $row 0] - $margin}]
             foreach history {hold switch} {
-                lassign [pulse_guess low $edge [dict get $::corner window] [ramp $clockSlew]] guess step
+                lassign [pulse_guess low $edge [dict get $::corner window] [spice::ramp $clockSlew]] guess step
                 lassign [search low [list errflop::low_probe $edge $history $clockSlew $arrival] $guess $step [span 0]] width used
                 note "low $edge $history clock $clockSlew arrival $arrival: guess $guess, found $width, $used runs"
                 lappend widths $width
-                set found(low,$edge) [list $width [ramp $clockSlew]]
+                set found(low,$edge) [list $width [spice::ramp $clockSlew]]
             }
         }
         lappend low [measure::greatest $widths]
@@ -755,22 +720,6 @@ proc errflop::flagged_table {first second resolution} {
         lappend table $row
     }
     return $table
-}
-
-proc errflop::interpolate {xs ys x} {
-    if {$x <= [lindex $xs 0]} {
-        set k 0
-    } elseif {$x >= [lindex $xs end]} {
-        set k [expr {[llength $xs] - 2}]
-    } else {
-        set k 0
-        while {[lindex $xs [expr {$k + 1}]] < $x} { incr k }
-    }
-    set x0 [lindex $xs $k]
-    set x1 [lindex $xs [expr {$k + 1}]]
-    set y0 [lindex $ys $k]
-    set y1 [lindex $ys [expr {$k + 1}]]
-    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
 }
 
 # ENERGY AND LIBERTY

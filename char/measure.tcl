@@ -124,6 +124,17 @@ proc measure::least {values} {
     return [tcl::mathfunc::min {*}$values]
 }
 
+# Straight line through the two entries of a table around X, carried on
+# past its ends.
+proc measure::interpolate {xs ys x} {
+    if {[llength $xs] < 2 || [llength $xs] != [llength $ys]} { error "interpolate: no table to read at $x" }
+    set k 0
+    while {$k < [llength $xs] - 2 && $x > [lindex $xs [expr {$k + 1}]]} { incr k }
+    lassign [lrange $xs $k [expr {$k + 1}]] x0 x1
+    lassign [lrange $ys $k [expr {$k + 1}]] y0 y1
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}
+
 proc measure::mean {values} {
     if {![llength $values]} { error "mean: no values" }
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]

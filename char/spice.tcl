@@ -236,6 +236,43 @@ proc spice::stop {} {
     catch {close $log}
 }
 
+# STIMULUS
+# An edge of slew t (20% to 80%, derate 1) is a straight ramp over t / 0.6,
+# centred on its 50% time, as the kit's driver waveform.
+proc spice::ramp {slew} {
+    return [expr {$slew / 0.6}]
+}
+
+# A source that starts at LEVEL (0 or 1) and turns over at each of EDGES, a
+# list of time and slew, as time and volts pairs. Edges closer than their
+# ramps add up and are clipped to the rails, so a pulse shorter than its own
+# edges never reaches the far rail.
+proc spice::wave {level edges vdd} {
+    set breaks {0.0}
+    set ramps {}
+    set sign [expr {$level ? -1 : 1}]
+    foreach {time slew} $edges {
+        set half [expr {0.5 * [ramp $slew]}]
+        lappend ramps [expr {$time - $half}] [expr {$time + $half}] $sign
+        lappend breaks [expr {$time - $half}] [expr {$time + $half}]
+        set sign [expr {-$sign}]
+    }
+    foreach {time unused} [lrange $edges 2 end] {previous unused} [lrange $edges 0 end-2] {
+        if {$time < $previous} { error "wave: the edge at $time s comes before the one at $previous s" }
+    }
+    set points {}
+    foreach time [lsort -real -unique $breaks] {
+        if {$time < 0} { error "wave: the edge at $time s starts before the run" }
+        set share $level
+        foreach {begin end direction} $ramps {
+            set share [expr {$share + $direction * min(1.0, max(0.0, ($time - $begin) / ($end - $begin)))}]
+        }
+        lappend points $time [expr {min(1.0, max(0.0, $share)) * $vdd}]
+    }
+    lappend points 1.0 [lindex $points end]
+    return $points
+}
+
 # TRANSIENT RUNS
 # Each source is a list of time and volts pairs. The waves come back through
 # wrdata, one column per probe after the time.

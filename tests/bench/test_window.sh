@@ -72,14 +72,6 @@ fails last_undecided_kit { window::figures [dict replace $last min_high_kit_fall
 fails no_set { window::figures $last middle } {no set of slews 'middle'}
 fails no_set_main { window::main almon__shadowff_1 middle } {no set of slews 'middle'}
 
-# INTERPOLATION
-check along_inside [window::along {1 2 4} {10 20 0} 3] 10
-check along_below [window::along {1 2 4} {10 20 0} 0.5] 5.0
-check along_above [window::along {1 2 4} {10 20 0} 5] -10
-check along_entry [window::along {1 2 4} {10 20 0} 2] 20
-fails along_short { window::along {1} {10} 1 } {no table}
-fails along_unequal { window::along {1 2} {10} 1 } {no table}
-
 # LIBERTY
 foreach {case corner} {window_sample tt_025C_1v80 window_no_hold ss_100C_1v60 window_cut ff_n40C_1v95} {
     file copy -force tests/cases/bench/$case.lib $work/lib/almon__$corner.lib
@@ -297,12 +289,6 @@ check ramps_same_level [rounded [window::ramps {1e-9 0 0.2e-9 2e-9 1 0.2e-9} 1.8
 check ramps_touching [llength [window::ramps {1e-9 1 0.2e-9 1.2e-9 0 0.2e-9} 1.8]] 10
 fails ramps_overlap { window::ramps {1e-9 1 0.2e-9 1.19e-9 0 0.2e-9} 1.8 } {starts before the one before it ends}
 fails ramps_overlap_own { window::ramps {1e-9 1 0.2e-9 1.29e-9 0 0.4e-9} 1.8 } {starts before the one before it ends}
-
-# CLK ramps that overlap add up, so a pulse shorter than its ramps peaks at
-# half of VDD here; apart, each reaches the rail.
-check added_apart [rounded [window::added {1e-9 1 0.2e-9 2e-9 -1 0.2e-9} 1.8]] {0 0 9e-10 0 1.1e-09 1.8 1.9e-09 1.8 2.1e-09 0}
-check added_pulse [rounded [window::added {1e-9 1 1e-9 1.5e-9 -1 1e-9} 1.8]] {0 0 5e-10 0 1e-09 0.9 1.5e-09 0.9 2e-09 0}
-fails added_before_run { window::added {0.05e-9 1 0.2e-9} 1.8 } {starts at -5e-11 s, before the run}
 
 # CLK TO ERR
 # The first arcs of ERR (1.1 and 1.3 ns at 0.7 fF) and Q (0.5 fF), with the

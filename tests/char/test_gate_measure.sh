@@ -10,7 +10,7 @@ source char/comb.tcl
 # straight ramp of span, starting from low and ending at last. Columns as the
 # run gives them: time, input, output and two supply currents of 0.5 mA.
 proc pulse_waves {first half slew lag span edge last} {
-    set ramp [comb::ramp $slew]
+    set ramp [spice::ramp $slew]
     set stop [expr {$first + 2 * $half - 0.5 * $ramp}]
     set high [expr {$edge eq "rise" ? 1.0 : 0.0}]
     set low [expr {1.0 - $high}]

@@ -14,6 +14,14 @@ near "mean" [measure::mean {1.0 2.0 6.0}] 3.0
 fails "greatest of nothing" {measure::greatest {}} {no values}
 fails "mean of nothing" {measure::mean {}} {no values}
 
+# TABLES, read along a line through the two entries around a point
+near "interpolate inside" [measure::interpolate {1 2 4} {10 20 0} 3] 10
+near "interpolate below the first" [measure::interpolate {1 2 4} {10 20 0} 0.5] 5
+near "interpolate past the last" [measure::interpolate {1 2 4} {10 20 0} 5] -10
+near "interpolate at an entry" [measure::interpolate {1 2 4} {10 20 0} 2] 20
+fails "interpolate one entry" {measure::interpolate {1} {10} 1} {no table}
+fails "interpolate unequal lists" {measure::interpolate {1 2} {10} 1} {no table}
+
 # FINITE NUMBERS
 near "finite at the bound" [measure::finite -1e30] 1
 near "finite just past the bound" [measure::finite 1.0001e30] 0

@@ -37,7 +37,16 @@ near "D edge starting 1 ps after time 0 is not moved" $stop 1e-9
 set waves [errflop::run q0 {0 {100e-12 0.01e-9}} [list 1 [list [expr {-1e-12 + $half}] 0.01e-9]] {1e-15 1e-15} 1e-9]
 near "D edge starting 1 ps before time 0 moves the run 21 ps" $stop [expr {1e-9 + 21e-12}] 1e-6
 near "and then starts 20 ps into the run" [lindex [dict get $sources vd] 2] 20e-12 1e-6
-fails "edges out of order" {errflop::wave 0 {2e-10 1e-11 1e-10 1e-11} 1.8} {comes before}
+fails "edges out of order" {spice::wave 0 {2e-10 1e-11 1e-10 1e-11} 1.8} {comes before}
+# Edges apart reach the rail; a pulse shorter than its ramps (0.5 ns high,
+# 1 ns ramps) adds them and peaks at half of VDD.
+set apart [spice::wave 0 {1e-9 0.12e-9 2e-9 0.12e-9} 1.8]
+near "apart: top of the pulse" [lindex $apart 5] 1.8
+near "apart: end of the rise" [lindex $apart 4] 1.1e-9 1e-6
+set short [spice::wave 0 {1e-9 0.6e-9 1.5e-9 0.6e-9} 1.8]
+near "short pulse: peak" [measure::greatest [lmap {t v} $short {set v}]] 0.9 1e-6
+near "short pulse: back at 0" [lindex $short end] 0
+fails "edge before the run" {spice::wave 0 {0.05e-9 0.12e-9} 1.8} {starts before the run}
 
 # OWNER
 set handle [open $runFolder/owner w]

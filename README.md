@@ -62,7 +62,7 @@ A test that fails for a known reason is listed in tests/known_misses, one per li
 | flow/test_antenna | flow/antenna.tcl on a made-up cell: areas summed by hand, just inside and just past the 1% bound, areas on the wrong pin, a missing area, a garbled, cut or missing netlist |
 | flow/test_corners | char/corners.tcl against the limits' corners, and make's refusal of an unknown corner or bench |
 | gen/test_* | the generator's refusals (unknown type or drive, other spellings of a drive, no PDK_ROOT or no sky130A, a view Magic leaves missing or empty, the pfet_01v8_hvt bin and its edges, a type without ports or with an unknown direction or supply), that a refusal leaves no file or directory behind, the cell router's met1 and li1 clearances and its refusals, the dense style's li1 lanes, sliding contacts, pin strips and notch fills and the refusals of its options and of an unknown style, and a full build of both cell types with their own ports, without met2 or a blanket obstruction, whose li1 pins keep two access points or more |
-| bench/test_judge, bench/test_window | the testbench judge and the window bench's figures, Liberty reading, PWL resolution, the on-time arrival of its low-phase cases, the turn history, the cases at the last slews with the kit buffer's calibration and arrival check, CLK ramps that overlap, and the CLK to ERR points, deck and ratios |
+| bench/test_judge, bench/test_window | the testbench judge and the window bench's figures, Liberty reading, PWL resolution, the on-time arrival of its low-phase cases, the turn history, the cases at the last slews with the kit buffer's calibration and arrival check, and the CLK to ERR points, deck and ratios |
 | bench/test_late_q | the late-Q bench on a behavioural stand-in for the cell: its counts, a case on each side of every limit, and arrivals that cannot be judged |
 | bench/test_silent | the silent sweep's judging on each side of the window edges and the 1.1 ratio, its worst, latest and narrowest picks in both orders, levels and output lines it cannot judge, its Liberty reading on a cut, a short and a missing table, and its deck on a stand-in for the cell in ngspice |
 | bench/test_shadowff_function | the logs of `make sim` in both views at three corners, each from a finished run newer than its testbench, netlist, kit cell and models |
